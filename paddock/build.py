@@ -1,0 +1,76 @@
+# ---------------------------------------------------------------------------
+# build.py   writes a cell's flat GDS from its PCell
+# ---------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import inspect
+import os
+import sys
+
+import klayout.db as db
+
+from paddock.cell import LIBRARY, RowCell
+from paddock.stack import MosStack
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def cell_class(name):
+    """The RowCell subclass in cells/NAME/NAME.py."""
+    path = os.path.join(ROOT, "cells", name, name + ".py")
+    spec = importlib.util.spec_from_file_location("paddock_cells_" + name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    found = [item for item in vars(module).values()
+             if inspect.isclass(item) and issubclass(item, RowCell) and getattr(item, "NAME", None) == name]
+    if len(found) != 1:
+        raise ValueError("%s defines %d cell PCells named %s" % (path, len(found), name))
+    return found[0]
+
+
+def register(names):
+    """Registers the stack PCell and the named cells in one library."""
+    library = db.Library()
+    library.description = "paddock-sleep cells"
+    layout = library.layout()
+    layout.register_pcell("mos_stack", MosStack())
+    for name in names:
+        layout.register_pcell(name, cell_class(name)())
+    library.register(LIBRARY)
+    return library
+
+
+def build(name, out, schematic=""):
+    register([name])
+    layout = db.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell(name, LIBRARY, {"schematic": schematic})
+    if variant is None:
+        raise RuntimeError("PCell %s did not build" % name)
+    top = layout.create_cell("flat")
+    top.copy_tree(variant)
+    top.flatten(True)
+    for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
+        if layout.is_valid_cell_index(index):
+            layout.delete_cell(index)
+    top.name = name
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.add_cell(top.cell_index())
+    layout.write(out, options)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes a cell's flat GDS.")
+    parser.add_argument("cell")
+    parser.add_argument("-o", "--out", required=True)
+    parser.add_argument("--schematic", default="")
+    args = parser.parse_args(argv)
+    build(args.cell, args.out, args.schematic)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

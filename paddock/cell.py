@@ -1,0 +1,125 @@
+# ---------------------------------------------------------------------------
+# cell.py   row cell PCell base: template, stacks, wires and pins
+# ---------------------------------------------------------------------------
+
+import math
+import os
+
+import klayout.db as db
+
+from paddock import rules, schematic, template
+from paddock.layers import layer
+from paddock.stack import StackGeometry, nm
+
+LIBRARY = "paddock"
+
+
+class PlacedStack:
+    """A stack's geometry moved to its place in the cell."""
+
+    def __init__(self, geometry, x, y):
+        self.geometry = geometry
+        self.x = x
+        self.y = y
+        self.nodes = [round(x + node, 4) for node in geometry.nodes]
+        self.gates = [(round(x + left, 4), round(x + right, 4)) for left, right in geometry.gates]
+        self.bottom = y
+        self.top = round(y + geometry.w, 4)
+        low, high = geometry.contact_span()
+        self.contact_bottom = round(y + low, 4)
+        self.contact_top = round(y + high, 4)
+        self.left = x
+        self.right = round(x + geometry.width, 4)
+
+    def strip(self, node):
+        """x extent of the li1 strip over a contact column."""
+        half = rules.LICON / 2 + rules.LI_AROUND_LICON
+        return self.nodes[node] - half, self.nodes[node] + half
+
+
+class RowCell(db.PCellDeclarationHelper):
+    """Base of every row cell. A subclass sets NAME and PINS and draws in draw()."""
+
+    NAME = None
+    PINS = {}
+    SYMMETRY = "X Y"
+
+    def __init__(self):
+        super().__init__()
+        self.param("schematic", self.TypeString, "schematic path", default="")
+
+    # ------------------------------------------------------------ drawing
+    def box(self, name, x1, y1, x2, y2):
+        self.cell.shapes(layer(self.layout, name)).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def text(self, name, label, x, y):
+        self.cell.shapes(layer(self.layout, name)).insert(db.Text(label, db.Trans(nm(x), nm(y))))
+
+    def stack(self, kind, vt, devices, contacts, x, y, gaps=None):
+        """Places one stack of the named schematic devices, left to right."""
+        sizes = [self.devices[name] for name in devices]
+        widths = {device.w for device in sizes}
+        if len(widths) != 1:
+            raise ValueError("%s: devices %s of one stack differ in width" % (self.NAME, ", ".join(devices)))
+        lengths = [device.l for device in sizes]
+        geometry = StackGeometry(lengths, contacts, sizes[0].w, gaps)
+        params = {
+            "kind": kind, "vt": vt, "w": sizes[0].w,
+            "lengths": ["%g" % value for value in lengths],
+            "contacts": ["%d" % flag for flag in contacts],
+            "gaps": ["%g" % (value or 0) for value in gaps] if gaps else [],
+        }
+        variant = self.layout.create_cell("mos_stack", LIBRARY, params)
+        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(nm(x), nm(y))))
+        return PlacedStack(geometry, x, y)
+
+    def pin(self, name, x1, y1, x2, y2):
+        """A signal pin on li1, labelled at its centre."""
+        self.box("li1.pin", x1, y1, x2, y2)
+        self.text("li1.label", name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def template(self, width):
+        """Boundary, rails, wells, implants and body labels of the row."""
+        height = template.ROW_HEIGHT
+        self.box(template.BOUNDARY_LAYER, 0, 0, width, height)
+
+        for name, (low, high) in (("VGND", template.VGND_RAIL), ("VPWR", template.VPWR_RAIL)):
+            self.box("met1.drawing", 0, low, width, high)
+            self.box("met1.pin", 0, low, width, high)
+            self.text("met1.label", name, width / 2, (low + high) / 2)
+            middle = (low + high) / 2
+            self.box("li1.drawing", 0, middle - rules.LI_WIDTH / 2, width, middle + rules.LI_WIDTH / 2)
+            for site in range(int(round(width / template.SITE_WIDTH))):
+                x = template.track(template.LI1_X, site)
+                self.box("mcon.drawing", x - rules.MCON / 2, middle - rules.MCON / 2,
+                         x + rules.MCON / 2, middle + rules.MCON / 2)
+
+        self.box("nwell.drawing", -template.NWELL_OVERHANG, template.NWELL_Y[0],
+                 width + template.NWELL_OVERHANG, template.NWELL_Y[1])
+        self.box("nsdm.drawing", 0, template.NSDM_Y[0], width, template.NSDM_Y[1])
+        self.box("psdm.drawing", 0, template.PSDM_Y[0], width, template.PSDM_Y[1])
+        self.text("nwell.label", "VPB", width / 2, sum(template.VPWR_RAIL) / 2)
+        self.text("pwell.label", "VNB", width / 2, sum(template.VGND_RAIL) / 2)
+
+    # ------------------------------------------------------------ PCell
+    def display_text_impl(self):
+        return self.NAME
+
+    def produce_impl(self):
+        path = self.schematic or default_schematic(self.NAME)
+        self.devices = schematic.read(path).devices
+        self.draw()
+
+    def draw(self):
+        raise NotImplementedError
+
+
+def default_schematic(name):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return os.path.join(root, "cells", name, name + ".spice")
+
+
+def sites_for(width):
+    """Whole sites that hold a drawn width."""
+    return int(math.ceil(width / template.SITE_WIDTH - 1e-9))

@@ -1,0 +1,323 @@
+# ---------------------------------------------------------------------------
+# readback.py   reads the row template back from a cell's layout
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+
+import klayout.db as db
+
+from paddock import template
+from paddock.layers import LAYERS
+from paddock.stack import nm
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+DBU = 0.001
+
+SUPPLIES = ("VGND", "VPWR")
+VDDL = "VDDL"
+
+
+class ReadbackError(Exception):
+    pass
+
+
+class Unreadable(ReadbackError):
+    pass
+
+
+# ---------------------------------------------------------------- formatting
+def um(value):
+    return "%.3f" % (value / 1000)
+
+
+def span(box):
+    return "x %s..%s y %s..%s" % (um(box.left), um(box.right), um(box.bottom), um(box.top))
+
+
+def where(point):
+    return "(%s, %s)" % (um(point.x), um(point.y))
+
+
+# ---------------------------------------------------------------- layout access
+class Shapes:
+    """Regions and labels of one flat cell, by kit layer name."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+
+    def index(self, name):
+        return self.layout.find_layer(*LAYERS[name])
+
+    def region(self, name):
+        index = self.index(name)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.shapes(index))
+
+    def texts(self, name):
+        index = self.index(name)
+        if index is None:
+            return []
+        return [(shape.text_string, shape.text_pos) for shape in self.top.shapes(index).each() if shape.is_text()]
+
+
+def covers(region, point):
+    return any(polygon.inside(point) for polygon in region.each())
+
+
+def on_track(tracks, left, right, width):
+    """True where a shape's centre lies on a track inside the cell."""
+    offset, pitch = (nm(value) for value in tracks)
+    twice = left + right
+    return (twice - 2 * offset) % (2 * pitch) == 0 and 0 < twice < 2 * width
+
+
+def read(path):
+    """Layout of a GDS file, with its format confirmed from the header."""
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise Unreadable("file can't be opened (%s)" % error.strerror)
+    if head != GDS_HEADER:
+        raise Unreadable("file is not a GDS stream")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise Unreadable("GDS can't be read (%s)" % str(error).split(" in Layout.read")[0])
+    return layout
+
+
+# ---------------------------------------------------------------- template checks
+def exact(name, found, want):
+    """Findings where a layer differs from one template rectangle."""
+    if (found ^ db.Region(want)).is_empty():
+        return []
+    if found.is_empty():
+        return ["no %s, template %s" % (name, span(want))]
+    merged = found.merged()
+    if merged.count() == 1 and merged.is_box():
+        return ["%s spans %s, template %s" % (name, span(merged.bbox()), span(want))]
+    return ["%s is %d shapes over %s, template one rectangle %s"
+            % (name, merged.count(), span(merged.bbox()), span(want))]
+
+
+def boundary(shapes):
+    """Cell width in dbu and the boundary findings. Width is None without a boundary."""
+    name = template.BOUNDARY_LAYER
+    found = shapes.region(name)
+    if found.is_empty():
+        return None, ["no %s boundary" % name]
+
+    box = found.bbox()
+    findings = []
+    if found.count() != 1 or not found.is_box():
+        findings.append("%s is %d shapes over %s, not one rectangle" % (name, found.count(), span(box)))
+    if box.left != 0 or box.bottom != 0:
+        findings.append("boundary corner at %s, not at the origin" % where(box.p1))
+    if box.height() != nm(template.ROW_HEIGHT):
+        findings.append("boundary height %s, template %s" % (um(box.height()), um(nm(template.ROW_HEIGHT))))
+    site = nm(template.SITE_WIDTH)
+    if box.width() <= 0 or box.width() % site:
+        findings.append("boundary width %s is not a whole number of %s sites" % (um(box.width()), um(site)))
+    return box.width(), findings
+
+
+def rails(shapes, width):
+    layer = template.RAIL_LAYER
+    drawing = shapes.region(layer + ".drawing").merged()
+    pins = shapes.region(layer + ".pin").merged()
+    labels = shapes.texts(layer + ".label")
+    findings = []
+
+    for net, (low, high) in zip(SUPPLIES, (template.VGND_RAIL, template.VPWR_RAIL)):
+        rail = db.Box(0, nm(low), width, nm(high))
+        if not (db.Region(rail) - drawing).is_empty():
+            findings.append("%s rail leaves part of %s without %s" % (net, span(rail), layer))
+
+        # The 1 nm strip past each long edge may carry straps but never a
+        # full-width band, which would make the rail wider than the template.
+        for side, strip in (("bottom", db.Box(0, rail.bottom - 1, width, rail.bottom)),
+                            ("top", db.Box(0, rail.top, width, rail.top + 1))):
+            if (db.Region(strip) - drawing).is_empty():
+                findings.append("%s rail runs past its %s edge at y %s" % (net, side, um(strip.bottom)))
+        for side, strip in (("left", db.Box(-1, rail.bottom, 0, rail.top)),
+                            ("right", db.Box(width, rail.bottom, width + 1, rail.top))):
+            if not (db.Region(strip) & drawing).is_empty():
+                findings.append("%s rail crosses the cell's %s edge" % (net, side))
+
+        # pin and label
+        if not (db.Region(rail) - pins).is_empty():
+            findings.append("%s rail has no %s.pin over %s" % (net, layer, span(rail)))
+        elif not (pins.interacting(db.Region(rail)) - drawing).is_empty():
+            findings.append("%s pin reaches off %s" % (net, layer))
+        placed = [point for text, point in labels if text == net]
+        if not placed:
+            findings.append("no %s label on %s.label" % (net, layer))
+        for point in placed:
+            if not rail.contains(point):
+                findings.append("%s label at %s lies off its rail" % (net, where(point)))
+
+    for text, point in labels:
+        if text not in SUPPLIES:
+            findings.append("label %s at %s is on %s.label, signal labels go on %s.label"
+                            % (text, where(point), layer, template.PIN_LAYER))
+    return findings
+
+
+def wells(shapes, width):
+    overhang = nm(template.NWELL_OVERHANG)
+    nwell = db.Box(-overhang, nm(template.NWELL_Y[0]), width + overhang, nm(template.NWELL_Y[1]))
+    nsdm = db.Box(0, nm(template.NSDM_Y[0]), width, nm(template.NSDM_Y[1]))
+    psdm = db.Box(0, nm(template.PSDM_Y[0]), width, nm(template.PSDM_Y[1]))
+    findings = []
+    for name, want in (("nwell.drawing", nwell), ("nsdm.drawing", nsdm), ("psdm.drawing", psdm)):
+        findings += exact(name, shapes.region(name), want)
+    return findings
+
+
+def signal_pins(shapes, width):
+    layer = template.PIN_LAYER
+    drawing = shapes.region(layer + ".drawing").merged()
+    pins = shapes.region(layer + ".pin").merged()
+    labels = shapes.texts(layer + ".label")
+    findings = []
+
+    for text, point in labels:
+        if not covers(drawing, point):
+            findings.append("label %s at %s lies off %s" % (text, where(point), layer))
+        holders = [polygon for polygon in pins.each() if polygon.inside(point)]
+        if not holders:
+            findings.append("label %s at %s lies on no %s.pin shape" % (text, where(point), layer))
+        for polygon in holders:
+            box = polygon.bbox()
+            if not on_track(template.LI1_X, box.left, box.right, width):
+                findings.append("pin %s is centred at x %s, off the %s tracks"
+                                % (text, um((box.left + box.right) / 2), layer))
+            if not (db.Region(polygon) - drawing).is_empty():
+                findings.append("pin %s reaches off %s" % (text, layer))
+
+    for polygon in pins.each():
+        if not any(polygon.inside(point) for _, point in labels):
+            findings.append("%s.pin at %s carries no label" % (layer, span(polygon.bbox())))
+    return findings
+
+
+def vddl_pins(shapes, width):
+    """The level shifter's low supply pin, checked only where one is drawn."""
+    layer = template.VDDL_PIN_LAYER
+    drawing = shapes.region(layer + ".drawing").merged()
+    pins = shapes.region(layer + ".pin").merged()
+    labels = shapes.texts(layer + ".label")
+    if pins.is_empty() and not labels:
+        return []
+    findings = []
+
+    for text, point in labels:
+        if text != VDDL:
+            findings.append("label %s at %s is on %s.label, which carries only %s" % (text, where(point), layer, VDDL))
+        elif not covers(pins, point):
+            findings.append("%s label at %s lies on no %s.pin shape" % (VDDL, where(point), layer))
+
+    height = nm(template.ROW_HEIGHT)
+    for polygon in pins.each():
+        box = polygon.bbox()
+        if not any(text == VDDL and polygon.inside(point) for text, point in labels):
+            findings.append("%s.pin at %s carries no %s label" % (layer, span(box), VDDL))
+        if not polygon.is_box():
+            findings.append("%s pin at %s is not a rectangle" % (VDDL, span(box)))
+        if box.bottom != 0 or box.top != height:
+            findings.append("%s pin spans y %s..%s, template 0.000..%s" % (VDDL, um(box.bottom), um(box.top), um(height)))
+        if not on_track(template.MET2_X, box.left, box.right, width):
+            findings.append("%s pin is centred at x %s, off the %s tracks" % (VDDL, um((box.left + box.right) / 2), layer))
+        if not (db.Region(polygon) - drawing).is_empty():
+            findings.append("%s pin reaches off %s" % (VDDL, layer))
+    return findings
+
+
+def taps(shapes):
+    found = shapes.region("tap.drawing")
+    if found.is_empty():
+        return []
+    return ["tap diffusion over %s, the row takes its taps from %s" % (span(found.bbox()), template.TAP_CELL)]
+
+
+# ---------------------------------------------------------------- one file
+def flat_top(layout):
+    """The one top cell of a flat layout in nm units, and findings where it isn't."""
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        return None, ["GDS holds %d top cells, not one" % len(tops)]
+    top = tops[0]
+    if abs(layout.dbu - DBU) > 1e-9:
+        return top, ["database unit %g um, not %g um" % (layout.dbu, DBU)]
+    if not top.is_leaf():
+        return top, ["%s holds cell instances, not a flat layout" % top.name]
+    return top, []
+
+
+def inspect(path):
+    """Top cell name, width in sites and findings of one GDS. Raises Unreadable."""
+    layout = read(path)
+    top, findings = flat_top(layout)
+    if findings:
+        return top.name if top else None, None, findings
+
+    shapes = Shapes(layout, top)
+    width, findings = boundary(shapes)
+    if width is None:
+        return top.name, None, findings
+    findings += rails(shapes, width)
+    findings += wells(shapes, width)
+    findings += signal_pins(shapes, width)
+    findings += vddl_pins(shapes, width)
+    findings += taps(shapes)
+    return top.name, width // nm(template.SITE_WIDTH), findings
+
+
+def check(gds_path):
+    """Findings of one GDS against the row template. Empty means pass."""
+    try:
+        return inspect(gds_path)[2]
+    except Unreadable as error:
+        return [str(error)]
+
+
+def width_sites(gds_path):
+    """Cell width in whole sites, read from the boundary."""
+    layout = read(gds_path)
+    top, findings = flat_top(layout)
+    if not findings:
+        width, findings = boundary(Shapes(layout, top))
+    if findings:
+        raise ReadbackError(findings[0])
+    return width // nm(template.SITE_WIDTH)
+
+
+# ---------------------------------------------------------------- command line
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Reads the row template back from generated cell layouts.")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.gds:
+        try:
+            name, sites, findings = inspect(path)
+        except Unreadable as error:
+            print("fail %s: %s" % (path, error))
+            status = 2
+            continue
+        if findings:
+            print("fail %s: %s" % (name or path, "; ".join(findings)))
+            status = max(status, 1)
+        else:
+            print("pass %s: width %d sites" % (name, sites))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+# ---------------------------------------------------------------------------
+# stack.py   device-stack PCell: gates in a row on shared diffusion
+# ---------------------------------------------------------------------------
+
+import math
+
+import klayout.db as db
+
+from paddock import rules
+from paddock.layers import layer
+
+VT_LAYER = {"lvt": "lvtn.drawing", "hvt": "hvtp.drawing", "std": None}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class StackGeometry:
+    """Positions in a stack, in um, with x = 0 at the left diffusion edge.
+
+    lengths holds one gate length per gate. contacts holds one flag per
+    diffusion node, gates + 1 of them. gaps gives the width of each inner
+    node; a node left as None gets the least its contact flag allows.
+    """
+
+    def __init__(self, lengths, contacts, w, gaps=None):
+        if len(contacts) != len(lengths) + 1:
+            raise ValueError("a stack of %d gates needs %d contact flags" % (len(lengths), len(lengths) + 1))
+        self.lengths = list(lengths)
+        self.contacts = [bool(flag) for flag in contacts]
+        self.w = w
+        contacted_gap = 2 * rules.LICON_TO_GATE + rules.LICON
+        end = rules.LICON_IN_DIFF + rules.LICON + rules.LICON_TO_GATE
+        inner = list(gaps) if gaps else [None] * (len(lengths) - 1)
+
+        self.gates = []
+        self.nodes = []
+        x = end
+        self.nodes.append(x - rules.LICON_TO_GATE - rules.LICON / 2)
+        for index, length in enumerate(self.lengths):
+            self.gates.append((round(x, 4), round(x + length, 4)))
+            x += length
+            if index < len(self.lengths) - 1:
+                least = contacted_gap if self.contacts[index + 1] else rules.POLY_SPACE
+                gap = inner[index] if inner[index] is not None else least
+                if gap < least - 1e-9:
+                    raise ValueError("node %d is %.3f um wide, under the %.3f um its contact needs" % (index + 1, gap, least))
+                self.nodes.append(round(x + gap / 2, 4))
+                x += gap
+        self.nodes.append(round(x + rules.LICON_TO_GATE + rules.LICON / 2, 4))
+        self.width = round(x + end, 4)
+
+    def licon_rows(self):
+        """Bottom edges of the licons in a contact column."""
+        room = self.w - 2 * rules.LICON_IN_DIFF_END
+        count = max(1, int(math.floor((room - rules.LICON) / (rules.LICON + rules.LICON_SPACE) + 1e-9)) + 1)
+        span = rules.LICON + (count - 1) * (rules.LICON + rules.LICON_SPACE)
+        bottom = rules.LICON_IN_DIFF_END + (room - span) / 2
+        return [round(bottom + index * (rules.LICON + rules.LICON_SPACE), 4) for index in range(count)]
+
+    def contact_span(self):
+        """Lowest and highest y of a contact column's licons."""
+        rows = self.licon_rows()
+        return rows[0], rows[-1] + rules.LICON
+
+
+class MosStack(db.PCellDeclarationHelper):
+    """nfet or pfet stack sharing one diffusion strip."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "nfet or pfet", default="nfet")
+        self.param("vt", self.TypeString, "lvt, hvt or std", default="lvt")
+        self.param("w", self.TypeDouble, "width (um)", default=0.64)
+        self.param("lengths", self.TypeList, "gate lengths (um)", default=["0.35"])
+        self.param("contacts", self.TypeList, "contact flag per node", default=["1", "1"])
+        self.param("gaps", self.TypeList, "inner node widths (um), 0 for least", default=[])
+
+    def display_text_impl(self):
+        return "%s_%s w=%g x%d" % (self.kind, self.vt, self.w, len(self.lengths))
+
+    def geometry(self):
+        lengths = [float(value) for value in self.lengths]
+        contacts = [int(float(value)) for value in self.contacts]
+        gaps = [float(value) or None for value in self.gaps] if self.gaps else None
+        return StackGeometry(lengths, contacts, self.w, gaps)
+
+    def produce_impl(self):
+        shape = self.geometry()
+        shapes = lambda name: self.cell.shapes(layer(self.layout, name))
+        w = self.w
+
+        shapes("diff.drawing").insert(db.Box(0, 0, nm(shape.width), nm(w)))
+
+        for left, right in shape.gates:
+            shapes("poly.drawing").insert(
+                db.Box(nm(left), nm(-rules.POLY_PAST_DIFF), nm(right), nm(w + rules.POLY_PAST_DIFF)))
+
+        bottom, top = shape.contact_span()
+        for x, contacted in zip(shape.nodes, shape.contacts):
+            if not contacted:
+                continue
+            for y in shape.licon_rows():
+                shapes("licon1.drawing").insert(
+                    db.Box(nm(x - rules.LICON / 2), nm(y), nm(x + rules.LICON / 2), nm(y + rules.LICON)))
+            half = rules.LICON / 2 + rules.LI_AROUND_LICON
+            shapes("li1.drawing").insert(db.Box(nm(x - half), nm(bottom), nm(x + half), nm(top)))
+
+        vt = VT_LAYER[self.vt]
+        if vt:
+            left = shape.gates[0][0] - rules.VT_AROUND_GATE
+            right = shape.gates[-1][1] + rules.VT_AROUND_GATE
+            pad = max(0.0, (rules.VT_WIDTH - (right - left)) / 2)
+            shapes(vt).insert(db.Box(nm(left - pad), nm(-rules.VT_AROUND_GATE),
+                                     nm(right + pad), nm(w + rules.VT_AROUND_GATE)))

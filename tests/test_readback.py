@@ -1,0 +1,255 @@
+# ---------------------------------------------------------------------------
+# test_readback.py   template readback on built and edited layouts
+# ---------------------------------------------------------------------------
+
+import random
+
+import klayout.db as db
+import pytest
+
+from paddock import readback, template
+from paddock.build import build
+from paddock.layers import LAYERS
+from paddock.stack import nm
+
+CELLS = ("iso0_1", "slpgen_1")
+STEP = 5
+EDGES = ("left", "bottom", "right", "top")
+
+
+# ---------------------------------------------------------------- inputs
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("readback")
+    paths = {name: str(folder / (name + ".gds")) for name in CELLS}
+    for name, path in paths.items():
+        build(name, path)
+    return paths
+
+
+def edited(source, out, *changes):
+    """Copy of a GDS with each change(layout, top) applied."""
+    layout = db.Layout()
+    layout.read(source)
+    for change in changes:
+        change(layout, layout.top_cell())
+    layout.write(str(out))
+    return str(out)
+
+
+def shapes(layout, top, name):
+    return top.shapes(layout.layer(*LAYERS[name]))
+
+
+def nudge(box, edge, delta):
+    sides = [box.left, box.bottom, box.right, box.top]
+    sides[EDGES.index(edge)] += delta
+    return db.Box(*sides)
+
+
+def reshape(name, change, pick=lambda box: True):
+    """Edit that rewrites the first box on a layer that pick accepts."""
+    def edit(layout, top):
+        for shape in shapes(layout, top, name).each():
+            if shape.is_box() and pick(shape.box):
+                shape.box = change(shape.box)
+                return
+        raise AssertionError("no %s box to edit" % name)
+    return edit
+
+
+def add(name, box=None, text=None):
+    def edit(layout, top):
+        shapes(layout, top, name).insert(box if text is None else db.Text(text, db.Trans(*box)))
+    return edit
+
+
+def drop_text(name, label):
+    def edit(layout, top):
+        layer = shapes(layout, top, name)
+        for shape in [shape for shape in layer.each() if shape.is_text() and shape.text_string == label]:
+            layer.erase(shape)
+    return edit
+
+
+def rail(net):
+    low = nm(template.VGND_RAIL[0] if net == "VGND" else template.VPWR_RAIL[0])
+    return lambda box: box.bottom == low
+
+
+def first_pin(box):
+    return box.center().x == nm(template.track(template.LI1_X, 0))
+
+
+def fails(path, words):
+    findings = readback.check(path)
+    assert any(words in finding for finding in findings), findings
+
+
+# ---------------------------------------------------------------- built cells
+@pytest.mark.parametrize("name", CELLS)
+def test_built_cell_passes(built, name):
+    assert readback.check(built[name]) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_width_sites_matches_boundary(built, name):
+    layout = db.Layout()
+    layout.read(built[name])
+    width = layout.top_cell().bbox_per_layer(layout.layer(*LAYERS["areaid.standardc"])).width()
+    assert readback.width_sites(built[name]) * nm(template.SITE_WIDTH) == width
+
+
+# ---------------------------------------------------------------- one edge past the template
+@pytest.mark.parametrize("delta", (-STEP, STEP))
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("net", ("VGND", "VPWR"))
+def test_rail_edge_moved(built, tmp_path, net, edge, delta):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("met1.drawing", lambda box: nudge(box, edge, delta), rail(net)))
+    fails(path, net + " rail")
+
+
+def test_rail_moved_with_its_pin(built, tmp_path):
+    move = lambda box: box.moved(0, STEP)
+    path = edited(built["iso0_1"], tmp_path / "x.gds",
+                  reshape("met1.drawing", move, rail("VPWR")), reshape("met1.pin", move, rail("VPWR")))
+    fails(path, "VPWR rail")
+
+
+@pytest.mark.parametrize("delta", (-STEP, STEP))
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("name", ("nwell.drawing", "nsdm.drawing", "psdm.drawing"))
+def test_well_or_implant_edge_moved(built, tmp_path, name, edge, delta):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape(name, lambda box: nudge(box, edge, delta)))
+    fails(path, name + " spans")
+
+
+@pytest.mark.parametrize("delta", (-STEP, STEP))
+def test_pin_off_track(built, tmp_path, delta):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("li1.pin", lambda box: box.moved(delta, 0), first_pin))
+    fails(path, "off the li1 tracks")
+
+
+def test_width_not_whole_sites(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("areaid.standardc", lambda box: nudge(box, "right", STEP)))
+    fails(path, "not a whole number of")
+    with pytest.raises(readback.ReadbackError):
+        readback.width_sites(path)
+
+
+def test_boundary_off_origin(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("areaid.standardc", lambda box: box.moved(STEP, 0)))
+    fails(path, "not at the origin")
+
+
+def test_boundary_height(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("areaid.standardc", lambda box: nudge(box, "top", -STEP)))
+    fails(path, "boundary height")
+
+
+# ---------------------------------------------------------------- missing or stray shapes
+def test_missing_boundary(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", lambda layout, top: shapes(layout, top, "areaid.standardc").clear())
+    fails(path, "no areaid.standardc")
+
+
+def test_missing_supply_label(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", drop_text("met1.label", "VGND"))
+    fails(path, "no VGND label")
+
+
+def test_missing_signal_label(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", drop_text("li1.label", "A"))
+    fails(path, "carries no label")
+
+
+def test_signal_label_off_li1(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", add("li1.label", (-1000, 1665), "B"))
+    fails(path, "lies off li1")
+
+
+def test_signal_label_on_met1(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", add("met1.label", (240, 0), "A"))
+    fails(path, "signal labels go on li1")
+
+
+def test_tap_in_cell(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", add("tap.drawing", db.Box(100, 100, 400, 400)))
+    fails(path, "tap diffusion")
+
+
+# ---------------------------------------------------------------- VDDL pin
+def vddl(x_shift=0, top_shift=0, label=True):
+    x = nm(template.track(template.MET2_X, 1)) + x_shift
+    box = db.Box(x - 70, 0, x + 70, nm(template.ROW_HEIGHT) + top_shift)
+    edits = [add("met2.drawing", box), add("met2.pin", box)]
+    if label:
+        edits.append(add("met2.label", (x, 1665), "VDDL"))
+    return edits
+
+
+def test_vddl_pin_passes(built, tmp_path):
+    assert readback.check(edited(built["iso0_1"], tmp_path / "x.gds", *vddl())) == []
+
+
+@pytest.mark.parametrize("shape, words", (
+    (dict(x_shift=STEP), "off the met2 tracks"),
+    (dict(top_shift=-STEP), "VDDL pin spans"),
+    (dict(top_shift=STEP), "VDDL pin spans"),
+    (dict(label=False), "no VDDL label"),
+))
+def test_vddl_pin_past_template(built, tmp_path, shape, words):
+    fails(edited(built["iso0_1"], tmp_path / "x.gds", *vddl(**shape)), words)
+
+
+# ---------------------------------------------------------------- files that can't be checked
+def test_missing_file(tmp_path):
+    fails(str(tmp_path / "absent.gds"), "can't be opened")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(1).randbytes(4096))
+    fails(str(path), "not a GDS stream")
+
+
+def test_truncated_file(built, tmp_path):
+    path = tmp_path / "truncated.gds"
+    data = open(built["iso0_1"], "rb").read()
+    path.write_bytes(data[: len(data) // 2])
+    fails(str(path), "can't be read")
+
+
+def test_empty_gds(tmp_path):
+    path = str(tmp_path / "empty.gds")
+    db.Layout().write(path)
+    fails(path, "0 top cells")
+
+
+def test_two_top_cells(built, tmp_path):
+    fails(edited(built["iso0_1"], tmp_path / "x.gds", lambda layout, top: layout.create_cell("stray")), "2 top cells")
+
+
+def test_not_flat(built, tmp_path):
+    def nest(layout, top):
+        child = layout.create_cell("child")
+        shapes(layout, child, "li1.drawing").insert(db.Box(0, 0, 170, 170))
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    fails(edited(built["iso0_1"], tmp_path / "x.gds", nest), "not a flat layout")
+
+
+# ---------------------------------------------------------------- command line
+def test_cli_pass(built, capsys):
+    assert readback.main([built["iso0_1"], built["slpgen_1"]]) == 0
+    lines = ["pass %s: width %d sites" % (name, readback.width_sites(built[name])) for name in CELLS]
+    assert capsys.readouterr().out.splitlines() == lines
+
+
+def test_cli_fail(built, tmp_path, capsys):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", drop_text("met1.label", "VGND"))
+    assert readback.main([built["slpgen_1"], path]) == 1
+    assert capsys.readouterr().out.splitlines()[1].startswith("fail iso0_1: ")
+
+
+def test_cli_unreadable(built, tmp_path):
+    assert readback.main([built["iso0_1"], str(tmp_path / "absent.gds")]) == 2

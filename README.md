@@ -1,0 +1,73 @@
+# paddock-sleep
+
+paddock-sleep is a SKY130 standard-cell library for the Selective Sleeping
+(SS) control block of MTNCL pipelines. Its cells sit in 3.33 um rows that abut
+the sky130hs platform cells, so the controller can be placed and routed with
+the platform's own gates. Every layout is generated in Python from klayout.db
+PCells (one per device stack and one per cell), with device sizes read from a
+hand-written schematic. The cells are signed off with the `signoff` command.
+
+## 1. Commands
+
+The two commands below do all of the set-up. Each makes a Python virtual
+environment in build/venv on first use and installs the package and its test
+dependencies into it.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view from source (GDS, LEF) and runs `signoff run signoff/paddock.toml`, then prints signoff/pending |
+| `make test` | runs the unit tests with pytest |
+
+`make update-views` copies the rebuilt LEF into views/lef/ after a change to a
+layout. The [[rebuilt]] check of the sign-off fails while they differ.
+
+## 2. Tools
+
+The tools below must be on the machine. They are not installed by the project.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Python 3.10 or later | the generators, from PyPI: klayout 0.30.12 and pytest |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item stands in signoff/pending with its reason, and no
+release is cut while that list holds a row.
+
+## 3. Folders
+
+The repository is laid out as follows.
+
+| path | holds |
+|---|---|
+| paddock/ | the Python package: row template, kit layers, drawing rules, stack PCell, cell PCell base, LEF writer, template readback |
+| cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
+| views/lef/ | committed LEF views, written by paddock.lef |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere) |
+| doc/ | design_review.rst |
+| .ci/run | the CI script |
+
+## 4. Cells
+
+The cells built so far are listed below with their widths. The rule count is
+the width that the plan counted from the device rules, which is the width to
+beat.
+
+| cell | function | drawn width | rule count |
+|---|---|---|---|
+| iso0_1 | X = A, forced to 0 while SLEEP | 7 sites (3.36 um) | 6 sites |
+| slpgen_1 | X = A + NOT B_N | 7 sites (3.36 um) | 6 sites |
+
+Both cells are an input inverter on its own diffusion strip followed by a NOR
+(iso0_1) or NAND (slpgen_1) on a second strip. On one strip the inverter's
+output would have to cross the column of the input pin A, which leaves A a
+single access point. The extra site stands in signoff/pending.
+
+## 5. CI time
+
+The time of each CI step is recorded below for the run named.
+
+| step | time | run |
+|---|---|---|
