@@ -14,6 +14,7 @@ LEF     := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all views signoff test update-views clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: signoff
 
@@ -24,7 +25,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # ---------------------------------------------------------------- views
-build/gds/%.gds: cells/%/%.py cells/%/%.spice $(SOURCES) $(STAMP)
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.spice $(SOURCES) $(STAMP)
 	$(PY) -m paddock.build $* -o $@
 
 build/lef/%.lef: build/gds/%.gds $(SOURCES) $(STAMP)

@@ -1,0 +1,367 @@
+===========================
+paddock-sleep design review
+===========================
+
+1. Design
+=========
+
+The SS controller combines the handshakes of N MTNCL pipelines that share
+one stage. Each pipeline i is slept by slp(i), and the stage reports
+Ko_Comb to the previous stage, as given in Section 4.2 (Selective Sleeping)
+of the Ph.D. dissertation on an asynchronous MTNCL MSP430 microcontroller,
+benchmarked against the synchronous openMSP430.
+
+::
+
+    slp(i)  = NOT SEL(i) + slp_in
+    Ko_Comb = PROD Ko(i) + SUM TH22(SEL(i), Ko(i))
+
+Ko(i) = 1 is RFD and 0 is RFN. Bit vectors list pipeline 0 first, so
+SEL = 10 selects pipeline 0 only. The TH22 terms are th22s_1 gates without
+hysteresis.
+
+1.1 Build state
+---------------
+
+The parts of the library built so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Part
+     - State
+   * - row template
+     - built, with the template readback test
+   * - device-stack PCells
+     - built
+   * - iso0_1, slpgen_1
+     - built, 7 sites (3.36 um, 11.19 um2). The drc, abutment, lvs, pex,
+       lef and original checks of ``signoff`` pass for both.
+   * - th22s_1, lsh_1
+     - not built yet
+   * - characteriser, Liberty
+     - not built yet
+   * - SS controller, testbed, place-and-route flow
+     - not built yet
+   * - block benches, faults
+     - not built yet
+
+2. Findings of the plan's review
+================================
+
+The plan was reviewed once before design work. Each finding is listed below
+with its severity, the fix or the reason for none, and the test or run that
+covers it. The last column states whether that test or run is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - A core sized from 50 % utilisation is 5 rows high, but a column of
+       8 lsh_1 needs 8 rows and the met4 supply straps need a core at
+       least 28.7 um wide. The platform PDN script does not connect VDDL.
+     - high
+     - The core is sized from the lsh columns and the power grid. The block
+       has its own PDN script that connects VDDL and keeps the VDDL straps
+       clear of met4 supply stripes. Utilisation is reported.
+     - floorplan test, place and route of both blocks in CI
+     - not built yet
+   * - 2
+     - Platform gates (and2_1, or2_1) named as cells of the library
+       configuration are simulated and looked up in a Liberty that lacks
+       them, and the run fails.
+     - high
+     - The library's routed check uses a testbed of library cells, tap and
+       fill only. The controller is judged by a separate analog configuration,
+       whose schematic includes the kit netlists.
+     - ``signoff run`` of the library and of the controller in CI
+     - The library configuration names only iso0_1 and slpgen_1 as cells.
+       Testbed, controller configuration and CI are not built yet.
+   * - 3
+     - The first width goals were below what the contacted-gate pitch, the
+       lvt spacing rules (lvtn.3b, lvtn.9) and the diffusion edge margin
+       allow.
+     - high
+     - Widths counted from those rules are the widths to beat: th22s_1 9,
+       slpgen_1 6, iso0_1 6 and lsh_1 12 sites.
+     - template readback test (width in whole sites), area columns of
+       doc/comparison.rst
+     - Readback test built. doc/comparison.rst not written yet. iso0_1
+       and slpgen_1 are drawn at 7 sites, an open item (Section 4).
+   * - 4
+     - The flow's default port buffering and repair steps add or swap
+       platform cells that have no kit netlist, so LVS of the block cannot
+       run.
+     - medium
+     - DONT_BUFFER_PORTS = 1, set_dont_touch on every instance and net
+       before any repair, tie and repair steps skipped.
+     - test holding the masters of each 6_final.odb to the allowed list
+     - not built yet
+   * - 5
+     - Sign-off and the characteriser were said to drive A of lsh_1 to
+       different levels. Sign-off drives an input to the supply named by
+       its related_power_pin, so this holds only without that attribute.
+     - medium, partly refuted
+     - lsh_1's Liberty carries related_power_pin VDDL on A, and the
+       configuration states levels.A = [0, "vddl"] as well.
+     - arcs check at tt and ss
+     - not built yet
+   * - 6
+     - VDDL up before VPWR forward-biases the input pfet of each lsh_1 into
+       the VPWR nwell. VPWR up first leaves the unpowered shifters in random
+       states, so an awake pipeline can show q_t = q_f = 1.
+     - medium
+     - VPWR rises before VDDL and falls after it. rst and slp_in are held
+       high until VDDL is stable, so the clamps hold NULL.
+     - power_up bench at tt, ss and ff
+     - not built yet
+   * - 7
+     - With DATA1 on the pipeline rails q_f is 0 whether its clamp works or
+       not, so the NULL-path bench proved one clamp only.
+     - medium
+     - The bench drives DATA0 and then DATA1, so each rail is high once
+       while awake and must fall while slept.
+     - null_path bench, fault "one rail unclamped"
+     - not built yet
+   * - 8
+     - Release 2 with 7 x 7 tables in all side states and all ordered
+       input pair runs 71 to 90 minutes of CI against a 60-minute budget.
+     - high
+     - 5 x 5 tables, one probe per side state with only the slowest swept,
+       and each of the 512 input combinations applied once. Release 1
+       measures each budget line.
+     - CI time recorded in the README for each release
+     - not built yet
+   * - 9
+     - The Ko and sleep paths exceed equation (3) of the dissertation, and
+       the delay benches had no limits.
+     - medium
+     - doc/comparison.rst states both overheads against equations (3) and
+       (4). The delay benches carry limits from the Liberty path sums at tt
+       and ss.
+     - sleep_fanout and ko_path benches
+     - not built yet
+   * - 10
+     - The installed sky130hs.lyt streams routing to layers 3/0, 5/0 and so
+       on, so DRC of the routed GDS passes while LVS fails.
+     - high
+     - The flow uses a platform copy whose .lyt takes the sky130hd LEF/DEF
+       section. Block pins are copied from the pin to the drawing datatype.
+     - test that each routed GDS holds its routing on met1 to met5 drawing
+       layers, lvs of both blocks
+     - not built yet
+   * - 11
+     - A 30 um core snaps to 26.64 um of rows, and pdngen stops with
+       PDN-0185 because the met5 straps need 28.8 um.
+     - high
+     - The core is at least 28.8 um in both directions, or the block's
+       PDN script uses straps that fit.
+     - floorplan test, place and route of both blocks in CI
+     - not built yet
+
+3. Cases of the second review
+=============================
+
+A second review of the plan raised two cases in which the block computes
+both equations correctly and still fails, because of where SEL comes from
+and when it moves. The block model test, which applies each SEL, Ko and
+slp_in combination once and compares the settled outputs, cannot see
+either of them. Case 1 is a loop outside the block and case 2 is an order
+of events.
+
+3.1 Cases and rules
+-------------------
+
+The two cases are listed below with the rule that fixes each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 18 24 20
+
+   * - Case
+     - Holds for the plan
+     - Consequence
+     - Rule
+     - Test
+   * - 1. SEL(i) comes from the first stage of pipeline i, which slp(i)
+       sleeps. At power-up slp_in = 1 sets slp(i) = 1, the stage is NULL and
+       SEL(i) = 0. After slp_in falls, slp(i) = NOT 0 + 0 = 1.
+     - Yes. The plan only says that sel_l comes from the pipelines' first
+       stage. Section 4.2 of the dissertation requires the selection logic
+       to be active whenever any block is used, and the plan does not carry
+       that rule.
+     - Pipeline i never wakes. Its q rails stay clamped to NULL and
+       Ko_Comb stays RFD, so the stage stalls at its first DATA wavefront.
+       The same holds when SEL comes from another pipeline's slept stage.
+     - Every sel_l(i) is driven by a shared stage that is slept by slp_in
+       only, never by any slp(i).
+     - Block test that closes the loop from slp to sel_l through a model
+       of the selecting stage (NULL while slept), runs power-up and two
+       DATA cycles, and requires each requested pipeline to wake. It also
+       runs with the stage slept by slp(i), where it must fail. Not built
+       yet.
+   * - 2. SEL = 11, both pipelines at DATA (Ko = 00, Ko_Comb = 0), then
+       slp_in rises. Pipeline 0 reaches NULL first, so Ko = 10 while SEL is
+       still 11. TH22(SEL(0), Ko(0)) = 1 gives Ko_Comb = 1 while pipeline 1
+       is RFN. When SEL falls, Ko_Comb returns to 0 until pipeline 1 is
+       NULL.
+     - Yes. With SEL held at 11 the equation reduces to Ko(0) + Ko(1),
+       so the plan's statement that Ko_Comb rises to RFD only when every
+       pipeline is RFD is true only once SEL is 00. The same race occurs
+       on wake when the SEL bits arrive one at a time.
+     - The previous stage sees RFD while pipeline 1 still holds DATA, then
+       RFN and RFD again within one NULL phase. A false handshake lets it
+       send the next wavefront before pipeline 1 is NULL.
+     - At sel_l each SEL(i) returns to 0 before Ko of any selected
+       pipeline rises, and each SEL(i) reaches its value before Ko of any
+       selected pipeline falls. The shared selecting stage of case 1
+       guarantees it when its path from slp_in through its sleep and lsh_1
+       to sel_l is shorter than the path from slp_in through slpgen_1, the
+       fastest selected pipeline, its completion and its Ko lsh_1, and when
+       its SEL bits all reach sel_l before that pipeline completes a DATA
+       wavefront. These paths start at the same slp_in edge, so this is a
+       timing rule of the ports, to be stated in the datasheet.
+     - Sequence test on the block model and the routed netlist with
+       SEL = 11 and unequal pipeline delays in both orders. SEL at 00
+       before either Ko rises must give exactly one Ko_Comb edge, and SEL
+       falling after the first Ko must show the pulse. The wake is tested
+       with the SEL bits arriving one at a time and together. Not built
+       yet.
+
+3.2 Study
+---------
+
+Both cases were stepped through by ``doc/studies/second_review_cases.py``,
+which needs only the Python standard library and is deterministic. It
+evaluates both equations with the TH22 terms as plain ANDs. For case 1 it
+closes the loop: the selecting stage outputs SEL(i) = 0 while it is slept
+and otherwise the requested select value, and slp and SEL are iterated
+until neither moves. A slept pipeline is taken as RFD and an awake one as
+RFN while slp_in is low. For case 2 it applies events in time
+order with unequal delays and prints the product, the TH22 terms and
+Ko_Comb after each event.
+
+The results of ``python3 doc/studies/second_review_cases.py`` are
+summarised below. The script prints "case 1: holds" and "case 2: holds".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - Case
+     - SEL source or event sequence
+     - Result
+   * - 1
+     - pipeline's own first stage, slept by slp(i)
+     - never wakes
+   * - 1
+     - first stage of pipeline 0, slept by slp(0)
+     - never wakes
+   * - 1
+     - shared stage, slept by slp_in
+     - wakes
+   * - 2
+     - NULL, SEL = 11, pipeline 0 first, SEL falls between
+     - false RFD at t = 2, 3 edges
+   * - 2
+     - NULL, SEL = 11, pipeline 1 first, SEL falls between
+     - false RFD at t = 2, 3 edges
+   * - 2
+     - NULL, SEL = 11, SEL falls after both pipelines
+     - false RFD at t = 2, 1 edge
+   * - 2
+     - NULL, SEL = 11, SEL falls before either Ko (rule met)
+     - correct, 1 edge
+   * - 2
+     - NULL, SEL = 10, SEL falls after Ko(0)
+     - correct, 1 edge
+   * - 2
+     - DATA, SEL rises to 11 one bit at a time
+     - false RFN at t = 3, 3 edges
+   * - 2
+     - DATA, SEL rises to 11 together (rule met)
+     - correct, 1 edge
+
+In case 1 the own-stage loop gives SEL = 00 and slp = 11 at each step
+after power-up with the request at 10 and then 11, and Ko_Comb stays 1.
+The stated sequence of case 2 (pipeline 0 reaches NULL at t = 2, SEL falls
+at t = 3, pipeline 1 reaches NULL at t = 5) gives the trace below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 10 10 12 12 12 12
+
+   * - t
+     - Event
+     - SEL
+     - Ko
+     - Product
+     - TH22
+     - Ko_Comb
+     - Expected
+   * - 0
+     - slp_in rises
+     - 11
+     - 00
+     - 0
+     - 00
+     - 0
+     - 0
+   * - 2
+     - Ko(0) rises
+     - 11
+     - 10
+     - 0
+     - 10
+     - 1
+     - 0
+   * - 3
+     - SEL falls
+     - 00
+     - 10
+     - 0
+     - 00
+     - 0
+     - 0
+   * - 5
+     - Ko(1) rises
+     - 00
+     - 11
+     - 1
+     - 00
+     - 1
+     - 1
+
+4. Open items
+=============
+
+The items below stay open until the work named in the last column is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - State
+     - Closes when
+   * - iso0_1 and slpgen_1 width
+     - Drawn at 7 sites (3.36 um) against 6 counted from the rules. In one
+       diffusion strip the inverted input (net AN) would cross the column
+       of the input pin, so each cell uses two strips, the input inverter
+       and then the NOR (iso0_1) or NAND (slpgen_1).
+     - a 6-site layout passes sign-off, or the rule count is revised
+   * - SEL source rule (case 1)
+     - rule stated, block not built
+     - the loop test of Section 3.1 passes and fails as required
+   * - SEL and Ko order rule (case 2)
+     - rule stated, block not built
+     - the sequence test of Section 3.1 passes and fails as required
