@@ -36,8 +36,10 @@ The parts of the library built so far are listed below.
    * - device-stack PCells
      - built
    * - iso0_1, slpgen_1
-     - built, 7 sites (3.36 um, 11.19 um2). The drc, abutment, lvs, pex,
-       lef and original checks of ``signoff`` pass for both.
+     - built, 6 sites (2.88 um) as read back by ``python -m
+       paddock.readback``, 9.59 um2 as the area figure of ``signoff run
+       signoff/paddock.toml``. The drc, abutment, lvs, pex, lef and original
+       checks of that run pass for both.
    * - th22s_1, lsh_1
      - not built yet
    * - characteriser, Liberty
@@ -94,8 +96,8 @@ covers it. The last column states whether that test or run is built.
        slpgen_1 6, iso0_1 6 and lsh_1 12 sites.
      - template readback test (width in whole sites), area columns of
        doc/comparison.rst
-     - Readback test built. doc/comparison.rst not written yet. iso0_1
-       and slpgen_1 are drawn at 7 sites, an open item (Section 4).
+     - Readback test built, and it reads 6 sites back for iso0_1 and
+       slpgen_1, the widths counted. doc/comparison.rst not written yet.
    * - 4
      - The flow's default port buffering and repair steps add or swap
        platform cells that have no kit netlist, so LVS of the block cannot
@@ -353,12 +355,6 @@ built.
    * - Item
      - State
      - Closes when
-   * - iso0_1 and slpgen_1 width
-     - Drawn at 7 sites (3.36 um) against 6 counted from the rules. In one
-       diffusion strip the inverted input (net AN) would cross the column
-       of the input pin, so each cell uses two strips, the input inverter
-       and then the NOR (iso0_1) or NAND (slpgen_1).
-     - a 6-site layout passes sign-off, or the rule count is revised
    * - SEL source rule (case 1)
      - rule stated, block not built
      - the loop test of Section 3.1 passes and fails as required

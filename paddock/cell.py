@@ -9,7 +9,7 @@ import klayout.db as db
 
 from paddock import rules, schematic, template
 from paddock.layers import layer
-from paddock.stack import StackGeometry, nm
+from paddock.stack import StackGeometry, nm, strip_box
 
 LIBRARY = "paddock"
 
@@ -17,8 +17,9 @@ LIBRARY = "paddock"
 class PlacedStack:
     """A stack's geometry moved to its place in the cell."""
 
-    def __init__(self, geometry, x, y):
+    def __init__(self, geometry, x, y, li_ends=None):
         self.geometry = geometry
+        self.li_ends = li_ends or [0] * len(geometry.nodes)
         self.x = x
         self.y = y
         self.nodes = [round(x + node, 4) for node in geometry.nodes]
@@ -32,9 +33,8 @@ class PlacedStack:
         self.right = round(x + geometry.width, 4)
 
     def strip(self, node):
-        """x extent of the li1 strip over a contact column."""
-        half = rules.LICON / 2 + rules.LI_AROUND_LICON
-        return self.nodes[node] - half, self.nodes[node] + half
+        """Box (x1, y1, x2, y2) of the li1 strip over a contact column."""
+        return strip_box(self.nodes[node], self.contact_bottom, self.contact_top, self.li_ends[node])
 
 
 class RowCell(db.PCellDeclarationHelper):
@@ -56,7 +56,7 @@ class RowCell(db.PCellDeclarationHelper):
     def text(self, name, label, x, y):
         self.cell.shapes(layer(self.layout, name)).insert(db.Text(label, db.Trans(nm(x), nm(y))))
 
-    def stack(self, kind, vt, devices, contacts, x, y, gaps=None):
+    def stack(self, kind, vt, devices, contacts, x, y, gaps=None, li_ends=None):
         """Places one stack of the named schematic devices, left to right."""
         sizes = [self.devices[name] for name in devices]
         widths = {device.w for device in sizes}
@@ -69,10 +69,11 @@ class RowCell(db.PCellDeclarationHelper):
             "lengths": ["%g" % value for value in lengths],
             "contacts": ["%d" % flag for flag in contacts],
             "gaps": ["%g" % (value or 0) for value in gaps] if gaps else [],
+            "li_ends": ["%d" % flag for flag in li_ends] if li_ends else [],
         }
         variant = self.layout.create_cell("mos_stack", LIBRARY, params)
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(nm(x), nm(y))))
-        return PlacedStack(geometry, x, y)
+        return PlacedStack(geometry, x, y, li_ends)
 
     def pin(self, name, x1, y1, x2, y2):
         """A signal pin on li1, labelled at its centre."""

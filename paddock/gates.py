@@ -2,34 +2,40 @@
 # gates.py   layout of a two-input gate with one inverted input
 # ---------------------------------------------------------------------------
 #
-# Two diffusion strips. The left one is the input inverter (A to AN), the
-# right one a NOR or NAND of AN and the second input, with its output X on
-# the middle node of the parallel pair. The series pair's middle node is
-# left uncontacted, so the X wire runs over it to the far contact along
-# the top (NOR) or bottom (NAND) of the cell.
+# One diffusion strip per side with three gate columns: the input inverter
+# (A to AN), then the AN and second-input gates of a NOR or NAND. The
+# output X sits on the middle node of the parallel pair. The series pair's
+# middle node is left uncontacted, so the X wire runs over it to the far
+# contact along the top (NOR) or bottom (NAND) of the cell.
+#
+# AN crosses the A column in the channel on the lower row, and the A pin
+# rises from the upper row over the A pfet's gate, between its contacts.
 
 from paddock import rules, template
 from paddock.cell import RowCell, sites_for
 from paddock.stack import StackGeometry
 
+HALF = rules.LI_WIDTH / 2
+OVER = rules.LI_AROUND_LICON
+
 # ---------------------------------------------------------------- vertical plan
-# Input pins sit in the channel between the diffusions on met1 tracks 3
-# and 4, so every pin has two access points on one li1 track.
+N_TOP = 1.08
+AN_LICON_Y = round(N_TOP + rules.POLY_LICON_TO_DIFF, 3)
+A_LICON_Y = round(AN_LICON_Y + rules.LICON + rules.LI_SPACE, 3)
+SECOND_LICON_Y = 1.40
+P_BOTTOM = 2.02
 PIN_Y = (template.track(template.MET1_Y, 3) - rules.MCON / 2,
          template.track(template.MET1_Y, 4) + rules.MCON / 2)
-N_TOP = 1.10
-P_BOTTOM = 1.84
-POLY_LICON_Y = 1.38
-NPC_Y = (POLY_LICON_Y - 0.15, POLY_LICON_Y + rules.LICON + 0.15)
-RAIL_LI = rules.LI_WIDTH / 2
-TOP_BAND = (template.ROW_HEIGHT - RAIL_LI - rules.LI_SPACE - rules.LI_WIDTH,
-            template.ROW_HEIGHT - RAIL_LI - rules.LI_SPACE)
-BOTTOM_BAND = (RAIL_LI + rules.LI_SPACE, RAIL_LI + rules.LI_SPACE + rules.LI_WIDTH)
+A_PIN_TOP = template.track(template.MET1_Y, 7) + rules.MCON / 2
+NPC_Y = (AN_LICON_Y - rules.NPC_AROUND_LICON, A_LICON_Y + rules.LICON + rules.NPC_AROUND_LICON)
+TOP_BAND = (template.ROW_HEIGHT - HALF - rules.LI_SPACE - rules.LI_WIDTH,
+            template.ROW_HEIGHT - HALF - rules.LI_SPACE)
+BOTTOM_BAND = (HALF + rules.LI_SPACE, HALF + rules.LI_SPACE + rules.LI_WIDTH)
 
-# ---------------------------------------------------------------- horizontal plan
-INPUT_TRACK = 0
-OUTPUT_TRACK = 4
-SECOND_TRACK = 5
+# ---------------------------------------------------------------- li1 tracks of the pins
+INPUT_TRACK = 1
+SECOND_TRACK = 4
+OUTPUT_TRACK = 5
 
 
 class InvertedInputGate(RowCell):
@@ -38,97 +44,99 @@ class InvertedInputGate(RowCell):
     INPUT = "A"
     SECOND = None
     OUTPUT = "X"
-    INVERTER = ()          # (nfet, pfet) of A to AN
-    PAIR_N = ()            # nfets under the AN and second-input gates
-    PAIR_P = ()            # pfets under the same gates
+    DEVICES_N = ()         # nfets under the A, AN and second-input gates
+    DEVICES_P = ()         # pfets under the same gates
     PARALLEL = None        # "n" for a NOR, "p" for a NAND
 
     def draw(self):
-        half = rules.LI_WIDTH / 2
-        w_n = self.devices[self.INVERTER[0]].w
-        w_p = self.devices[self.INVERTER[1]].w
-        n_bottom = round(N_TOP - w_n, 4)
+        w_n = self.devices[self.DEVICES_N[0]].w
         pitch = 2 * rules.LICON_TO_GATE + rules.LICON
+        lengths = [self.devices[name].l for name in self.DEVICES_N]
 
         # ---------------------------------------------------------- stacks
-        inverter = StackGeometry([self.devices[self.INVERTER[0]].l], [1, 1], w_n)
-        pair = StackGeometry([self.devices[name].l for name in self.PAIR_N], [1, 1, 1], w_n)
-        x_pair = round(template.track(template.LI1_X, OUTPUT_TRACK) - pair.nodes[1], 4)
-        x_inverter = round(x_pair - rules.DIFF_SPACE - inverter.width, 4)
-        if x_inverter < rules.DIFF_TO_CELL_EDGE - 1e-9:
-            raise ValueError("%s: inverter strip falls off the cell's left edge" % self.NAME)
-        width = sites_for(x_pair + pair.width + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
+        shape = StackGeometry(lengths, [1, 1, 1, 1], w_n)
+        left, right = shape.gates[0]
+        x = round(template.track(template.LI1_X, INPUT_TRACK) - (left + right) / 2, 4)
+        if x < rules.DIFF_TO_CELL_EDGE - 1e-9:
+            raise ValueError("%s: the strip falls off the cell's left edge" % self.NAME)
+        width = sites_for(x + shape.width + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
 
-        series = [1, 0, 1]
-        n_contacts = [1, 1, 1] if self.PARALLEL == "n" else series
-        p_contacts = [1, 1, 1] if self.PARALLEL == "p" else series
-        inv_n = self.stack("nfet", "lvt", [self.INVERTER[0]], [1, 1], x_inverter, n_bottom)
-        inv_p = self.stack("pfet", "lvt", [self.INVERTER[1]], [1, 1], x_inverter, P_BOTTOM)
-        pair_n = self.stack("nfet", "lvt", list(self.PAIR_N), n_contacts, x_pair, n_bottom, gaps=[pitch])
-        pair_p = self.stack("pfet", "lvt", list(self.PAIR_P), p_contacts, x_pair, P_BOTTOM, gaps=[pitch])
+        parallel, series = [1, 1, 1, 1], [1, 1, 0, 1]
+        ends = [1, 1, 0, 0]
+        n = self.stack("nfet", "lvt", list(self.DEVICES_N), parallel if self.PARALLEL == "n" else series,
+                       x, round(N_TOP - w_n, 4), gaps=[pitch, pitch], li_ends=ends)
+        p = self.stack("pfet", "lvt", list(self.DEVICES_P), parallel if self.PARALLEL == "p" else series,
+                       x, P_BOTTOM, gaps=[pitch, pitch], li_ends=ends)
 
         self.template(width)
 
         # ---------------------------------------------------------- gate poly across the channel
-        for stack_n in (inv_n, pair_n):
-            for left, right in stack_n.gates:
-                self.box("poly.drawing", left, stack_n.top, right, P_BOTTOM)
+        for left, right in n.gates:
+            self.box("poly.drawing", left, n.top, right, p.bottom)
 
         # ---------------------------------------------------------- supplies
-        ground = [(inv_n, 0), (pair_n, 0)] + ([(pair_n, 2)] if self.PARALLEL == "n" else [])
-        power = [(inv_p, 0), (pair_p, 0)] + ([(pair_p, 2)] if self.PARALLEL == "p" else [])
-        for stack, node in ground:
-            left, right = stack.strip(node)
-            self.box("li1.drawing", left, 0, right, stack.contact_bottom)
-        for stack, node in power:
-            left, right = stack.strip(node)
-            self.box("li1.drawing", left, stack.contact_top, right, template.ROW_HEIGHT)
+        ground = [1, 3] if self.PARALLEL == "n" else [1]
+        power = [1, 3] if self.PARALLEL == "p" else [1]
+        for node in ground:
+            x1, y1, x2, y2 = n.strip(node)
+            self.box("li1.drawing", x1, 0, x2, y1)
+        for node in power:
+            x1, y1, x2, y2 = p.strip(node)
+            self.box("li1.drawing", x1, y2, x2, template.ROW_HEIGHT)
 
-        # ---------------------------------------------------------- AN from the inverter to the pair
-        an_x = inv_n.nodes[1]
-        self.box("li1.drawing", an_x - half, inv_n.contact_top, an_x + half, inv_p.contact_bottom)
-        gate = pair_n.gates[0]
-        licon = (gate[0] - rules.POLY_AROUND_LICON - rules.LICON, gate[0] - rules.POLY_AROUND_LICON)
-        self.poly_contact(licon, gate)
-        self.box("li1.drawing", an_x - half, POLY_LICON_Y - rules.LI_AROUND_LICON,
-                 licon[1] + rules.LI_AROUND_LICON, POLY_LICON_Y + rules.LICON + rules.LI_AROUND_LICON)
+        # ---------------------------------------------------------- AN, lower channel row
+        an = n.nodes[0]
+        self.box("li1.drawing", an - HALF, n.strip(0)[3], an + HALF, p.strip(0)[1])
+        gate = n.gates[1]
+        licon = (gate[0] + rules.POLY_AROUND_LICON, gate[0] + rules.POLY_AROUND_LICON + rules.LICON)
+        self.poly_contact(licon, AN_LICON_Y, gate)
+        self.box("li1.drawing", an - HALF, AN_LICON_Y, licon[1] + OVER, AN_LICON_Y + rules.LICON)
 
-        # ---------------------------------------------------------- input pin
+        # ---------------------------------------------------------- A, upper channel row and over its pfet
         track = template.track(template.LI1_X, INPUT_TRACK)
-        gate = inv_n.gates[0]
-        licon = (gate[0] - rules.POLY_AROUND_LICON - rules.LICON, gate[0] - rules.POLY_AROUND_LICON)
-        self.poly_contact(licon, gate)
-        self.box("li1.drawing", track - half, PIN_Y[0], licon[1] + rules.LI_AROUND_LICON, PIN_Y[1])
-        self.pin(self.INPUT, track - half, PIN_Y[0], track + half, PIN_Y[1])
+        left = an + HALF + rules.LI_SPACE + OVER
+        licon = (left, left + rules.LICON)
+        self.poly_contact(licon, A_LICON_Y, n.gates[0])
+        self.box("li1.drawing", licon[0] - OVER, A_LICON_Y, licon[1] + OVER, A_LICON_Y + rules.LICON)
+        self.box("li1.drawing", track - HALF, A_LICON_Y, track + HALF, A_PIN_TOP)
+        self.pin(self.INPUT, track - HALF, A_LICON_Y, track + HALF, A_PIN_TOP)
 
-        # ---------------------------------------------------------- second input pin
+        # ---------------------------------------------------------- second input
         track = template.track(template.LI1_X, SECOND_TRACK)
-        gate = pair_n.gates[1]
         licon = (track - rules.LICON / 2, track + rules.LICON / 2)
-        self.poly_contact(licon, gate)
-        self.box("li1.drawing", licon[0] - rules.LI_AROUND_LICON, PIN_Y[0], track + half, PIN_Y[1])
-        self.pin(self.SECOND, track - half, PIN_Y[0], track + half, PIN_Y[1])
+        self.poly_contact(licon, SECOND_LICON_Y, n.gates[2])
+        self.box("li1.drawing", track - HALF, PIN_Y[0], track + HALF, PIN_Y[1])
+        self.pin(self.SECOND, track - HALF, PIN_Y[0], track + HALF, PIN_Y[1])
 
         # ---------------------------------------------------------- output
-        x = pair_n.nodes[1]
-        far_left, far_right = pair_n.strip(2)
+        riser = n.strip(2)[2]
+        track = template.track(template.LI1_X, OUTPUT_TRACK)
         if self.PARALLEL == "n":
-            low, high = pair_n.contact_bottom, TOP_BAND[1]
-            self.box("li1.drawing", x - half, TOP_BAND[0], far_right, TOP_BAND[1])
-            self.box("li1.drawing", far_left, pair_p.contact_top, far_right, TOP_BAND[1])
+            near, far, band = n, p, TOP_BAND
+            low, high = near.strip(2)[3], band[1]
+            pin = (PIN_Y[0], band[1])
+            x1, y1, x2, y2 = far.strip(3)
+            reach = (y1, band[1])
         else:
-            low, high = BOTTOM_BAND[0], pair_p.contact_top
-            self.box("li1.drawing", x - half, BOTTOM_BAND[0], far_right, BOTTOM_BAND[1])
-            self.box("li1.drawing", far_left, BOTTOM_BAND[0], far_right, pair_n.contact_bottom)
-        self.box("li1.drawing", x - half, low, x + half, high)
-        self.pin(self.OUTPUT, x - half, low, x + half, high)
+            near, far, band = p, n, BOTTOM_BAND
+            low, high = band[0], near.strip(2)[1]
+            pin = (band[0], PIN_Y[1])
+            x1, y1, x2, y2 = far.strip(3)
+            reach = (band[0], y2)
+        self.box("li1.drawing", x1, reach[0], track - HALF, reach[1])
+        self.box("li1.drawing", riser - rules.LI_WIDTH, low, riser, high)
+        self.box("li1.drawing", riser - rules.LI_WIDTH, band[0], track + HALF, band[1])
+        self.box("li1.drawing", track - HALF, pin[0], track + HALF, pin[1])
+        self.pin(self.OUTPUT, track - HALF, pin[0], track + HALF, pin[1])
 
         # ---------------------------------------------------------- nitride cut over the poly contacts
         self.box("npc.drawing", 0, NPC_Y[0], width, NPC_Y[1])
 
-    def poly_contact(self, licon, gate):
-        """A licon on poly in the channel, with its pad joined to the gate."""
-        y = POLY_LICON_Y
+    def poly_contact(self, licon, y, gate):
+        """A licon on poly in the channel, with a pad joining it to the gate where it sticks out."""
         self.box("licon1.drawing", licon[0], y, licon[1], y + rules.LICON)
-        self.box("poly.drawing", min(licon[0] - rules.POLY_AROUND_LICON, gate[0]), y - rules.POLY_AROUND_LICON_END,
-                 max(licon[1] + rules.POLY_AROUND_LICON, gate[1]), y + rules.LICON + rules.POLY_AROUND_LICON_END)
+        left = min(licon[0] - rules.POLY_AROUND_LICON, gate[0])
+        right = max(licon[1] + rules.POLY_AROUND_LICON, gate[1])
+        if (left, right) != gate:
+            self.box("poly.drawing", left, y - rules.POLY_AROUND_LICON_END,
+                     right, y + rules.LICON + rules.POLY_AROUND_LICON_END)

@@ -10,6 +10,7 @@ from paddock import rules
 from paddock.layers import layer
 
 VT_LAYER = {"lvt": "lvtn.drawing", "hvt": "hvtp.drawing", "std": None}
+GRID = 0.005
 
 
 def nm(value):
@@ -56,13 +57,21 @@ class StackGeometry:
         room = self.w - 2 * rules.LICON_IN_DIFF_END
         count = max(1, int(math.floor((room - rules.LICON) / (rules.LICON + rules.LICON_SPACE) + 1e-9)) + 1)
         span = rules.LICON + (count - 1) * (rules.LICON + rules.LICON_SPACE)
-        bottom = rules.LICON_IN_DIFF_END + (room - span) / 2
+        bottom = rules.LICON_IN_DIFF_END + math.floor((room - span) / 2 / GRID + 1e-6) * GRID
         return [round(bottom + index * (rules.LICON + rules.LICON_SPACE), 4) for index in range(count)]
 
     def contact_span(self):
         """Lowest and highest y of a contact column's licons."""
         rows = self.licon_rows()
-        return rows[0], rows[-1] + rules.LICON
+        return rows[0], round(rows[-1] + rules.LICON, 4)
+
+
+def strip_box(x, bottom, top, end):
+    """li1 over a contact column. Magic wants the li.5 overhang on two
+    opposite sides, so a strip overhangs either its sides or its ends."""
+    overhang = rules.LI_AROUND_LICON
+    half = rules.LICON / 2 + (0 if end else overhang)
+    return (x - half, bottom - (overhang if end else 0), x + half, top + (overhang if end else 0))
 
 
 class MosStack(db.PCellDeclarationHelper):
@@ -76,6 +85,7 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("lengths", self.TypeList, "gate lengths (um)", default=["0.35"])
         self.param("contacts", self.TypeList, "contact flag per node", default=["1", "1"])
         self.param("gaps", self.TypeList, "inner node widths (um), 0 for least", default=[])
+        self.param("li_ends", self.TypeList, "per node, 1 where li1 overhangs the licons at the ends", default=[])
 
     def display_text_impl(self):
         return "%s_%s w=%g x%d" % (self.kind, self.vt, self.w, len(self.lengths))
@@ -98,14 +108,14 @@ class MosStack(db.PCellDeclarationHelper):
                 db.Box(nm(left), nm(-rules.POLY_PAST_DIFF), nm(right), nm(w + rules.POLY_PAST_DIFF)))
 
         bottom, top = shape.contact_span()
-        for x, contacted in zip(shape.nodes, shape.contacts):
+        ends = [int(float(value)) for value in self.li_ends] or [0] * len(shape.nodes)
+        for x, contacted, end in zip(shape.nodes, shape.contacts, ends):
             if not contacted:
                 continue
             for y in shape.licon_rows():
                 shapes("licon1.drawing").insert(
                     db.Box(nm(x - rules.LICON / 2), nm(y), nm(x + rules.LICON / 2), nm(y + rules.LICON)))
-            half = rules.LICON / 2 + rules.LI_AROUND_LICON
-            shapes("li1.drawing").insert(db.Box(nm(x - half), nm(bottom), nm(x + half), nm(top)))
+            shapes("li1.drawing").insert(db.Box(*(nm(value) for value in strip_box(x, bottom, top, end))))
 
         vt = VT_LAYER[self.vt]
         if vt:

@@ -143,7 +143,7 @@ def edge_offset(gds):
 def test_abstract(lef_gds, tmp_path, name):
     macro = parse(write(lef_gds[name], tmp_path, name))
     pins = macro["pins"]
-    assert (macro["SIZE"], macro["SITE"], macro["SYMMETRY"]) == ("3.360 BY 3.330", "unit", "X Y")
+    assert (macro["SIZE"], macro["SITE"], macro["SYMMETRY"]) == ("2.880 BY 3.330", "unit", "X Y")
     assert list(pins) == SIGNALS[name] + ["VGND", "VPWR"]
     assert "VPB" not in pins and "VNB" not in pins
 
@@ -176,7 +176,7 @@ def test_deterministic(lef_gds, tmp_path):
 
 def test_second_label_on_a_net(lef_gds, tmp_path):
     plain = write(lef_gds["iso0_1"], tmp_path).read_text()
-    gds = edited(lef_gds["iso0_1"], tmp_path, add_label("li1.label", "X", 2160, 1700))
+    gds = edited(lef_gds["iso0_1"], tmp_path, add_label("li1.label", "X", 2640, 1500))
     assert write(gds, tmp_path).read_text() == plain
 
 
@@ -196,14 +196,14 @@ def test_label_past_edge_fails(lef_gds, tmp_path):
 
 
 # ---------------------------------------------------------------- refused inputs
-# The Y label sits on the internal li1 strip between the inverter and the
-# pair, so it reaches the pin-name check rather than the shared-net check.
+# The Y label sits on the internal AN wire in the channel, so it reaches
+# the pin-name check rather than the shared-net check.
 EDITS = {
     "no boundary":     (clear_boundary, "no areaid.standardc boundary"),
-    "unknown label":   (add_label("li1.label", "Y", 1400, 1465), "label Y that is not one of its pins"),
+    "unknown label":   (add_label("li1.label", "Y", 1000, 1355), "label Y that is not one of its pins"),
     "unlabelled X":    (drop_label("li1.label", "X"), "no labelled shape for pin X"),
     "unlabelled VGND": (drop_label("met1.label", "VGND"), "no labelled shape for pin VGND"),
-    "shorted labels":  (add_label("li1.label", "A", 2160, 1700), "labels (A and X|X and A) lie on one li1 shape"),
+    "shorted labels":  (add_label("li1.label", "A", 2640, 1500), "labels (A and X|X and A) lie on one li1 shape"),
     "two top cells":   (add_top_cell, "has 2 top cells, not one"),
 }
 

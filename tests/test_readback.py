@@ -77,10 +77,6 @@ def rail(net):
     return lambda box: box.bottom == low
 
 
-def first_pin(box):
-    return box.center().x == nm(template.track(template.LI1_X, 0))
-
-
 def fails(path, words):
     findings = readback.check(path)
     assert any(words in finding for finding in findings), findings
@@ -126,7 +122,7 @@ def test_well_or_implant_edge_moved(built, tmp_path, name, edge, delta):
 
 @pytest.mark.parametrize("delta", (-STEP, STEP))
 def test_pin_off_track(built, tmp_path, delta):
-    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("li1.pin", lambda box: box.moved(delta, 0), first_pin))
+    path = edited(built["iso0_1"], tmp_path / "x.gds", reshape("li1.pin", lambda box: box.moved(delta, 0)))
     fails(path, "off the li1 tracks")
 
 

@@ -9,7 +9,6 @@ class Iso0(InvertedInputGate):
     NAME = "iso0_1"
     PINS = {"A": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}
     SECOND = "SLEEP"
-    INVERTER = ("XMN0", "XMP0")
-    PAIR_N = ("XMN1", "XMN2")
-    PAIR_P = ("XMP1", "XMP2")
+    DEVICES_N = ("XMN0", "XMN1", "XMN2")
+    DEVICES_P = ("XMP0", "XMP1", "XMP2")
     PARALLEL = "n"

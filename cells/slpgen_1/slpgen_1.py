@@ -9,7 +9,6 @@ class Slpgen(InvertedInputGate):
     NAME = "slpgen_1"
     PINS = {"A": "INPUT", "B_N": "INPUT", "X": "OUTPUT"}
     SECOND = "B_N"
-    INVERTER = ("XMN0", "XMP0")
-    PAIR_N = ("XMN1", "XMN2")
-    PAIR_P = ("XMP1", "XMP2")
+    DEVICES_N = ("XMN0", "XMN1", "XMN2")
+    DEVICES_P = ("XMP0", "XMP1", "XMP2")
     PARALLEL = "p"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# second_review_cases.py   steps the SS equations through issue 11's cases
+# second_review_cases.py   steps the SS equations through the second review's cases
 # ---------------------------------------------------------------------------
 #
 # Bit strings list pipeline 0 first, so SEL = 10 selects pipeline 0 only.

@@ -57,13 +57,16 @@ beat.
 
 | cell | function | drawn width | rule count |
 |---|---|---|---|
-| iso0_1 | X = A, forced to 0 while SLEEP | 7 sites (3.36 um) | 6 sites |
-| slpgen_1 | X = A + NOT B_N | 7 sites (3.36 um) | 6 sites |
+| iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
+| slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
 
-Both cells are an input inverter on its own diffusion strip followed by a NOR
-(iso0_1) or NAND (slpgen_1) on a second strip. On one strip the inverter's
-output would have to cross the column of the input pin A, which leaves A a
-single access point. The extra site stands in signoff/pending.
+Both cells are an input inverter followed by a NOR (iso0_1) or NAND
+(slpgen_1) of its output AN and the second input, on one diffusion strip per
+side. AN crosses the inverter's column in the lower row of the channel, and
+the A pin rises from the upper row over the inverter's pfet gate. The
+inverter's gate is 0.40 um long, against 0.35 um elsewhere, to leave room for
+that pin between the pfet's contacts. The widths are read back from the
+generated GDS by `python -m paddock.readback` in `make`.
 
 ## 5. CI time
 
