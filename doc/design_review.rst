@@ -52,7 +52,7 @@ The parts of the library built so far are listed below.
 2. Findings of the plan's review
 ================================
 
-The plan was reviewed once before design work. Each finding is listed below
+Each finding of the plan's review, made before design work, is listed below
 with its severity, the fix or the reason for none, and the test or run that
 covers it. The last column states whether that test or run is built.
 

@@ -46,7 +46,7 @@ The repository is laid out as follows.
 | views/lef/ | committed LEF views, written by paddock.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere) |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, and doc/studies/ with the scripts that made its figures |
 | .ci/run | the CI script |
 
 ## 4. Cells
