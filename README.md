@@ -70,7 +70,17 @@ generated GDS by `python -m paddock.readback` in `make`.
 
 ## 5. CI time
 
-The time of each CI step is recorded below for the run named.
+The times below are from `.ci/run` on a clean clone of commit 47bb40d with an
+empty HOME, once on 8 cores and once held to 2 cores with `taskset -c 0,1`.
+The plan's budget for release 1 is 39 minutes on 2 cores.
 
-| step | time | run |
-|---|---|---|
+| step | 8 cores | 2 cores | budget line of the plan |
+|---|---|---|---|
+| packages (apt) | 5 s | 4 s | install and unit tests, 5 min |
+| unit tests, with the venv set-up | 17 s | 18 s | install and unit tests, 5 min |
+| views (GDS, LEF, readback) | 2 s | 3 s | cells, LEF, extraction, 2 min |
+| `signoff run signoff/paddock.toml` | 11 s | 12 s | signoff run, library, 15 min |
+| whole run | 34 s | 37 s | total, 39 min |
+
+Characterisation, place and route, the model tests and the controller's
+sign-off are not built yet, so their budget lines have no figure.
