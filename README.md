@@ -23,7 +23,9 @@ layout. The [[rebuilt]] check of the sign-off fails while they differ.
 
 ## 2. Tools
 
-The tools below must be on the machine. They are not installed by the project.
+The tools below must be on the machine. They are not installed by the
+project. `.ci/run` installs make, patch, rsync and python3-venv from Debian's
+packages.
 
 | tool | used for |
 |---|---|
@@ -67,6 +69,11 @@ the A pin rises from the upper row over the inverter's pfet gate. The
 inverter's gate is 0.40 um long, against 0.35 um elsewhere, to leave room for
 that pin between the pfet's contacts. The widths are read back from the
 generated GDS by `python -m paddock.readback` in `make`.
+
+Neither cell has a hold-0 network or a sleep pull-up, so every device is
+sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__pfet_01v8_lvt. In iso0_1 SLEEP
+pulls X low through an nfet of the NOR and turns off the series pfet between
+VPWR and X.
 
 ## 5. CI time
 
