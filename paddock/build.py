@@ -45,9 +45,10 @@ def build(name, out, schematic=""):
     register([name])
     layout = db.Layout()
     layout.dbu = 0.001
+    del RowCell.FAILURES[:]
     variant = layout.create_cell(name, LIBRARY, {"schematic": schematic})
-    if variant is None:
-        raise RuntimeError("PCell %s did not build" % name)
+    if variant is None or RowCell.FAILURES:
+        raise RuntimeError("PCell %s did not build: %s" % (name, "; ".join(RowCell.FAILURES) or "no cell"))
     top = layout.create_cell("flat")
     top.copy_tree(variant)
     top.flatten(True)

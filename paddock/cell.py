@@ -42,6 +42,7 @@ class RowCell(db.PCellDeclarationHelper):
 
     NAME = None
     PINS = {}
+    FAILURES = []
     SYMMETRY = "X Y"
 
     def __init__(self):
@@ -108,9 +109,15 @@ class RowCell(db.PCellDeclarationHelper):
         return self.NAME
 
     def produce_impl(self):
-        path = self.schematic or default_schematic(self.NAME)
-        self.devices = schematic.read(path).devices
-        self.draw()
+        # KLayout logs an exception raised here and goes on with a partly
+        # drawn cell, so the failure is kept for the builder to report.
+        try:
+            path = self.schematic or default_schematic(self.NAME)
+            self.devices = schematic.read(path).devices
+            self.draw()
+        except Exception as error:
+            RowCell.FAILURES.append("%s: %s" % (self.NAME, error))
+            raise
 
     def draw(self):
         raise NotImplementedError

@@ -23,7 +23,8 @@ N_TOP = 1.08
 AN_LICON_Y = round(N_TOP + rules.POLY_LICON_TO_DIFF, 3)
 A_LICON_Y = round(AN_LICON_Y + rules.LICON + rules.LI_SPACE, 3)
 SECOND_LICON_Y = 1.40
-P_BOTTOM = 2.02
+P_BOTTOM = round(A_LICON_Y + rules.LICON + rules.POLY_LICON_TO_PDIFF, 3)
+VT_TOP = template.ROW_HEIGHT - rules.VT_TO_CELL_EDGE
 PIN_Y = (template.track(template.MET1_Y, 3) - rules.MCON / 2,
          template.track(template.MET1_Y, 4) + rules.MCON / 2)
 A_PIN_TOP = template.track(template.MET1_Y, 7) + rules.MCON / 2
@@ -60,6 +61,9 @@ class InvertedInputGate(RowCell):
         if x < rules.DIFF_TO_CELL_EDGE - 1e-9:
             raise ValueError("%s: the strip falls off the cell's left edge" % self.NAME)
         width = sites_for(x + shape.width + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
+        w_p = self.devices[self.DEVICES_P[0]].w
+        if P_BOTTOM + w_p + rules.VT_AROUND_GATE > VT_TOP + 1e-9:
+            raise ValueError("%s: pfets %.3f um wide push lvtn past y %.3f" % (self.NAME, w_p, VT_TOP))
 
         parallel, series = [1, 1, 1, 1], [1, 1, 0, 1]
         ends = [1, 1, 0, 0]

@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from paddock import template
+from paddock import gds, template
 from paddock.layers import LAYERS
 
 SUPPLIES = {"VGND": "GROUND", "VPWR": "POWER", "VDDL": "POWER"}
@@ -39,21 +39,20 @@ def _rects(region):
     return sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
 
 
-def read_cell(gds):
+def read_cell(path):
     """Top cell of a flat GDS with its boundary, pins and other metal."""
-    layout = db.Layout()
     try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise LefError("%s can't be read: %s" % (gds, error))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LefError("%s has %d top cells, not one" % (gds, len(tops)))
-    top = tops[0]
+        layout = gds.read(path)
+    except gds.GdsError as error:
+        raise LefError("%s can't be read: %s" % (path, error))
+    try:
+        top = gds.flat_top(layout)
+    except gds.GdsError as error:
+        raise LefError("%s: %s" % (path, error))
     boundary_index = _layer(layout, "areaid.standardc")
     boundary = db.Region(top.begin_shapes_rec(boundary_index)) if boundary_index is not None else db.Region()
     if boundary.is_empty():
-        raise LefError("%s has no %s boundary" % (gds, template.BOUNDARY_LAYER))
+        raise LefError("%s has no %s boundary" % (path, template.BOUNDARY_LAYER))
 
     pins, obstructions = {}, {}
     for metal, drawing, label in METALS:
@@ -92,9 +91,9 @@ def _um(value, dbu):
     return "%.3f" % (value * dbu)
 
 
-def write(gds, out, cell):
+def write(path, out, cell):
     """Writes the LEF of the cell class's layout."""
-    layout, top, boundary, pins, obstructions = read_cell(gds)
+    layout, top, boundary, pins, obstructions = read_cell(path)
     dbu = layout.dbu
     if (boundary.left, boundary.bottom) != (0, 0):
         raise LefError("%s's boundary does not start at the origin" % top.name)

@@ -7,12 +7,9 @@ import sys
 
 import klayout.db as db
 
-from paddock import template
+from paddock import gds, template
 from paddock.layers import LAYERS
 from paddock.stack import nm
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-DBU = 0.001
 
 SUPPLIES = ("VGND", "VPWR")
 VDDL = "VDDL"
@@ -75,20 +72,11 @@ def on_track(tracks, left, right, width):
 
 
 def read(path):
-    """Layout of a GDS file, with its format confirmed from the header."""
+    """Layout of a GDS file. Raises Unreadable."""
     try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise Unreadable("file can't be opened (%s)" % error.strerror)
-    if head != GDS_HEADER:
-        raise Unreadable("file is not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable("GDS can't be read (%s)" % str(error).split(" in Layout.read")[0])
-    return layout
+        return gds.read(path)
+    except gds.GdsError as error:
+        raise Unreadable(str(error))
 
 
 # ---------------------------------------------------------------- template checks
@@ -248,15 +236,11 @@ def taps(shapes):
 # ---------------------------------------------------------------- one file
 def flat_top(layout):
     """The one top cell of a flat layout in nm units, and findings where it isn't."""
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return None, ["GDS holds %d top cells, not one" % len(tops)]
-    top = tops[0]
-    if abs(layout.dbu - DBU) > 1e-9:
-        return top, ["database unit %g um, not %g um" % (layout.dbu, DBU)]
-    if not top.is_leaf():
-        return top, ["%s holds cell instances, not a flat layout" % top.name]
-    return top, []
+    try:
+        return gds.flat_top(layout), []
+    except gds.GdsError as error:
+        tops = layout.top_cells()
+        return (tops[0] if len(tops) == 1 else None), [str(error)]
 
 
 def inspect(path):

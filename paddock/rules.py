@@ -20,6 +20,7 @@ LICON_TO_GATE = 0.055           # licon.11
 POLY_AROUND_LICON = 0.05        # licon.8
 POLY_AROUND_LICON_END = 0.08    # licon.8a
 POLY_LICON_TO_DIFF = 0.19       # licon.14
+POLY_LICON_TO_PDIFF = 0.235     # licon.9 + psdm.5a
 NPC_AROUND_LICON = 0.10         # licon.15
 NPC_WIDTH = 0.27                # npc.1
 LI_WIDTH = 0.17                 # li.1

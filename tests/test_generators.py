@@ -5,6 +5,7 @@
 import pytest
 
 from paddock import rules, schematic
+from paddock.build import build
 from paddock.stack import StackGeometry
 
 
@@ -83,3 +84,26 @@ def test_garbled_schematic_refused(tmp_path, text, words):
 def test_missing_schematic_refused(tmp_path):
     with pytest.raises(FileNotFoundError):
         schematic.read(tmp_path / "none.spice")
+
+
+# ---------------------------------------------------------------- pfet width against the row edge
+def widened(tmp_path, w):
+    text = open("cells/iso0_1/iso0_1.spice").read().replace("w=0.94", "w=%g" % w)
+    path = tmp_path / "iso0_1.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_pfet_width_at_lvtn_limit_builds(tmp_path):
+    build("iso0_1", str(tmp_path / "iso0_1.gds"), widened(tmp_path, 0.945))
+
+
+def test_pfet_width_past_lvtn_limit_refused(tmp_path):
+    with pytest.raises(RuntimeError, match="push lvtn"):
+        build("iso0_1", str(tmp_path / "iso0_1.gds"), widened(tmp_path, 0.95))
+
+
+def test_missing_schematic_stops_the_build(tmp_path):
+    with pytest.raises(RuntimeError, match="did not build"):
+        build("iso0_1", str(tmp_path / "iso0_1.gds"), str(tmp_path / "none.spice"))
+    assert not (tmp_path / "iso0_1.gds").exists()

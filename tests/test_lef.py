@@ -204,7 +204,7 @@ EDITS = {
     "unlabelled X":    (drop_label("li1.label", "X"), "no labelled shape for pin X"),
     "unlabelled VGND": (drop_label("met1.label", "VGND"), "no labelled shape for pin VGND"),
     "shorted labels":  (add_label("li1.label", "A", 2640, 1500), "labels (A and X|X and A) lie on one li1 shape"),
-    "two top cells":   (add_top_cell, "has 2 top cells, not one"),
+    "two top cells":   (add_top_cell, "holds 2 top cells, not one"),
 }
 
 
