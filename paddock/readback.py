@@ -167,11 +167,15 @@ def wells(shapes, width):
     return findings
 
 
+def pin_layers(shapes, layer):
+    """Drawing and pin regions and the labels of one metal."""
+    return (shapes.region(layer + ".drawing").merged(), shapes.region(layer + ".pin").merged(),
+            shapes.texts(layer + ".label"))
+
+
 def signal_pins(shapes, width):
     layer = template.PIN_LAYER
-    drawing = shapes.region(layer + ".drawing").merged()
-    pins = shapes.region(layer + ".pin").merged()
-    labels = shapes.texts(layer + ".label")
+    drawing, pins, labels = pin_layers(shapes, layer)
     findings = []
 
     for text, point in labels:
@@ -197,9 +201,7 @@ def signal_pins(shapes, width):
 def vddl_pins(shapes, width):
     """The level shifter's low supply pin, checked only where one is drawn."""
     layer = template.VDDL_PIN_LAYER
-    drawing = shapes.region(layer + ".drawing").merged()
-    pins = shapes.region(layer + ".pin").merged()
-    labels = shapes.texts(layer + ".label")
+    drawing, pins, labels = pin_layers(shapes, layer)
     if pins.is_empty() and not labels:
         return []
     findings = []
