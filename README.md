@@ -43,7 +43,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, stack PCell, cell PCell base, LEF writer, template readback |
+| paddock/ | the Python package: row template, kit layers, drawing rules, stack PCell, cell PCell base, GDS reading, LEF writer, template readback |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
@@ -77,17 +77,17 @@ VPWR and X.
 
 ## 5. CI time
 
-The times below are from `.ci/run` on a clean clone of commit 47bb40d with an
+The times below are from `.ci/run` on a clean clone of commit 1d964a6 with an
 empty HOME, once on 8 cores and once held to 2 cores with `taskset -c 0,1`.
 The plan's budget for release 1 is 39 minutes on 2 cores.
 
 | step | 8 cores | 2 cores | budget line of the plan |
 |---|---|---|---|
-| packages (apt) | 5 s | 4 s | install and unit tests, 5 min |
-| unit tests, with the venv set-up | 17 s | 18 s | install and unit tests, 5 min |
-| views (GDS, LEF, readback) | 2 s | 3 s | cells, LEF, extraction, 2 min |
-| `signoff run signoff/paddock.toml` | 11 s | 12 s | signoff run, library, 15 min |
-| whole run | 34 s | 37 s | total, 39 min |
+| packages (apt) | 5 s | 6 s | install and unit tests, 5 min |
+| unit tests, with the venv set-up | 18 s | 21 s | install and unit tests, 5 min |
+| views (GDS, LEF, readback) | 2 s | 2 s | cells, LEF, extraction, 2 min |
+| `signoff run signoff/paddock.toml` | 12 s | 14 s | signoff run, library, 15 min |
+| sum of the steps | 37 s | 43 s | total, 39 min |
 
 Characterisation, place and route, the model tests and the controller's
 sign-off are not built yet, so their budget lines have no figure.
