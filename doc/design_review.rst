@@ -169,6 +169,130 @@ covers it. The last column states whether that test or run is built.
      - floorplan test, place and route of both blocks in CI
      - not built yet
 
+2.1 Later findings
+------------------
+
+Findings 12 and 13 come from the second review of the port behaviour, made
+after the first two cells were drawn, and findings 14 to 18 from the review
+of the plan's changes after the first cells, both in the design review of the
+plan. They are listed below in the same form. Section numbers in the Fix
+column are those of the plan, paddock-sleep architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 12
+     - sel_l(i) is taken from the first stage of pipeline i, which slp(i)
+       sleeps. Power-up leaves SEL(i) = 0, so slp(i) = NOT 0 + 0 = 1 after
+       slp_in falls and the pipeline never wakes.
+     - high
+     - Section 1.3 (Ports) requires sel_l to be driven by a selecting stage
+       that every pipeline shares and that is slept by slp_in only.
+     - loop test of Section 3.1 on the block model, and the study of
+       Section 3.2
+     - The study is built and shows the case. The model, the loop test and
+       the block are not built yet.
+   * - 13
+     - SEL = 11 with both pipelines at DATA, then slp_in rises. Pipeline 0
+       reaches NULL first, so Ko_Comb = Ko(0) + Ko(1) = 1 while pipeline 1
+       holds DATA, and Ko_Comb falls again when SEL drops. SEL bits that
+       arrive one at a time on wake give an early RFN.
+     - high
+     - Section 1.3 requires each SEL(i) to return to 0 before Ko of any
+       selected pipeline rises and to reach its new value before Ko of any
+       selected pipeline falls. The datasheet states it as a timing
+       requirement of sel_l.
+     - sequence test of Section 3.1 on the block model and the routed
+       netlist, and the study of Section 3.2
+     - The study is built and shows the case. The model, the sequence test,
+       the block and the datasheet are not built yet.
+   * - 14
+     - At N = 4 the halos of the reference block's 16
+       lpflow_lsbuf_lh_isowell_tap_1 and 8 lpflow_inputiso0p_1 with their
+       taps cut about 2,100 um2 of rows, more than the 1,373 um2 core that
+       its 824 um2 of cells make at 60 % utilisation. The flow also refuses
+       CORE_UTILIZATION together with CORE_AREA.
+     - high
+     - The reference core is sized from the halo'd macro columns plus its
+       hs gates at the controller's utilisation. CORE_AREA is computed by
+       the floorplan script, and both utilisations are reported side by
+       side (Section 7.6).
+     - release-2 reference flow and its floorplan test
+     - not built yet
+   * - 15
+     - The release-2 budget sums to exactly 60 minutes, and the reference
+       block adds a third place and route, a third sign-off configuration
+       and ngspice runs of the kit's netlists, none of them budgeted. That
+       gives about 73 minutes on 2 cores.
+     - high
+     - Release 1 measures a probe of the reference. If the sum passes 60
+       minutes on 2 cores, the reference is built by its own make target
+       outside CI, and the comparison names its run (Section 8).
+     - CI times recorded in the README for release 1, and the reference
+       probe's times
+     - The README records the times of the steps built so far. The
+       reference probe and its times are not built yet.
+   * - 16
+     - The rule that every device gated by a data input stays lvt put the
+       hold-0 pfets of th22s_1 (gated by A and B) on lvt, against the
+       specification's pfet_01v8_hvt for the hold-0 network. The same holds
+       in th12s_1, th23s_1 and th22s_2.
+     - medium
+     - Section 3 (Devices) states the hold-0 network as pfet_01v8_hvt,
+       although its gates are data inputs. The cell generator draws the
+       threshold layer (lvtn, hvtp or none) over each gate from the
+       device's model in the schematic, so the hold-0 devices of th22s_1
+       take their threshold from the same source as their sizes.
+     - device list of each cell's datasheet entry, and lvs of each cell
+       against its schematic
+     - The generator change is built, with unit tests that build iso0_1
+       with its pfets as pfet_01v8_hvt, pfet_01v8 and pfet_01v8_lvt and
+       read the threshold layer back. th22s_1 and the datasheet are not
+       built yet.
+   * - 17
+     - iso0_1 drawn as a SLEEP inverter, NAND2 and output inverter holds
+       X = 0 while slept, so its lvt output pfet is off across 1.8 V. That
+       costs about 2 nA at tt, half the 3,987 pA that the bench of Section 11
+       measured with two such pfets off, against 322 pA for the first
+       drawing in the NULL state on the same bench.
+       Keeping the NOR with an hvt SLEEP pfet costs 0.74 um of lvt-to-hvt
+       spacing (lvtn.9), 7 sites instead of 6.
+     - medium
+     - The output stage is no longer a rule. Each of iso0_1 and slpgen_1 is
+       chosen by a study of candidates against delay, width and slept
+       leakage. A path through an off lvt device that remains while slept is
+       cut by a series sleep device where the width allows, or listed with
+       its leakage (Section 3). The widths of Section 4.1 are recounted from
+       the chosen topology.
+     - candidate study, and the comparison with the kit after the
+       characteriser
+     - The candidate study is not built yet. The present iso0_1 is the
+       first drawing, which drives X through two series lvt pfets with no
+       output stage and uses lvt for every device. The characteriser and
+       the comparison are not built yet.
+   * - 18
+     - The race of finding 13 is decided at the inputs of th22s_1, after
+       both lsh_1 cells, but the stated condition ended the SEL path at
+       sel_l while it carried the Ko path through its shifter. A selecting
+       stage that met it by less than one lsh_1 delay still delivered SEL
+       late and gave the false RFD of finding 13, worst at ss with VDDL at
+       1.08 V.
+     - medium
+     - Section 1.3 states t(slp_in to sel_l) + t(lsh_1, SEL edge) <
+       t(slpgen_1) + t(aobuf_4) + t(slp to ko_l) + t(lsh_1, Ko edge), with
+       the shifter terms from the ss Liberty.
+     - sequence test of Section 3.1, and the timing requirement of sel_l
+       in the datasheet
+     - The sequence test, the datasheet, lsh_1 and its Liberty are not
+       built yet.
+
 3. Cases of the second review
 =============================
 
@@ -225,9 +349,10 @@ The two cases are listed below with the rule that fixes each.
      - At sel_l each SEL(i) returns to 0 before Ko of any selected
        pipeline rises, and each SEL(i) reaches its value before Ko of any
        selected pipeline falls. The shared selecting stage of case 1
-       guarantees it when its path from slp_in through its sleep and lsh_1
-       to sel_l is shorter than the path from slp_in through slpgen_1, the
-       fastest selected pipeline, its completion and its Ko lsh_1, and when
+       guarantees it when its path from slp_in to sel_l plus the SEL
+       lsh_1 is shorter than the path from slp_in through slpgen_1, the
+       fastest selected pipeline, its completion and its Ko lsh_1 (finding
+       18 of Section 2.1), both ending at the inputs of th22s_1, and when
        its SEL bits all reach sel_l before that pipeline completes a DATA
        wavefront. These paths start at the same slp_in edge, so this is a
        timing rule of the ports, to be stated in the datasheet.

@@ -16,16 +16,25 @@ from paddock.stack import MosStack
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+class BuildError(RuntimeError):
+    pass
+
+
 def cell_class(name):
     """The RowCell subclass in cells/NAME/NAME.py."""
-    path = os.path.join(ROOT, "cells", name, name + ".py")
+    folder = os.path.join(ROOT, "cells", name)
+    if not os.path.isdir(folder):
+        raise BuildError("no cell %s: cells/%s does not exist" % (name, name))
+    path = os.path.join(folder, name + ".py")
+    if not os.path.isfile(path):
+        raise BuildError("cells/%s holds no %s.py" % (name, name))
     spec = importlib.util.spec_from_file_location("paddock_cells_" + name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     found = [item for item in vars(module).values()
              if inspect.isclass(item) and issubclass(item, RowCell) and getattr(item, "NAME", None) == name]
     if len(found) != 1:
-        raise ValueError("%s defines %d cell PCells named %s" % (path, len(found), name))
+        raise BuildError("cells/%s/%s.py defines %d cell PCells named %s" % (name, name, len(found), name))
     return found[0]
 
 
@@ -48,7 +57,7 @@ def build(name, out, schematic=""):
     del RowCell.FAILURES[:]
     variant = layout.create_cell(name, LIBRARY, {"schematic": schematic})
     if variant is None or RowCell.FAILURES:
-        raise RuntimeError("PCell %s did not build: %s" % (name, "; ".join(RowCell.FAILURES) or "no cell"))
+        raise BuildError("PCell %s did not build: %s" % (name, "; ".join(RowCell.FAILURES) or "no cell"))
     top = layout.create_cell("flat")
     top.copy_tree(variant)
     top.flatten(True)
@@ -69,7 +78,13 @@ def main(argv=None):
     parser.add_argument("-o", "--out", required=True)
     parser.add_argument("--schematic", default="")
     args = parser.parse_args(argv)
-    build(args.cell, args.out, args.schematic)
+    if os.path.exists(args.out):
+        os.remove(args.out)
+    try:
+        build(args.cell, args.out, args.schematic)
+    except BuildError as error:
+        print("build: %s" % error, file=sys.stderr)
+        return 1
     return 0
 
 

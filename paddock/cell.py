@@ -57,16 +57,24 @@ class RowCell(db.PCellDeclarationHelper):
     def text(self, name, label, x, y):
         self.cell.shapes(layer(self.layout, name)).insert(db.Text(label, db.Trans(nm(x), nm(y))))
 
-    def stack(self, kind, vt, devices, contacts, x, y, gaps=None, li_ends=None):
-        """Places one stack of the named schematic devices, left to right."""
+    def stack(self, kind, devices, contacts, x, y, gaps=None, li_ends=None):
+        """Places one stack of the named schematic devices, left to right.
+
+        Each device's model sets the threshold layer over its gate. kind
+        is the side of the row that the stack is drawn on."""
         sizes = [self.devices[name] for name in devices]
+        models = [schematic.model(device) for device in sizes]
+        for device, model in zip(sizes, models):
+            if model.kind != kind:
+                raise ValueError("%s: %s is a %s, drawn on the %s side" % (self.NAME, device.name, device.model, kind))
         widths = {device.w for device in sizes}
         if len(widths) != 1:
             raise ValueError("%s: devices %s of one stack differ in width" % (self.NAME, ", ".join(devices)))
         lengths = [device.l for device in sizes]
-        geometry = StackGeometry(lengths, contacts, sizes[0].w, gaps)
+        thresholds = [model.threshold or "" for model in models]
+        geometry = StackGeometry(lengths, contacts, sizes[0].w, gaps, thresholds)
         params = {
-            "kind": kind, "vt": vt, "w": sizes[0].w,
+            "kind": kind, "thresholds": thresholds, "w": sizes[0].w,
             "lengths": ["%g" % value for value in lengths],
             "contacts": ["%d" % flag for flag in contacts],
             "gaps": ["%g" % (value or 0) for value in gaps] if gaps else [],
@@ -110,14 +118,16 @@ class RowCell(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         # KLayout logs an exception raised here and goes on with a partly
-        # drawn cell, so the failure is kept for the builder to report.
+        # drawn cell, so the failure is kept for the builder to report
+        # instead, in one line.
         try:
             path = self.schematic or default_schematic(self.NAME)
             self.devices = schematic.read(path).devices
+            for device in self.devices.values():
+                schematic.model(device)
             self.draw()
         except Exception as error:
             RowCell.FAILURES.append("%s: %s" % (self.NAME, error))
-            raise
 
     def draw(self):
         raise NotImplementedError

@@ -67,9 +67,9 @@ class InvertedInputGate(RowCell):
 
         parallel, series = [1, 1, 1, 1], [1, 1, 0, 1]
         ends = [1, 1, 0, 0]
-        n = self.stack("nfet", "lvt", list(self.DEVICES_N), parallel if self.PARALLEL == "n" else series,
+        n = self.stack("nfet", list(self.DEVICES_N), parallel if self.PARALLEL == "n" else series,
                        x, round(N_TOP - w_n, 4), gaps=[pitch, pitch], li_ends=ends)
-        p = self.stack("pfet", "lvt", list(self.DEVICES_P), parallel if self.PARALLEL == "p" else series,
+        p = self.stack("pfet", list(self.DEVICES_P), parallel if self.PARALLEL == "p" else series,
                        x, P_BOTTOM, gaps=[pitch, pitch], li_ends=ends)
 
         self.template(width)

@@ -144,7 +144,7 @@ def write(path, out, cell):
 
 
 def main(argv=None):
-    from paddock.build import cell_class
+    from paddock.build import BuildError, cell_class
 
     parser = argparse.ArgumentParser(description="Writes a cell's LEF from its GDS.")
     parser.add_argument("cell")
@@ -153,7 +153,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.gds, args.out, cell_class(args.cell))
-    except LefError as error:
+    except (LefError, BuildError) as error:
         print("lef: %s" % error, file=sys.stderr)
         return 1
     return 0

@@ -7,9 +7,9 @@ import sys
 
 import klayout.db as db
 
-from paddock import gds, template
+from paddock import gds, rules, template
 from paddock.layers import LAYERS
-from paddock.stack import nm
+from paddock.stack import licons_across, nm
 
 SUPPLIES = ("VGND", "VPWR")
 VDDL = "VDDL"
@@ -228,6 +228,44 @@ def vddl_pins(shapes, width):
     return findings
 
 
+def contacts(shapes, width):
+    """Licons in each diffusion contact column and mcons on each rail, against the count that fits."""
+    findings = []
+    diff = shapes.region("diff.drawing").merged()
+    licons = shapes.region("licon1.drawing").merged()
+    columns = {}
+    for polygon in licons.inside(diff).each():
+        box = polygon.bbox()
+        # the column's diffusion is the strip of diff under the licon's x span
+        strip = [piece.bbox() for piece in (diff & db.Region(db.Box(box.left, -10 * nm(template.ROW_HEIGHT), box.right,
+                                                                  10 * nm(template.ROW_HEIGHT)))).each()
+                 if piece.bbox().contains(box.p1) and piece.bbox().contains(box.p2)]
+        columns.setdefault((box.center().x, strip[0].bottom, strip[0].top), []).append(box)
+    for (x, bottom, top), boxes in sorted(columns.items()):
+        want = licons_across((top - bottom) / 1000)
+        if len(boxes) != want:
+            findings.append("contact column at x %s, y %s..%s holds %d licons, %d fit"
+                            % (um(x), um(bottom), um(top), len(boxes), want))
+
+    mcons = shapes.region("mcon.drawing").merged()
+    sites = width // nm(template.SITE_WIDTH)
+    half = nm(rules.MCON) // 2
+    for net, rail in zip(SUPPLIES, (template.VGND_RAIL, template.VPWR_RAIL)):
+        middle = nm(sum(rail)) // 2
+        want = {(nm(template.track(template.LI1_X, site)), middle) for site in range(sites)}
+        found = {(box.center().x, box.center().y) for box in (polygon.bbox() for polygon in mcons.each())
+                 if box.bottom < middle < box.top}
+        for x, y in sorted(want - found):
+            findings.append("%s rail has no mcon at (%s, %s)" % (net, um(x), um(y)))
+        for x, y in sorted(found - want):
+            findings.append("%s rail has an mcon at (%s, %s), off the li1 tracks" % (net, um(x), um(y)))
+        for polygon in mcons.each():
+            box = polygon.bbox()
+            if box.bottom < middle < box.top and (box.width(), box.height()) != (2 * half, 2 * half):
+                findings.append("%s rail mcon at %s is not %s um square" % (net, span(box), um(2 * half)))
+    return findings
+
+
 def taps(shapes):
     found = shapes.region("tap.drawing")
     if found.is_empty():
@@ -260,6 +298,7 @@ def inspect(path):
     findings += wells(shapes, width)
     findings += signal_pins(shapes, width)
     findings += vddl_pins(shapes, width)
+    findings += contacts(shapes, width)
     findings += taps(shapes)
     return top.name, width // nm(template.SITE_WIDTH), findings
 

@@ -6,6 +6,27 @@ import re
 from dataclasses import dataclass
 
 UNIT = {"": 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class Model:
+    kind: str
+    threshold: str      # layer that sets the threshold, or None
+    least_w: float
+    least_l: float
+
+
+# ---------------------------------------------------------------- thin-oxide models the cells may use
+# Least sizes are the smallest wmin and lmin over each model's bins in
+# libs.tech/combined.
+MODELS = {
+    KIT_PREFIX + "nfet_01v8":     Model("nfet", None,           0.42, 0.15),
+    KIT_PREFIX + "nfet_01v8_lvt": Model("nfet", "lvtn.drawing", 0.42, 0.15),
+    KIT_PREFIX + "pfet_01v8":     Model("pfet", None,           0.42, 0.15),
+    KIT_PREFIX + "pfet_01v8_lvt": Model("pfet", "lvtn.drawing", 0.42, 0.35),
+    KIT_PREFIX + "pfet_01v8_hvt": Model("pfet", "hvtp.drawing", 0.42, 0.15),
+}
 
 
 @dataclass
@@ -32,6 +53,20 @@ def _size(text, line):
     if not match:
         raise ValueError("unreadable size %r in: %s" % (text, line))
     return float(match.group(1)) * UNIT[match.group(2) or ""]
+
+
+def model(device):
+    """Kit model of a cell device, refusing models and sizes that the cells can't use."""
+    found = MODELS.get(device.model)
+    if found is None:
+        raise ValueError("%s: model %s is not one of the thin-oxide models %s"
+                         % (device.name, device.model, ", ".join(name[len(KIT_PREFIX):] for name in MODELS)))
+    for size, value, least in (("w", device.w, found.least_w), ("l", device.l, found.least_l)):
+        if value <= 0:
+            raise ValueError("%s: %s = %g um is not above zero" % (device.name, size, value))
+        if value < least - 1e-9:
+            raise ValueError("%s: %s = %g um is under the %g um least of %s" % (device.name, size, value, least, device.model))
+    return found
 
 
 def read(path):

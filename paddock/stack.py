@@ -9,7 +9,6 @@ import klayout.db as db
 from paddock import rules
 from paddock.layers import layer
 
-VT_LAYER = {"lvt": "lvtn.drawing", "hvt": "hvtp.drawing", "std": None}
 GRID = 0.005
 
 
@@ -17,17 +16,53 @@ def nm(value):
     return int(round(value * 1000))
 
 
+def licons_across(w):
+    """Licons that fit in one contact column of a diffusion w um wide.
+
+    Every column keeps licon.5c's enclosure at its ends, so that a column
+    meets it whatever lies beside it."""
+    room = w - 2 * rules.LICON_IN_DIFF_END
+    return max(1, int(math.floor((room - rules.LICON) / (rules.LICON + rules.LICON_SPACE) + 1e-9)) + 1)
+
+
+def threshold_gap(left, right):
+    """Least gate-to-gate space along a diffusion between two threshold layers ("" for none)."""
+    if left == right:
+        return 0.0
+    if {left, right} == {"lvtn.drawing", "hvtp.drawing"}:
+        return rules.LVT_TO_HVT_GATE
+    if "lvtn.drawing" in (left, right):
+        return rules.LVT_TO_OTHER_GATE
+    return rules.HVT_TO_OTHER_GATE
+
+
+def threshold_runs(thresholds):
+    """(first gate, last gate, layer) of each run of gates that share a threshold layer."""
+    runs = []
+    for index, name in enumerate(thresholds):
+        if runs and runs[-1][2] == name:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index, name])
+    return [tuple(run) for run in runs]
+
+
 class StackGeometry:
     """Positions in a stack, in um, with x = 0 at the left diffusion edge.
 
     lengths holds one gate length per gate. contacts holds one flag per
     diffusion node, gates + 1 of them. gaps gives the width of each inner
-    node; a node left as None gets the least its contact flag allows.
+    node; a node left as None gets the least its contact flag and the
+    threshold layers on either side allow. thresholds holds one layer
+    name per gate, "" for none.
     """
 
-    def __init__(self, lengths, contacts, w, gaps=None):
+    def __init__(self, lengths, contacts, w, gaps=None, thresholds=None):
         if len(contacts) != len(lengths) + 1:
             raise ValueError("a stack of %d gates needs %d contact flags" % (len(lengths), len(lengths) + 1))
+        self.thresholds = list(thresholds) if thresholds else [""] * len(lengths)
+        if len(self.thresholds) != len(lengths):
+            raise ValueError("a stack of %d gates needs %d thresholds" % (len(lengths), len(lengths)))
         self.lengths = list(lengths)
         self.contacts = [bool(flag) for flag in contacts]
         self.w = w
@@ -44,9 +79,13 @@ class StackGeometry:
             x += length
             if index < len(self.lengths) - 1:
                 least = contacted_gap if self.contacts[index + 1] else rules.POLY_SPACE
-                gap = inner[index] if inner[index] is not None else least
+                vt = threshold_gap(self.thresholds[index], self.thresholds[index + 1])
+                gap = inner[index] if inner[index] is not None else max(least, vt)
                 if gap < least - 1e-9:
                     raise ValueError("node %d is %.3f um wide, under the %.3f um its contact needs" % (index + 1, gap, least))
+                if gap < vt - 1e-9:
+                    raise ValueError("node %d is %.3f um wide, under the %.3f um between its gates' threshold layers"
+                                     % (index + 1, gap, vt))
                 self.nodes.append(round(x + gap / 2, 4))
                 x += gap
         self.nodes.append(round(x + rules.LICON_TO_GATE + rules.LICON / 2, 4))
@@ -55,7 +94,7 @@ class StackGeometry:
     def licon_rows(self):
         """Bottom edges of the licons in a contact column."""
         room = self.w - 2 * rules.LICON_IN_DIFF_END
-        count = max(1, int(math.floor((room - rules.LICON) / (rules.LICON + rules.LICON_SPACE) + 1e-9)) + 1)
+        count = licons_across(self.w)
         span = rules.LICON + (count - 1) * (rules.LICON + rules.LICON_SPACE)
         bottom = rules.LICON_IN_DIFF_END + math.floor((room - span) / 2 / GRID + 1e-6) * GRID
         return [round(bottom + index * (rules.LICON + rules.LICON_SPACE), 4) for index in range(count)]
@@ -80,7 +119,7 @@ class MosStack(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("kind", self.TypeString, "nfet or pfet", default="nfet")
-        self.param("vt", self.TypeString, "lvt, hvt or std", default="lvt")
+        self.param("thresholds", self.TypeList, "threshold layer per gate, empty for none", default=["lvtn.drawing"])
         self.param("w", self.TypeDouble, "width (um)", default=0.64)
         self.param("lengths", self.TypeList, "gate lengths (um)", default=["0.35"])
         self.param("contacts", self.TypeList, "contact flag per node", default=["1", "1"])
@@ -88,13 +127,13 @@ class MosStack(db.PCellDeclarationHelper):
         self.param("li_ends", self.TypeList, "per node, 1 where li1 overhangs the licons at the ends", default=[])
 
     def display_text_impl(self):
-        return "%s_%s w=%g x%d" % (self.kind, self.vt, self.w, len(self.lengths))
+        return "%s w=%g x%d" % (self.kind, self.w, len(self.lengths))
 
     def geometry(self):
         lengths = [float(value) for value in self.lengths]
         contacts = [int(float(value)) for value in self.contacts]
         gaps = [float(value) or None for value in self.gaps] if self.gaps else None
-        return StackGeometry(lengths, contacts, self.w, gaps)
+        return StackGeometry(lengths, contacts, self.w, gaps, self.thresholds)
 
     def produce_impl(self):
         shape = self.geometry()
@@ -117,10 +156,11 @@ class MosStack(db.PCellDeclarationHelper):
                     db.Box(nm(x - rules.LICON / 2), nm(y), nm(x + rules.LICON / 2), nm(y + rules.LICON)))
             shapes("li1.drawing").insert(db.Box(*(nm(value) for value in strip_box(x, bottom, top, end))))
 
-        vt = VT_LAYER[self.vt]
-        if vt:
-            left = shape.gates[0][0] - rules.VT_AROUND_GATE
-            right = shape.gates[-1][1] + rules.VT_AROUND_GATE
+        for first, last, name in threshold_runs(shape.thresholds):
+            if not name:
+                continue
+            left = shape.gates[first][0] - rules.VT_AROUND_GATE
+            right = shape.gates[last][1] + rules.VT_AROUND_GATE
             pad = max(0.0, (rules.VT_WIDTH - (right - left)) / 2)
-            shapes(vt).insert(db.Box(nm(left - pad), nm(-rules.VT_AROUND_GATE),
-                                     nm(right + pad), nm(w + rules.VT_AROUND_GATE)))
+            shapes(name).insert(db.Box(nm(left - pad), nm(-rules.VT_AROUND_GATE),
+                                       nm(right + pad), nm(w + rules.VT_AROUND_GATE)))

@@ -1,13 +1,18 @@
 # ---------------------------------------------------------------------------
-# test_generators.py   stack geometry and schematic reader
+# test_generators.py   stack geometry, schematic reader and cell builds
 # ---------------------------------------------------------------------------
 
+import dataclasses
+
+import klayout.db as db
 import pytest
 
 from paddock import rules, schematic
-from paddock.build import build
-from paddock.stack import StackGeometry
-
+from paddock.build import BuildError, build
+from paddock.build import main as build_main
+from paddock.gates import P_BOTTOM, VT_TOP
+from paddock.layers import LAYERS
+from paddock.stack import StackGeometry, nm, threshold_runs
 
 
 # ---------------------------------------------------------------- stack geometry
@@ -41,6 +46,23 @@ def test_gap_just_at_contact_accepted():
 def test_contact_count_refused():
     with pytest.raises(ValueError, match="contact flags"):
         StackGeometry([0.35, 0.35], [1, 1], 0.64)
+
+
+# ---------------------------------------------------------------- threshold layers along a stack
+@pytest.mark.parametrize("left, right, space", [
+    ("lvtn.drawing", "", rules.LVT_TO_OTHER_GATE), ("", "lvtn.drawing", rules.LVT_TO_OTHER_GATE),
+    ("hvtp.drawing", "", rules.HVT_TO_OTHER_GATE), ("lvtn.drawing", "hvtp.drawing", rules.LVT_TO_HVT_GATE),
+    ("hvtp.drawing", "lvtn.drawing", rules.LVT_TO_HVT_GATE), ("hvtp.drawing", "hvtp.drawing", rules.POLY_SPACE),
+])
+def test_threshold_change_sets_least_gap(left, right, space):
+    stack = StackGeometry([0.35, 0.35], [1, 0, 1], 0.64, thresholds=[left, right])
+    assert stack.gates[1][0] - stack.gates[0][1] == pytest.approx(space)
+    with pytest.raises(ValueError, match="under"):
+        StackGeometry([0.35, 0.35], [1, 0, 1], 0.64, gaps=[space - 0.005], thresholds=[left, right])
+
+
+def test_threshold_runs():
+    assert threshold_runs(["a", "a", "", "b", "b"]) == [(0, 1, "a"), (2, 2, ""), (3, 4, "b")]
 
 
 @pytest.mark.parametrize("w, count", [(0.64, 2), (0.94, 2), (0.97, 3)])
@@ -86,24 +108,116 @@ def test_missing_schematic_refused(tmp_path):
         schematic.read(tmp_path / "none.spice")
 
 
-# ---------------------------------------------------------------- pfet width against the row edge
-def widened(tmp_path, w):
-    text = open("cells/iso0_1/iso0_1.spice").read().replace("w=0.94", "w=%g" % w)
-    path = tmp_path / "iso0_1.spice"
-    path.write_text(text)
+# ---------------------------------------------------------------- schematic variants
+def variant(tmp_path, cell, devices, **sizes):
+    """Copy of a cell's schematic, written from the parsed devices with the named ones changed."""
+    parsed = schematic.read("cells/%s/%s.spice" % (cell, cell))
+    lines = [".subckt %s %s" % (parsed.name, " ".join(parsed.ports))]
+    for device in parsed.devices.values():
+        if device.name in devices:
+            device = dataclasses.replace(device, **sizes)
+        lines.append("%s %s %s %s %s %s w=%g l=%g" % (device.name, device.drain, device.gate, device.source,
+                                                     device.body, device.model, device.w, device.l))
+    lines.append(".ends")
+    path = tmp_path / ("%s.spice" % cell)
+    path.write_text("\n".join(lines) + "\n")
     return str(path)
 
 
+def side(cell, kind):
+    parsed = schematic.read("cells/%s/%s.spice" % (cell, cell))
+    return [device.name for device in parsed.devices.values() if schematic.model(device).kind == kind]
+
+
+def refused(tmp_path, source, words):
+    out = tmp_path / "iso0_1.gds"
+    with pytest.raises(BuildError, match=words):
+        build("iso0_1", str(out), source)
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------- pfet width against the row edge
+PFET_WIDEST = round(VT_TOP - P_BOTTOM - rules.VT_AROUND_GATE, 3)
+
+
 def test_pfet_width_at_lvtn_limit_builds(tmp_path):
-    build("iso0_1", str(tmp_path / "iso0_1.gds"), widened(tmp_path, 0.945))
+    build("iso0_1", str(tmp_path / "iso0_1.gds"), variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), w=PFET_WIDEST))
 
 
 def test_pfet_width_past_lvtn_limit_refused(tmp_path):
-    with pytest.raises(RuntimeError, match="push lvtn"):
-        build("iso0_1", str(tmp_path / "iso0_1.gds"), widened(tmp_path, 0.95))
+    refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), w=PFET_WIDEST + 0.005), "push lvtn")
 
 
 def test_missing_schematic_stops_the_build(tmp_path):
-    with pytest.raises(RuntimeError, match="did not build"):
-        build("iso0_1", str(tmp_path / "iso0_1.gds"), str(tmp_path / "none.spice"))
-    assert not (tmp_path / "iso0_1.gds").exists()
+    refused(tmp_path, str(tmp_path / "none.spice"), "No such file")
+
+
+# ---------------------------------------------------------------- models and sizes from the schematic
+def test_unknown_model_refused(tmp_path):
+    refused(tmp_path, variant(tmp_path, "iso0_1", ["XMN0"], model="sky130_fd_pr__nfet_01v8_ulvt"), "not one of the thin-oxide")
+
+
+def test_model_on_wrong_side_refused(tmp_path):
+    source = variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), model="sky130_fd_pr__pfet_01v8")
+    refused(tmp_path, source, "drawn on the nfet side")
+
+
+def test_threshold_change_at_contact_pitch_refused(tmp_path):
+    source = variant(tmp_path, "iso0_1", ["XMN2"], model="sky130_fd_pr__nfet_01v8")
+    refused(tmp_path, source, "under the 0.415 um between its gates' threshold layers")
+
+
+@pytest.mark.parametrize("w", (-0.64, 0.0))
+def test_width_at_or_below_zero_refused(tmp_path, w):
+    refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=w), "not above zero")
+
+
+def test_least_width_builds(tmp_path):
+    build("iso0_1", str(tmp_path / "iso0_1.gds"), variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=0.42))
+
+
+def test_width_under_least_refused(tmp_path):
+    refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=0.415), "under the 0.42 um least")
+
+
+def test_lvt_pfet_length_under_least_refused(tmp_path):
+    refused(tmp_path, variant(tmp_path, "iso0_1", ["XMP1", "XMP2"], l=0.345), "under the 0.35 um least")
+
+
+def regions(path, *names):
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    return [db.Region(top.shapes(layout.layer(*LAYERS[name]))) for name in names]
+
+
+@pytest.mark.parametrize("model, drawn, absent", [
+    ("sky130_fd_pr__pfet_01v8_hvt", "hvtp.drawing", "lvtn.drawing"),
+    ("sky130_fd_pr__pfet_01v8", None, "lvtn.drawing"),
+    ("sky130_fd_pr__pfet_01v8_lvt", "lvtn.drawing", "hvtp.drawing"),
+])
+def test_threshold_layer_follows_model(tmp_path, model, drawn, absent):
+    out = str(tmp_path / "iso0_1.gds")
+    build("iso0_1", out, variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), model=model))
+    diff, poly, other = regions(out, "diff.drawing", "poly.drawing", absent)
+    gates = diff & poly & db.Region(db.Box(0, nm(P_BOTTOM) - 1, 10000, 10000))
+    assert gates.count() == 3
+    assert (other & gates).is_empty()
+    if drawn:
+        assert (gates - regions(out, drawn)[0]).is_empty()
+
+
+def test_missing_cell_folder_refused(tmp_path, capsys):
+    out = tmp_path / "nocell.gds"
+    assert build_main(["nocell", "-o", str(out)]) == 1
+    assert capsys.readouterr().err.strip() == "build: no cell nocell: cells/nocell does not exist"
+    assert not out.exists()
+
+
+def test_failed_build_leaves_no_file(tmp_path, capsys):
+    out = tmp_path / "iso0_1.gds"
+    out.write_bytes(b"stale")
+    source = variant(tmp_path, "iso0_1", ["XMN0"], model="sky130_fd_pr__nfet_01v8_ulvt")
+    assert build_main(["iso0_1", "-o", str(out), "--schematic", source]) == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert not out.exists()

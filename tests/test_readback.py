@@ -174,6 +174,39 @@ def test_tap_in_cell(built, tmp_path):
     fails(path, "tap diffusion")
 
 
+# ---------------------------------------------------------------- contacts
+def drop(name, pick):
+    def edit(layout, top):
+        layer = shapes(layout, top, name)
+        for shape in layer.each():
+            if shape.is_box() and pick(shape.box):
+                layer.erase(shape)
+                return
+        raise AssertionError("no %s box to drop" % name)
+    return edit
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_licon_dropped_from_column(built, tmp_path, name):
+    def edit(layout, top):
+        diff = db.Region(shapes(layout, top, "diff.drawing"))
+        drop("licon1.drawing", lambda box: (db.Region(box) - diff).is_empty())(layout, top)
+    fails(edited(built[name], tmp_path / "x.gds", edit), "holds 1 licons, 2 fit")
+
+
+@pytest.mark.parametrize("net", readback.SUPPLIES)
+def test_rail_mcon_dropped(built, tmp_path, net):
+    middle = nm(sum(template.VGND_RAIL if net == "VGND" else template.VPWR_RAIL)) // 2
+    path = edited(built["iso0_1"], tmp_path / "x.gds", drop("mcon.drawing", lambda box: box.bottom < middle < box.top))
+    fails(path, net + " rail has no mcon at")
+
+
+def test_rail_mcon_off_track(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds",
+                  reshape("mcon.drawing", lambda box: box.moved(STEP, 0), lambda box: box.bottom < 0 < box.top))
+    fails(path, "VGND rail has an mcon at")
+
+
 # ---------------------------------------------------------------- VDDL pin
 def vddl(x_shift=0, top_shift=0, label=True):
     x = nm(template.track(template.MET2_X, 1)) + x_shift

@@ -43,11 +43,11 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, stack PCell, cell PCell base, GDS reading, LEF writer, template readback |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere) |
+| tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
 | doc/ | design_review.rst, and doc/studies/ with the scripts that made its figures |
 | .ci/run | the CI script |
 
@@ -74,6 +74,25 @@ Neither cell has a hold-0 network or a sleep pull-up, so every device is
 sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__pfet_01v8_lvt. In iso0_1 SLEEP
 pulls X low through an nfet of the NOR and turns off the series pfet between
 VPWR and X.
+
+The generator takes each device's model, width and length from the cell's
+schematic and draws the threshold layer over each gate from its model
+(lvtn for the _lvt devices, hvtp for pfet_01v8_hvt, none for nfet_01v8 and
+pfet_01v8). It refuses any other model, a size at or below zero or under the
+model's least size in libs.tech/combined, and a cell with no cells/CELL
+folder, with a one-line message and no GDS. Every contacted diffusion column
+holds as many licons as fit with licon.5c's enclosure at both ends, and each
+rail holds one mcon per site on the li1 tracks, as the platform's cells do.
+The readback counts both.
+
+The sign-off extracts wire and contact resistance (`parasitics = "rc"`). The
+pex figures of `signoff run signoff/paddock.toml` on commit 8a7b12d's
+layouts, which this change leaves unchanged, are listed below.
+
+| cell | wiring capacitance | wiring resistors |
+|---|---|---|
+| iso0_1 | 3.678 fF | 31 |
+| slpgen_1 | 3.658 fF | 34 |
 
 ## 5. CI time
 
