@@ -2,7 +2,7 @@
 # Makefile   build graph of paddock-sleep
 # ---------------------------------------------------------------------------
 
-CELLS   := iso0_1 slpgen_1
+CELLS   := iso0_1 slpgen_1 th22s_1
 PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -12,7 +12,7 @@ SOURCES := $(wildcard paddock/*.py)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views signoff test update-views clean
+.PHONY: all views pin-access signoff test update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -34,6 +34,10 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) $(STAMP)
 
 views: $(GDS) $(LEF)
 	$(PY) -m paddock.readback $(GDS)
+	$(PY) -m paddock.pin_access $(GDS)
+
+pin-access: $(GDS)
+	$(PY) -m paddock.pin_access $(GDS)
 
 update-views: views
 	cp $(LEF) views/lef/

@@ -40,7 +40,12 @@ The parts of the library built so far are listed below.
        paddock.readback``, 9.59 um2 as the area figure of ``signoff run
        signoff/paddock.toml``. The drc, abutment, lvs, pex, lef and original
        checks of that run pass for both.
-   * - th22s_1, lsh_1
+   * - th22s_1
+     - built, 10 sites (4.80 um) against the 9 counted, 15.98 um2. The
+       drc, abutment, lvs, pex, lef and original checks pass.
+   * - pin-access counter
+     - built, with the fault "single access point"
+   * - lsh_1
      - not built yet
    * - characteriser, Liberty
      - not built yet
@@ -96,8 +101,9 @@ covers it. The last column states whether that test or run is built.
        slpgen_1 6, iso0_1 6 and lsh_1 12 sites.
      - template readback test (width in whole sites), area columns of
        doc/comparison.rst
-     - Readback test built, and it reads 6 sites back for iso0_1 and
-       slpgen_1, the widths counted. doc/comparison.rst not written yet.
+     - Readback test built. It reads 6 sites back for iso0_1 and
+       slpgen_1, the widths counted, and 10 sites for th22s_1, one over
+       the count. doc/comparison.rst not written yet.
    * - 4
      - The flow's default port buffering and repair steps add or swap
        platform cells that have no kit netlist, so LVS of the block cannot
@@ -254,8 +260,9 @@ column are those of the plan, paddock-sleep architecture.
        against its schematic
      - The generator change is built, with unit tests that build iso0_1
        with its pfets as pfet_01v8_hvt, pfet_01v8 and pfet_01v8_lvt and
-       read the threshold layer back. th22s_1 and the datasheet are not
-       built yet.
+       read the threshold layer back. th22s_1 is built with its hold-0
+       network on pfet_01v8_hvt, passes lvs against its schematic, and the
+       datasheet lists its devices.
    * - 17
      - iso0_1 drawn as a SLEEP inverter, NAND2 and output inverter holds
        X = 0 while slept, so its lvt output pfet is off across 1.8 V. That

@@ -72,6 +72,11 @@ class RowCell(db.PCellDeclarationHelper):
             raise ValueError("%s: devices %s of one stack differ in width" % (self.NAME, ", ".join(devices)))
         lengths = [device.l for device in sizes]
         thresholds = [model.threshold or "" for model in models]
+        low, high = rules.VT_TO_CELL_EDGE, template.ROW_HEIGHT - rules.VT_TO_CELL_EDGE
+        for name in sorted({name for name in thresholds if name}):
+            if y - rules.VT_AROUND_GATE < low - 1e-9 or y + sizes[0].w + rules.VT_AROUND_GATE > high + 1e-9:
+                raise ValueError("%s: %ss %.3f um wide push %s past y %.3f..%.3f"
+                                 % (self.NAME, kind, sizes[0].w, name.split(".")[0], low, high))
         geometry = StackGeometry(lengths, contacts, sizes[0].w, gaps, thresholds)
         params = {
             "kind": kind, "thresholds": thresholds, "w": sizes[0].w,
@@ -88,6 +93,15 @@ class RowCell(db.PCellDeclarationHelper):
         """A signal pin on li1, labelled at its centre."""
         self.box("li1.pin", x1, y1, x2, y2)
         self.text("li1.label", name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def poly_contact(self, licon, y, gate):
+        """A licon on poly in the channel, with a pad joining it to the gate where it sticks out."""
+        self.box("licon1.drawing", licon[0], y, licon[1], y + rules.LICON)
+        left = min(licon[0] - rules.POLY_AROUND_LICON, gate[0])
+        right = max(licon[1] + rules.POLY_AROUND_LICON, gate[1])
+        if (left, right) != gate:
+            self.box("poly.drawing", left, y - rules.POLY_AROUND_LICON_END,
+                     right, y + rules.LICON + rules.POLY_AROUND_LICON_END)
 
     def template(self, width):
         """Boundary, rails, wells, implants and body labels of the row."""

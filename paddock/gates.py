@@ -24,7 +24,6 @@ AN_LICON_Y = round(N_TOP + rules.POLY_LICON_TO_DIFF, 3)
 A_LICON_Y = round(AN_LICON_Y + rules.LICON + rules.LI_SPACE, 3)
 SECOND_LICON_Y = 1.40
 P_BOTTOM = round(A_LICON_Y + rules.LICON + rules.POLY_LICON_TO_PDIFF, 3)
-VT_TOP = template.ROW_HEIGHT - rules.VT_TO_CELL_EDGE
 PIN_Y = (template.track(template.MET1_Y, 3) - rules.MCON / 2,
          template.track(template.MET1_Y, 4) + rules.MCON / 2)
 A_PIN_TOP = template.track(template.MET1_Y, 7) + rules.MCON / 2
@@ -61,9 +60,6 @@ class InvertedInputGate(RowCell):
         if x < rules.DIFF_TO_CELL_EDGE - 1e-9:
             raise ValueError("%s: the strip falls off the cell's left edge" % self.NAME)
         width = sites_for(x + shape.width + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
-        w_p = self.devices[self.DEVICES_P[0]].w
-        if P_BOTTOM + w_p + rules.VT_AROUND_GATE > VT_TOP + 1e-9:
-            raise ValueError("%s: pfets %.3f um wide push lvtn past y %.3f" % (self.NAME, w_p, VT_TOP))
 
         parallel, series = [1, 1, 1, 1], [1, 1, 0, 1]
         ends = [1, 1, 0, 0]
@@ -135,12 +131,3 @@ class InvertedInputGate(RowCell):
 
         # ---------------------------------------------------------- nitride cut over the poly contacts
         self.box("npc.drawing", 0, NPC_Y[0], width, NPC_Y[1])
-
-    def poly_contact(self, licon, y, gate):
-        """A licon on poly in the channel, with a pad joining it to the gate where it sticks out."""
-        self.box("licon1.drawing", licon[0], y, licon[1], y + rules.LICON)
-        left = min(licon[0] - rules.POLY_AROUND_LICON, gate[0])
-        right = max(licon[1] + rules.POLY_AROUND_LICON, gate[1])
-        if (left, right) != gate:
-            self.box("poly.drawing", left, y - rules.POLY_AROUND_LICON_END,
-                     right, y + rules.LICON + rules.POLY_AROUND_LICON_END)

@@ -86,7 +86,7 @@ class StackGeometry:
                 if gap < vt - 1e-9:
                     raise ValueError("node %d is %.3f um wide, under the %.3f um between its gates' threshold layers"
                                      % (index + 1, gap, vt))
-                self.nodes.append(round(x + gap / 2, 4))
+                self.nodes.append(round(math.floor((x + gap / 2) / GRID + 1e-6) * GRID, 4))
                 x += gap
         self.nodes.append(round(x + rules.LICON_TO_GATE + rules.LICON / 2, 4))
         self.width = round(x + end, 4)

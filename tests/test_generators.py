@@ -7,10 +7,10 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from paddock import rules, schematic
+from paddock import rules, schematic, template
 from paddock.build import BuildError, build
 from paddock.build import main as build_main
-from paddock.gates import P_BOTTOM, VT_TOP
+from paddock.gates import N_TOP, P_BOTTOM
 from paddock.layers import LAYERS
 from paddock.stack import StackGeometry, nm, threshold_runs
 
@@ -136,8 +136,9 @@ def refused(tmp_path, source, words):
     assert not out.exists()
 
 
-# ---------------------------------------------------------------- pfet width against the row edge
-PFET_WIDEST = round(VT_TOP - P_BOTTOM - rules.VT_AROUND_GATE, 3)
+# ---------------------------------------------------------------- device width against the row edge
+PFET_WIDEST = round(template.ROW_HEIGHT - rules.VT_TO_CELL_EDGE - P_BOTTOM - rules.VT_AROUND_GATE, 3)
+NFET_WIDEST = round(N_TOP - rules.VT_AROUND_GATE - rules.VT_TO_CELL_EDGE, 3)
 
 
 def test_pfet_width_at_lvtn_limit_builds(tmp_path):
@@ -146,6 +147,14 @@ def test_pfet_width_at_lvtn_limit_builds(tmp_path):
 
 def test_pfet_width_past_lvtn_limit_refused(tmp_path):
     refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), w=PFET_WIDEST + 0.005), "push lvtn")
+
+
+def test_nfet_width_at_lvtn_limit_builds(tmp_path):
+    build("iso0_1", str(tmp_path / "iso0_1.gds"), variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=NFET_WIDEST))
+
+
+def test_nfet_width_past_lvtn_limit_refused(tmp_path):
+    refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=NFET_WIDEST + 0.005), "push lvtn")
 
 
 def test_missing_schematic_stops_the_build(tmp_path):

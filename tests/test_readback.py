@@ -12,7 +12,7 @@ from paddock.build import build
 from paddock.layers import LAYERS
 from paddock.stack import nm
 
-CELLS = ("iso0_1", "slpgen_1")
+CELLS = ("iso0_1", "slpgen_1", "th22s_1")
 STEP = 5
 EDGES = ("left", "bottom", "right", "top")
 
@@ -269,7 +269,7 @@ def test_not_flat(built, tmp_path):
 
 # ---------------------------------------------------------------- command line
 def test_cli_pass(built, capsys):
-    assert readback.main([built["iso0_1"], built["slpgen_1"]]) == 0
+    assert readback.main([built[name] for name in CELLS]) == 0
     lines = ["pass %s: width %d sites" % (name, readback.width_sites(built[name])) for name in CELLS]
     assert capsys.readouterr().out.splitlines() == lines
 

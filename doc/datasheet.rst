@@ -1,0 +1,353 @@
+=====================
+paddock-sleep cells
+=====================
+
+1. Library
+==========
+
+paddock-sleep holds the cells of the Selective Sleeping control block of
+MTNCL pipelines on SKY130. The cells are drawn in 3.33 um rows that abut
+the sky130hs platform cells, so one row can hold both. Every cell is
+generated from a klayout.db PCell with device sizes read from its
+schematic, and is signed off by ``signoff run signoff/paddock.toml``.
+
+1.1 Row template
+----------------
+
+The row template is listed below in um. ``tests/test_platform.py`` reads
+each value from the sky130hs platform's own GDS of its tap, inv_1 and
+and3b_1 cells and compares it with the template, and the readback of
+``make views`` reads each value back from every generated layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - row height
+     - 3.33 (9 met1 tracks)
+   * - site
+     - unit, 0.48 wide; cell widths are whole sites
+   * - cell boundary
+     - areaid.standardc (81/4), from (0, 0) to (W, 3.33)
+   * - VGND rail
+     - met1, y -0.245 to 0.245, full width, pin and label VGND
+   * - VPWR rail
+     - met1, y 3.085 to 3.575, full width, pin and label VPWR
+   * - nwell
+     - y 1.66 to 3.52, x -0.19 to W + 0.19
+   * - nsdm, psdm
+     - y -0.19 to 1.66 and 1.66 to 3.52, x 0 to W
+   * - li1 and met2 tracks
+     - x = 0.24 + 0.48 k
+   * - li1 and met1 tracks
+     - y = 0.185 + 0.37 k
+   * - signal pins
+     - li1, centred on an li1 track, labelled in the top cell
+   * - rail contacts
+     - one mcon per site on each rail, on the li1 tracks
+   * - taps
+     - none in the cells; sky130_fd_sc_hs__tapvpwrvgnd_1 at most 14 apart
+
+The platform pins only the part of each rail inside the boundary, while
+the template pins the whole rail as the platform's LEF does. Body pins VPB
+and VNB are labels on the wells and appear in the schematics but not in
+the LEF.
+
+2. Devices
+==========
+
+The cells use the thin-oxide devices listed below. The generator reads each
+device's model from the schematic and draws the threshold layer over its
+gate, and refuses any other model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 54
+
+   * - Model
+     - Layer
+     - Used for
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - lvtn
+     - logic nfets, L 0.35 um or more
+   * - sky130_fd_pr__pfet_01v8_lvt
+     - lvtn
+     - logic pfets and output inverters, L 0.35 um or more
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - hvtp
+     - sleep pfets and the hold-0 network of threshold gates
+   * - sky130_fd_pr__nfet_01v8
+     - none
+     - sleep nfets
+
+A sleep device is a device whose gate is SLEEP or its complement inside the
+cell. SKY130 has no high-threshold nfet, so the sleep nfet is the
+standard-threshold nfet_01v8, the thin-oxide nfet with the lowest off
+current in the kit. Gates of different thresholds on one diffusion are
+spaced by the rules below, which the stack generator applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Gates
+     - Least space (um)
+     - Rule
+   * - lvt and standard threshold, along the diffusion
+     - 0.415
+     - lvtn.3b
+   * - hvt pfet and another pfet
+     - 0.36
+     - hvtp.4
+   * - lvt and hvt
+     - 0.74
+     - lvtn.9 with lvtn.4b and hvtp.3
+
+Every threshold layer keeps 0.19 um from the cell's top and bottom edges,
+so that rows abutted by their rails keep lvtn.2 and hvtp.2. This limits an
+nfet under N_TOP 1.08 um to 0.71 um and a pfet over P_BOTTOM 2.015 um to
+0.945 um.
+
+3. Cells
+========
+
+The cells built so far are listed below. Widths are read back from the
+generated GDS by ``make views``, and the rule count is the width that the
+device rules allow, which is the width to beat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 16 12 24
+
+   * - Cell
+     - Function
+     - Drawn width
+     - Rule count
+     - Nearest kit cell
+   * - iso0_1
+     - X = A, forced to 0 while SLEEP
+     - 6 sites (2.88 um)
+     - 6 sites
+     - sky130_fd_sc_hs__and2b_1, 7 sites
+   * - slpgen_1
+     - X = A + NOT B_N
+     - 6 sites (2.88 um)
+     - 6 sites
+     - sky130_fd_sc_hs__or2b_1, 7 sites
+   * - th22s_1
+     - X = A B, forced to 0 while SLEEP
+     - 10 sites (4.80 um)
+     - 9 sites
+     - sky130_fd_sc_hs__and3b_1, 8 sites
+
+3.1 iso0_1 and slpgen_1
+-----------------------
+
+Both cells are an input inverter followed by a NOR (iso0_1) or NAND
+(slpgen_1) of its output and the second input, every device lvt at L
+0.35 um (0.40 um in the input inverter). In iso0_1 SLEEP pulls X low
+through a NOR nfet and turns off the series pfet between VPWR and X.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - A
+     - input
+     - data input
+   * - SLEEP (iso0_1), B_N (slpgen_1)
+     - input
+     - sleep, or the select input (active low)
+   * - X
+     - output
+     - output
+   * - VPWR, VGND
+     - supply
+     - 1.8 V and ground rails
+
+3.2 th22s_1
+-----------
+
+th22s_1 is the MTNCL 2-of-2 threshold gate with sleep and without
+hysteresis. An inner node Z is pulled low by the set network, the lvt
+nfets of A and B in series with the sleep nfet, and pulled high by the
+hold-0 network, hvt pfets of A and B in parallel. The output inverter
+drives X = NOT Z. An inverter of SLEEP gives SB, which turns the sleep
+nfet off and the sleep pull-up on, so Z rises and X falls to 0 whatever A
+and B do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 30 10 10 20
+
+   * - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+     - Sleep device
+   * - XMN0, XMP0
+     - SLEEP inverter
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.70, 0.64
+     - 0.40
+     - yes
+   * - XMN1, XMN2
+     - set network (B, A)
+     - nfet_01v8_lvt
+     - 0.70
+     - 0.35
+     - no
+   * - XMN3
+     - sleep nfet
+     - nfet_01v8
+     - 0.70
+     - 0.15
+     - yes
+   * - XMP1, XMP2
+     - hold-0 network (B, A)
+     - pfet_01v8_hvt
+     - 0.64
+     - 0.35
+     - no
+   * - XMP3
+     - sleep pull-up
+     - pfet_01v8_hvt
+     - 0.64
+     - 0.15
+     - yes
+   * - XMN4, XMP4
+     - output inverter
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.35
+     - no
+
+While slept, Z is high and X low, so the lvt output pfet XMP4 is off with
+the full supply across it, in no series with a sleep device. This path
+stays, and its leakage will be stated here from the slept-state leakage of
+the characteriser's Liberty. Cutting it needs an hvt sleep pfet in series
+with XMP4, which costs 0.74 um of lvt-to-hvt space and a gate, more than
+the cell has. The sleep nfet keeps L 0.15 um, because the slept leakage is
+set by XMP4 and a longer sleep nfet would widen the cell by its extra
+length.
+
+The cell is drawn 10 sites wide against the 9 that the rules allow. The
+output inverter takes its own diffusion on the left, because its source
+is a rail and not Z, and the B, A and SLEEP pins each need an li1 track
+clear of the Z and SB risers, which takes the tenth site. The kit's
+and3b_1 does the same logic in 8 sites without the sleep devices and
+their threshold spacing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - data inputs
+   * - SLEEP
+     - input
+     - sleep; 1 forces X to 0
+   * - X
+     - output
+     - output
+   * - VPWR, VGND
+     - supply
+     - 1.8 V and ground rails
+
+4. Pin access
+=============
+
+Every signal pin must offer at least two on-grid met1 access points. A
+point is a crossing of an li1 x track and a met1 y track where an mcon lies
+inside the pin's li1, its met1 pad (the mcon grown by 0.06 um) keeps
+0.14 um from other met1 and 0.07 um inside the cell's sides, and the mcon
+keeps 0.19 um from other mcons. The counts below were printed by
+``python -m paddock.pin_access`` in ``make views`` on the layouts of this
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Cell
+     - Pin
+     - Points
+     - Tracks (x, y in um)
+   * - iso0_1
+     - A
+     - 3
+     - 0.72; 2.035, 2.405, 2.775
+   * - iso0_1
+     - SLEEP
+     - 2
+     - 2.16; 1.295, 1.665
+   * - iso0_1
+     - X
+     - 6
+     - 1.68; 0.925 and 2.64; 1.295 to 2.775
+   * - slpgen_1
+     - A
+     - 3
+     - 0.72; 2.035, 2.405, 2.775
+   * - slpgen_1
+     - B_N
+     - 2
+     - 2.16; 1.295, 1.665
+   * - slpgen_1
+     - X
+     - 5
+     - 1.68; 2.405 and 2.64; 0.555 to 1.665
+   * - th22s_1
+     - A
+     - 3
+     - 2.64; 0.555, 0.925, 1.295
+   * - th22s_1
+     - B
+     - 3
+     - 2.16; 0.555, 0.925, 1.295
+   * - th22s_1
+     - SLEEP
+     - 3
+     - 4.08; 2.035, 2.405, 2.775
+   * - th22s_1
+     - X
+     - 7
+     - 0.24; 0.555 to 2.775
+
+5. Sign-off figures
+===================
+
+The area and wiring figures below are those of ``signoff run
+signoff/paddock.toml`` with wire and contact resistance extracted
+(``parasitics = "rc"``), on the layouts of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+     - Wiring resistors
+   * - iso0_1
+     - 9.59
+     - 3.678
+     - 31
+   * - slpgen_1
+     - 9.59
+     - 3.658
+     - 34
+   * - th22s_1
+     - 15.98
+     - 5.534
+     - 53

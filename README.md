@@ -43,56 +43,44 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
-| doc/ | design_review.rst, and doc/studies/ with the scripts that made its figures |
+| tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (deliberate test bugs for the [[fault]] entries). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
+| doc/ | datasheet.rst, design_review.rst, and doc/studies/ with the scripts that made their figures |
 | .ci/run | the CI script |
 
 ## 4. Cells
 
-The cells built so far are listed below with their widths. The rule count is
-the width that the plan counted from the device rules, which is the width to
-beat.
+The cells built so far are listed below with their widths. The rule count
+is the width that the plan counted from the device rules, which is the
+width to beat. doc/datasheet.rst describes each cell, its devices and its
+pin access.
 
 | cell | function | drawn width | rule count |
 |---|---|---|---|
 | iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
-
-Both cells are an input inverter followed by a NOR (iso0_1) or NAND
-(slpgen_1) of its output AN and the second input, on one diffusion strip per
-side. AN crosses the inverter's column in the lower row of the channel, and
-the A pin rises from the upper row over the inverter's pfet gate. The
-inverter's gate is 0.40 um long, against 0.35 um elsewhere, to leave room for
-that pin between the pfet's contacts. The widths are read back from the
-generated GDS by `python -m paddock.readback` in `make`.
-
-Neither cell has a hold-0 network or a sleep pull-up, so every device is
-sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__pfet_01v8_lvt. In iso0_1 SLEEP
-pulls X low through an nfet of the NOR and turns off the series pfet between
-VPWR and X.
+| th22s_1 | X = A B, forced to 0 while SLEEP | 10 sites (4.80 um) | 9 sites |
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
 (lvtn for the _lvt devices, hvtp for pfet_01v8_hvt, none for nfet_01v8 and
-pfet_01v8). It refuses any other model, a size at or below zero or under the
-model's least size in libs.tech/combined, and a cell with no cells/CELL
-folder, with a one-line message and no GDS. Every contacted diffusion column
-holds as many licons as fit with licon.5c's enclosure at both ends, and each
-rail holds one mcon per site on the li1 tracks, as the platform's cells do.
-The readback counts both.
+pfet_01v8), spacing gates of different thresholds by lvtn.3b, hvtp.4 and
+lvtn.9. It refuses any other model, a size at or below zero or under the
+model's least size in libs.tech/combined, a threshold layer closer than
+0.19 um to the row's edge, and a cell with no cells/CELL folder, each with a
+one-line message and no GDS. Every contacted diffusion column holds as
+many licons as fit with licon.5c's enclosure at both ends, and each rail
+holds one mcon per site on the li1 tracks, as the platform's cells do. The
+readback counts both.
 
-The sign-off extracts wire and contact resistance (`parasitics = "rc"`). The
-pex figures of `signoff run signoff/paddock.toml` on commit 8a7b12d's
-layouts, which this change leaves unchanged, are listed below.
+`make views` also runs `python -m paddock.pin_access`, which counts the
+on-grid met1 access points of every signal pin and fails a cell whose worst
+pin has fewer than two.
 
-| cell | wiring capacitance | wiring resistors |
-|---|---|---|
-| iso0_1 | 3.678 fF | 31 |
-| slpgen_1 | 3.658 fF | 34 |
+The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
 
 ## 5. CI time
 
