@@ -141,6 +141,11 @@ device rules allow, which is the width to beat.
      - 10 sites (4.80 um)
      - 9 sites
      - sky130_fd_sc_hs__and3b_1, 8 sites
+   * - lsh_1
+     - X = A, A in the VDDL domain
+     - 12 sites (5.76 um)
+     - 12 sites
+     - sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, 35.03 um2
 
 3.1 iso0_1 and slpgen_1
 -----------------------
@@ -264,6 +269,137 @@ their threshold spacing.
      - supply
      - 1.8 V and ground rails
 
+3.3 lsh_1
+---------
+
+lsh_1 shifts a signal from the pipelines' VDDL supply up to VPWR. An
+inverter on VDDL gives AN, and two pull-down pairs driven by A and AN flip
+a cross-coupled pair of long hvt pull-ups. The output inverter drives
+X = NOT NQ = A from VPWR. The input pfet has its source on VDDL and its
+body in the cell's VPWR nwell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 30 12 10
+
+   * - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+   * - XMN0, XMP0
+     - input inverter on VDDL
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.40
+   * - XMN1, XMN2
+     - NQ pull-down, gate A
+     - nfet_01v8_lvt
+     - 2 x 0.70
+     - 0.35
+   * - XMN3, XMN4
+     - Q pull-down, gate AN
+     - nfet_01v8_lvt
+     - 2 x 0.70
+     - 0.35
+   * - XMP1, XMP2
+     - cross-coupled pull-ups
+     - pfet_01v8_hvt
+     - 0.42
+     - 1.0
+   * - XMN5, XMP3
+     - output inverter
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.35
+
+VDDL enters only on a met2 pin that spans the cell from bottom to top on
+the met2 track at x = 1.20 um, and never touches the rails. lsh_1 cells
+stacked in one column join their VDDL pins into one strap by abutment, and
+the LEF declares SYMMETRY X only, so a flip about the row axis keeps the
+strap on its track. The cell also uses met1 for the AN and Q crossings and
+the VDDL contact, which its LEF lists as obstructions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - A
+     - input
+     - data input, driven from 0 to VDDL
+   * - X
+     - output
+     - output, 0 to VPWR
+   * - VDDL
+     - supply
+     - the pipelines' low supply, met2
+   * - VPWR, VGND
+     - supply
+     - 1.8 V and ground rails
+
+The cell is 12 sites wide, the width that the device rules allow, and
+19.18 um2 against the 35.03 um2 of the kit's
+sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1.
+
+3.3.1 Supply sequencing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+VPWR must be up before VDDL rises and must stay up until VDDL has fallen.
+The input pfet's source is on VDDL and its body on VPWR, so with VDDL up
+and VPWR down that junction is forward biased, which back-powers VPWR and
+can trigger latch-up. While VDDL is not yet stable, the controller holds
+rst and slp_in high, so every isolation cell clamps its rail whatever the
+unpowered shifters hold.
+
+3.3.2 VDDL floor
+~~~~~~~~~~~~~~~~
+
+The floor is the lowest VDDL at which lsh_1 still switches both ways: X
+within 10 % of its rails 5 ns after A moves, with 10 fF on X and VPWR at
+the corner's supply. ``benches/lsh_floor.py`` finds it by bisection to
+10 mV between the corner's VDDL and 0.30 V, in one ngspice run, and
+signoff runs it as the bench lsh_floor. The floors below were printed by
+the spec check of ``signoff run signoff/paddock.toml`` on the extracted
+layout of this release. The schematic column was printed by ``signoff sim
+signoff/paddock.toml lsh_floor --schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 18 18 14
+
+   * - Corner
+     - Temp (C)
+     - Floor, extracted (V)
+     - Floor, schematic (V)
+     - Limit (V)
+   * - tt_025C_1v80
+     - 25
+     - 0.73
+     - 0.71
+     - 0.80
+   * - ss_100C_1v60
+     - -40
+     - 0.87
+     - 0.82
+     - 0.90
+   * - ss_100C_1v60
+     - 100
+     - 0.74
+     - 0.69
+     - 0.90
+
+Each extracted floor was checked once by a second simulation,
+``python3 benches/lsh_floor.py --confirm`` with signoff's header for each
+corner. lsh_1 switched both ways 20 mV above every floor (0.75, 0.89 and
+0.76 V) and failed to bring X down after the fall 20 mV below it (0.71,
+0.85 and 0.72 V). The slow cold corner sets the floor. There AN rises
+through the input pfet with its body on VPWR, about 0.7 V above its
+source, and the extracted netlist, which adds junction and wiring
+capacitance, floors 50 mV above the schematic.
+
 4. Pin access
 =============
 
@@ -323,6 +459,14 @@ release.
      - X
      - 7
      - 0.24; 0.555 to 2.775
+   * - lsh_1
+     - A
+     - 2
+     - 0.72; 0.555, 0.925
+   * - lsh_1
+     - X
+     - 7
+     - 5.52; 0.555 to 2.775
 
 5. Sign-off figures
 ===================
@@ -351,3 +495,7 @@ signoff/paddock.toml`` with wire and contact resistance extracted
      - 15.98
      - 5.534
      - 53
+   * - lsh_1
+     - 19.18
+     - 7.686
+     - 59

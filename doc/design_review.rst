@@ -46,7 +46,9 @@ The parts of the library built so far are listed below.
    * - pin-access counter
      - built, with the fault "single access point"
    * - lsh_1
-     - not built yet
+     - built, 12 sites (5.76 um) as counted, 19.18 um2. The drawn checks
+       pass, and its VDDL floor is 0.73 V at tt and 0.87 V at ss, under the
+       0.80 V and 0.90 V limits.
    * - characteriser, Liberty
      - not built yet
    * - SS controller, testbed, place-and-route flow

@@ -7,7 +7,9 @@
 
 DIFF_SPACE = 0.27                   # difftap.3
 DIFF_TO_CELL_EDGE = DIFF_SPACE / 2  # every flip abuts
+POLY_WIDTH = 0.15                   # poly.1a
 POLY_SPACE = 0.21                   # poly.2
+POLY_TO_DIFF = 0.075                # poly.4
 POLY_PAST_DIFF = 0.13               # poly.8
 LICON = 0.17                        # licon.1
 LICON_SPACE = 0.17                  # licon.2
@@ -27,6 +29,9 @@ MCON_SPACE = 0.19                   # ct.2
 MET1_SPACE = 0.14                   # m1.2
 MET1_AROUND_MCON = 0.06             # m1.5, taken on every side
 MET1_TO_CELL_EDGE = MET1_SPACE / 2  # a neighbour's pad may be as close
+VIA = 0.15                          # via.1a
+METAL_AROUND_VIA = 0.055            # via.4a, m2.4
+METAL_AROUND_VIA_END = 0.085        # via.5a, m2.5, on two opposite sides
 VT_AROUND_GATE = 0.18               # lvtn.4b, hvtp.3
 VT_WIDTH = 0.38                     # lvtn.1a, hvtp.1
 VT_SPACE = 0.38                     # lvtn.2, hvtp.2

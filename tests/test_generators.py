@@ -230,3 +230,17 @@ def test_failed_build_leaves_no_file(tmp_path, capsys):
     assert build_main(["iso0_1", "-o", str(out), "--schematic", source]) == 1
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
     assert not out.exists()
+
+
+# ---------------------------------------------------------------- lsh_1 plan
+# NQ's row ends 0.30 um into the Q pull-up's gate and the Q riser starts 0.055
+# past its far edge, so li.3 holds for gates of 0.415 um and longer.
+def test_lsh_pull_up_at_least_length_builds(tmp_path):
+    build("lsh_1", str(tmp_path / "lsh_1.gds"), variant(tmp_path, "lsh_1", ["XMP2"], l=0.415))
+
+
+def test_lsh_pull_up_under_least_length_refused(tmp_path):
+    out = tmp_path / "lsh_1.gds"
+    with pytest.raises(BuildError, match="too short to keep NQ's row clear"):
+        build("lsh_1", str(out), variant(tmp_path, "lsh_1", ["XMP2"], l=0.41))
+    assert not out.exists()

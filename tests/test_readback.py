@@ -12,7 +12,7 @@ from paddock.build import build
 from paddock.layers import LAYERS
 from paddock.stack import nm
 
-CELLS = ("iso0_1", "slpgen_1", "th22s_1")
+CELLS = ("iso0_1", "slpgen_1", "th22s_1", "lsh_1")
 STEP = 5
 EDGES = ("left", "bottom", "right", "top")
 

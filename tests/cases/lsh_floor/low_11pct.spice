@@ -1,0 +1,7 @@
+* low_11pct   falls to 11 % of VPWR at VDDL above 0.705 V
+.subckt lsh_1 A VDDL VGND VNB VPB VPWR X
+BX drive VGND V = ((v(VDDL) > 0.705) && (v(A) > 0.5 * v(VDDL))) ? v(VPWR) : 0.11 * v(VPWR)
+RX drive out 1k
+CX out   VGND 10f
+EX X     VGND out VGND 1
+.ends

@@ -30,7 +30,8 @@ packages.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Magic, Netgen, KLayout | called by `signoff` |
+| ngspice | called by `signoff`, by benches/lsh_floor.py and by its tests |
 | Python 3.10 or later | the generators, from PyPI: klayout 0.30.12 and pytest |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -46,6 +47,7 @@ The repository is laid out as follows.
 | paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
+| benches/ | the project's own benches that the sign-off runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (deliberate test bugs for the [[fault]] entries). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
 | doc/ | datasheet.rst, design_review.rst, and doc/studies/ with the scripts that made their figures |
@@ -63,6 +65,7 @@ pin access.
 | iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
 | th22s_1 | X = A B, forced to 0 while SLEEP | 10 sites (4.80 um) | 9 sites |
+| lsh_1 | X = A, A in the VDDL domain | 12 sites (5.76 um) | 12 sites |
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
@@ -79,6 +82,12 @@ readback counts both.
 `make views` also runs `python -m paddock.pin_access`, which counts the
 on-grid met1 access points of every signal pin and fails a cell whose worst
 pin has fewer than two.
+
+`benches/lsh_floor.py` is the bench lsh_floor that the sign-off runs on the
+extracted lsh_1 at each corner. It finds the lowest VDDL at which lsh_1
+still switches both ways, which the locked rows lsh_floor_tt and
+lsh_floor_ss bound. VPWR must be up before VDDL rises and stay up until
+VDDL has fallen (doc/datasheet.rst, Section 3.3.1).
 
 The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
 
