@@ -12,7 +12,13 @@ SOURCES := $(wildcard paddock/*.py)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all views pin-access signoff test update-views clean
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
+NETLIST := $(CELLS:%=build/extracted/%.spice)
+LIB     := $(CORNERS:%=build/lib/paddock_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all views pin-access models signoff test update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -39,11 +45,32 @@ views: $(GDS) $(LEF)
 pin-access: $(GDS)
 	$(PY) -m paddock.pin_access $(GDS)
 
-update-views: views
+# ---------------------------------------------------------------- models
+# One ngspice run for each cell and corner, so make -j spreads them over
+# the cores.
+$(NETLIST) &: $(GDS) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+	signoff extract signoff/paddock.toml $(CELLS)
+
+build/char/%.json: build/extracted/$$(notdir $$*).spice paddock/char.py cells/$$(notdir $$*)/$$(notdir $$*).py $(STAMP)
+	@mkdir -p $(dir $@)
+	$(PY) -m paddock.char $(notdir $*) $(patsubst %/,%,$(dir $*)) --netlist $< -o $@
+
+build/lib/paddock_%.lib: $$(foreach cell,$$(CELLS),build/char/$$*/$$(cell).json) paddock/liberty.py $(GDS)
+	@mkdir -p $(dir $@)
+	$(PY) -m paddock.liberty $* $(filter %.json,$^) -o $@
+
+$(VERILOG) &: build/lib/paddock_$(TYPICAL).lib paddock/verilog.py
+	$(PY) -m paddock.verilog $< $(CELLS) -o build/verilog
+
+models: $(LIB) $(VERILOG)
+
+update-views: views models
 	cp $(LEF) views/lef/
+	cp $(LIB) views/lib/
+	cp $(VERILOG) views/verilog/
 
 # ---------------------------------------------------------------- checks
-signoff: views
+signoff: views models
 	@status=0; signoff run signoff/paddock.toml || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -51,4 +78,4 @@ test: $(STAMP)
 	$(PY) -m pytest -q
 
 clean:
-	rm -rf build/gds build/lef build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/signoff

@@ -235,12 +235,14 @@ and B do.
 
 While slept, Z is high and X low, so the lvt output pfet XMP4 is off with
 the full supply across it, in no series with a sleep device. This path
-stays, and its leakage will be stated here from the slept-state leakage of
-the characteriser's Liberty. Cutting it needs an hvt sleep pfet in series
-with XMP4, which costs 0.74 um of lvt-to-hvt space and a gate, more than
-the cell has. The sleep nfet keeps L 0.15 um, because the slept leakage is
-set by XMP4 and a longer sleep nfet would widen the cell by its extra
-length.
+stays. It sets the cell's leakage whenever X is low, slept or not: the
+characteriser's Liberty (``make models``, views/lib) gives 5.27 nW at
+tt_025C_1v80 and 15.4 nW at ss_100C_1v60 in every slept state, against
+0.006 nW and 0.028 nW with X high. Cutting the path needs an hvt sleep pfet
+in series with XMP4, which costs 0.74 um of lvt-to-hvt space and a gate,
+more than the cell has. The sleep nfet keeps L 0.15 um, because the slept
+leakage is set by XMP4 and a longer sleep nfet would widen the cell by its
+extra length.
 
 The cell is drawn 10 sites wide against the 9 that the rules allow. The
 output inverter takes its own diffusion on the left, because its source

@@ -38,10 +38,17 @@ class PlacedStack:
 
 
 class RowCell(db.PCellDeclarationHelper):
-    """Base of every row cell. A subclass sets NAME and PINS and draws in draw()."""
+    """Base of every row cell. A subclass sets NAME, PINS and FUNCTIONS and draws in draw().
+
+    FUNCTIONS gives each output's Liberty function. LEVELS names the supply
+    that drives an input to 1 where it is not VPWR, and ISOLATION marks
+    the data and enable pins of an isolation cell."""
 
     NAME = None
     PINS = {}
+    FUNCTIONS = {}
+    LEVELS = {}
+    ISOLATION = {}
     FAILURES = []
     SYMMETRY = "X Y"
 

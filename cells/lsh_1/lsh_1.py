@@ -40,6 +40,8 @@ def snap(value):
 class Lsh(RowCell):
     NAME = "lsh_1"
     PINS = {"A": "INPUT", "X": "OUTPUT"}
+    FUNCTIONS = {"X": "A"}
+    LEVELS = {"A": "VDDL"}
     SYMMETRY = "X"
     NFETS = ("XMN0", "XMN1", "XMN2", "XMN3", "XMN4", "XMN5")    # A, A, A, AN, AN, NQ
     INPUT_P = ("XMP0",)

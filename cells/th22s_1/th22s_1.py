@@ -37,6 +37,7 @@ def next_track(x):
 class Th22s(RowCell):
     NAME = "th22s_1"
     PINS = {"A": "INPUT", "B": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}
+    FUNCTIONS = {"X": "A&B&!SLEEP"}
     GATE_N = ("XMN1", "XMN2", "XMN3", "XMN0")      # B, A, S, SLEEP
     GATE_P = ("XMP1", "XMP2", "XMP3", "XMP0")
     OUTPUT_N = ("XMN4",)

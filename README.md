@@ -15,11 +15,13 @@ dependencies into it.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS, LEF) and runs `signoff run signoff/paddock.toml`, then prints signoff/pending |
+| `make` | builds every view from source (GDS, LEF, extracted netlists, Liberty, Verilog) and runs `signoff run signoff/paddock.toml`, then prints signoff/pending |
 | `make test` | runs the unit tests with pytest |
 
-`make update-views` copies the rebuilt LEF into views/lef/ after a change to a
-layout. The [[rebuilt]] check of the sign-off fails while they differ.
+`make update-views` copies the rebuilt LEF, Liberty and Verilog into views/
+after a change to a layout or to the characteriser. The [[rebuilt]] checks
+of the sign-off fail while they differ. `make -j8 models` runs the eight
+characterisation runs on eight cores.
 
 ## 2. Tools
 
@@ -44,9 +46,11 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter, characteriser, Liberty and Verilog writers |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
+| views/lib/ | committed Liberty at tt_025C_1v80 and ss_100C_1v60, written by paddock.liberty |
+| views/verilog/ | committed Verilog models, written by paddock.verilog from the tt Liberty |
 | benches/ | the project's own benches that the sign-off runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (deliberate test bugs for the [[fault]] entries). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
@@ -91,7 +95,22 @@ VDDL has fallen (doc/datasheet.rst, Section 3.3.1).
 
 The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
 
-## 5. CI time
+## 5. Characterisation
+
+`python -m paddock.char CELL CORNER` characterises one cell at one corner
+on the netlist that `signoff extract` writes (build/extracted/), in one
+ngspice process with one thread and its own run folder under build/char/.
+It uses libs.tech/combined, a straight input ramp, 50 % delay thresholds
+and 20 to 80 % slews. Each arc is probed at slew 0.12 ns and load 6 fF in
+every side state that lets its pin move the output, and the slowest state
+of each output edge is swept over 5 x 5 points (slews 0.01 to 1 ns, loads
+0.5 to 50 fF). The same run gives pin capacitance from the charge over the
+swing, the energy of each edge less leakage and the load's CV2, the energy
+of input pulses that leave the outputs still, and the leakage of every
+input state at gmin 1e-15 S, counting every source. lsh_1 is run with VDDL
+from the corner's parameter and A driven from 0 to VDDL.
+
+## 6. CI time
 
 The times below are from `.ci/run` on a clean clone of commit 1d964a6 with an
 empty HOME, once on 8 cores and once held to 2 cores with `taskset -c 0,1`.
