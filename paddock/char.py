@@ -21,9 +21,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "paddock.limits.toml")
 
 # ---------------------------------------------------------------- table grid
-SLEWS_NS = (0.01, 0.04, 0.12, 0.35, 1.0)
-LOADS_PF = (0.0005, 0.002, 0.006, 0.018, 0.05)
-PROBE = (2, 2)                      # slew and load index of the side-state probe
+SLEWS_NS = (0.01, 0.04, 0.1, 0.3, 1.0)
+LOADS_PF = (0.0005, 0.002, 0.01, 0.025, 0.06)
+PROBE = (2, 2)                      # slew and load index of the side-state probe, 0.1 ns and 10 fF
 
 # ---------------------------------------------------------------- thresholds and driver
 DELAY_SHARE = 0.5
@@ -489,8 +489,13 @@ def arc_tables(cell, corner, arc, first, second, picks):
             row_d, row_s, row_e = [], [], []
             for j, load in enumerate(LOADS_PF):
                 point = grid[i][j]
-                if point[delay] <= 0 or point[slew] <= 0:
-                    raise CharError("%s: %s to %s has a delay or slew that is not positive at slew %g ns, load %g pF"
+                # A slow input edge can move the output before its own 50 %
+                # point, but never before it starts.
+                if point[slew] <= 0:
+                    raise CharError("%s: %s to %s has a slew that is not positive at slew %g ns, load %g pF"
+                                    % (cell.name, arc.pin, arc.output, slew_ns, load))
+                if point[delay] * 1e9 <= -DELAY_SHARE * ramp_ns(slew_ns):
+                    raise CharError("%s: %s to %s moves before its input at slew %g ns, load %g pF"
                                     % (cell.name, arc.pin, arc.output, slew_ns, load))
                 internal = point[energy] - point[6] * span * 1e-9
                 if output_edge == "rise":

@@ -9,8 +9,8 @@ module iso0_1 (X, A, SLEEP);
   assign X = (A&~SLEEP);
 
   specify
-    (A +=> X) = (0.238, 0.198);
-    (SLEEP -=> X) = (0.156, 0.094);
+    (A +=> X) = (0.287, 0.213);
+    (SLEEP -=> X) = (0.204, 0.108);
   endspecify
 endmodule
 `endcelldefine

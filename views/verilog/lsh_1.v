@@ -8,7 +8,7 @@ module lsh_1 (X, A);
   assign X = (A);
 
   specify
-    (A +=> X) = (0.198, 1.685);
+    (A +=> X) = (0.218, 1.733);
   endspecify
 endmodule
 `endcelldefine

@@ -10,9 +10,9 @@ module th22s_1 (X, A, B, SLEEP);
   assign X = (A&B&~SLEEP);
 
   specify
-    (A +=> X) = (0.218, 0.456);
-    (B +=> X) = (0.207, 0.379);
-    (SLEEP -=> X) = (0.417, 0.333);
+    (A +=> X) = (0.246, 0.476);
+    (B +=> X) = (0.234, 0.398);
+    (SLEEP -=> X) = (0.440, 0.351);
   endspecify
 endmodule
 `endcelldefine

@@ -112,17 +112,29 @@ from the corner's parameter and A driven from 0 to VDDL.
 
 ## 6. CI time
 
-The times below are from `.ci/run` on a clean clone of commit 1d964a6 with an
+The times below are from `.ci/run` on a clean clone of commit b934f6a with an
 empty HOME, once on 8 cores and once held to 2 cores with `taskset -c 0,1`.
 The plan's budget for release 1 is 39 minutes on 2 cores.
 
 | step | 8 cores | 2 cores | budget line of the plan |
 |---|---|---|---|
-| packages (apt) | 5 s | 6 s | install and unit tests, 5 min |
-| unit tests, with the venv set-up | 18 s | 21 s | install and unit tests, 5 min |
-| views (GDS, LEF, readback) | 2 s | 2 s | cells, LEF, extraction, 2 min |
-| `signoff run signoff/paddock.toml` | 12 s | 14 s | signoff run, library, 15 min |
-| sum of the steps | 37 s | 43 s | total, 39 min |
+| packages (apt) | 5 s | 5 s | install and unit tests, 5 min |
+| unit tests, with the venv set-up | 22 s | 23 s | install and unit tests, 5 min |
+| views (GDS, LEF, readback, pin access) | 4 s | 3 s | cells, LEF, extraction, 2 min |
+| characterisation (`make -j models`, extraction included) | 71 s | 165 s | characterisation, 4 min |
+| `signoff run signoff/paddock.toml` | 24 s | 46 s | signoff run, library, 15 min |
+| sum of the steps | 126 s | 242 s | total, 39 min |
 
-Characterisation, place and route, the model tests and the controller's
-sign-off are not built yet, so their budget lines have no figure.
+Each characterisation run printed its own time in the 2-core run, listed
+below. th22s_1 takes longest because it has three arcs and eight leakage
+states.
+
+| cell | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| iso0_1 | 27 s | 25 s |
+| slpgen_1 | 28 s | 30 s |
+| th22s_1 | 67 s | 65 s |
+| lsh_1 | 21 s | 25 s |
+
+Place and route, the model tests and the controller's sign-off are not
+built yet, so their budget lines have no figure.
