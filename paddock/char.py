@@ -82,13 +82,57 @@ def corners(path=LIMITS):
 
 def evaluate(function, state):
     """Value of a Liberty function (! & | ^ and parentheses) for pin values 0 or 1."""
-    text = function
-    for name in sorted(state, key=len, reverse=True):
-        text = re.sub(r"\b%s\b" % re.escape(name), str(int(state[name])), text)
-    if re.search(r"[A-Za-z_]", text):
-        raise CharError("function %s names a pin that is not an input" % function)
-    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    return int(bool(eval(text, {"__builtins__": {}})))
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S", function)
+    position = [0]
+
+    def peek():
+        return tokens[position[0]] if position[0] < len(tokens) else None
+
+    def take():
+        token = peek()
+        position[0] += 1
+        return token
+
+    def unary():
+        token = take()
+        if token == "!":
+            return 1 - unary()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise CharError("function %s has an unclosed parenthesis" % function)
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token in state:
+            return int(bool(state[token]))
+        raise CharError("function %s holds %r, which is not an input or operator" % (function, token))
+
+    def both():
+        value = unary()
+        while peek() == "&":
+            take()
+            value &= unary()
+        return value
+
+    def differ():
+        value = both()
+        while peek() == "^":
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = differ()
+        while peek() == "|":
+            take()
+            value |= differ()
+        return value
+
+    value = either()
+    if peek() is not None:
+        raise CharError("function %s has %r left over" % (function, peek()))
+    return value
 
 
 @dataclass
@@ -441,7 +485,11 @@ def results(cell, corner, stdout, stderr=""):
             for line, fields in rows:
                 if len(fields) != 12:
                     raise CharError("a sweep line has %d fields, not 12: %s" % (len(fields), line))
+                if not fields[0].isdigit() or not fields[1].isdigit() or int(fields[0]) >= size:
+                    raise CharError("a sweep line has no point or state index: %s" % line)
                 index, state = int(fields[0]), int(fields[1])
+                if grid[index // len(LOADS_PF)][index % len(LOADS_PF)] is not None:
+                    raise CharError("sweep point %d of %s comes twice: %s" % (index, arc.pin, line))
                 if state != picks[edge]:
                     raise CharError("%s: the %s edge of %s was swept in state %d, but state %d is the slowest"
                                     % (cell.name, edge, arc.pin, state, picks[edge]))

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -10,6 +11,7 @@ import sys
 # Each specify delay is the table value at this slew and load index, the
 # middle of the 5 x 5 grid.
 POINT = (2, 2)
+SENSES = {"positive_unate": "+", "negative_unate": "-"}
 
 
 class VerilogError(Exception):
@@ -46,9 +48,14 @@ def values(body, kind):
         raise VerilogError("%s has no values" % kind)
     rows = re.findall(r'"([^"]*)"', match.group(1))
     try:
-        return [[float(value) for value in row.split(",")] for row in rows]
+        table = [[float(value) for value in row.split(",")] for row in rows]
     except ValueError:
         raise VerilogError("%s holds a value that is not a number" % kind)
+    if any(not math.isfinite(value) for row in table for value in row):
+        raise VerilogError("%s holds a value that is not finite" % kind)
+    if len(table) <= POINT[0] or any(len(row) <= POINT[1] for row in table):
+        raise VerilogError("%s is smaller than its %d x %d grid point" % (kind, POINT[0] + 1, POINT[1] + 1))
+    return table
 
 
 def read(path):
@@ -71,6 +78,9 @@ def read(path):
             elif direction == "output":
                 arcs = []
                 for _, timing in groups(pin_body, "timing"):
+                    if attribute(timing, "timing_sense") not in SENSES:
+                        raise VerilogError("%s pin %s has an arc whose sense is %s"
+                                           % (name, pin, attribute(timing, "timing_sense")))
                     rise, fall = values(timing, "cell_rise"), values(timing, "cell_fall")
                     arcs.append((attribute(timing, "related_pin"), attribute(timing, "timing_sense"),
                                  rise[POINT[0]][POINT[1]], fall[POINT[0]][POINT[1]]))
@@ -106,9 +116,11 @@ def module(name, inputs, outputs, source):
         for related, sense, rise, fall in arcs:
             if related not in inputs:
                 raise VerilogError("%s arc from %s, which is not an input" % (name, related))
-            polarity = {"positive_unate": "+", "negative_unate": "-"}.get(sense)
+            polarity = SENSES.get(sense)
             if polarity is None:
                 raise VerilogError("%s arc from %s has sense %s" % (name, related, sense))
+            if rise < 0 or fall < 0:
+                raise VerilogError("%s arc from %s has a negative delay at its grid point" % (name, related))
             lines.append("    (%s %s=> %s) = (%.3f, %.3f);" % (related, polarity, pin, rise, fall))
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -79,7 +79,8 @@ def test_cell_schematic_sizes():
     cell = schematic.read("cells/iso0_1/iso0_1.spice")
     assert cell.ports == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert (cell.devices["XMN0"].w, cell.devices["XMN0"].l) == (0.64, 0.40)
-    assert cell.devices["XMP2"].model == "sky130_fd_pr__pfet_01v8_lvt"
+    assert cell.devices["XMP2"].model == "sky130_fd_pr__pfet_01v8_hvt"
+    assert cell.devices["XMN2"].model == "sky130_fd_pr__nfet_01v8"
 
 
 def test_kit_style_sizes(tmp_path):
@@ -146,7 +147,7 @@ def test_pfet_width_at_lvtn_limit_builds(tmp_path):
 
 
 def test_pfet_width_past_lvtn_limit_refused(tmp_path):
-    refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), w=PFET_WIDEST + 0.005), "push lvtn")
+    refused(tmp_path, variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), w=PFET_WIDEST + 0.005), "push (hvtp|lvtn)")
 
 
 def test_nfet_width_at_lvtn_limit_builds(tmp_path):
@@ -171,9 +172,15 @@ def test_model_on_wrong_side_refused(tmp_path):
     refused(tmp_path, source, "drawn on the nfet side")
 
 
-def test_threshold_change_at_contact_pitch_refused(tmp_path):
-    source = variant(tmp_path, "iso0_1", ["XMN2"], model="sky130_fd_pr__nfet_01v8")
-    refused(tmp_path, source, "under the 0.415 um between its gates' threshold layers")
+def test_threshold_change_spreads_the_columns(tmp_path):
+    # XMN1 on the standard threshold sits between two lvt columns, so its
+    # gaps grow from the contacted 0.28 um to lvtn.3b's 0.415 um.
+    out = str(tmp_path / "iso0_1.gds")
+    build(out=out, name="iso0_1", schematic=variant(tmp_path, "iso0_1", ["XMN1"], model="sky130_fd_pr__nfet_01v8"))
+    diff, poly = regions(out, "diff.drawing", "poly.drawing")
+    gates = sorted((box.left, box.right) for box in
+                   (polygon.bbox() for polygon in (diff & poly & db.Region(db.Box(0, 0, 10000, nm(N_TOP)))).each()))
+    assert [round((b[0] - a[1]) / 1000, 3) for a, b in zip(gates, gates[1:])][0] >= rules.LVT_TO_OTHER_GATE
 
 
 @pytest.mark.parametrize("w", (-0.64, 0.0))
@@ -206,11 +213,13 @@ def regions(path, *names):
     ("sky130_fd_pr__pfet_01v8_lvt", "lvtn.drawing", "hvtp.drawing"),
 ])
 def test_threshold_layer_follows_model(tmp_path, model, drawn, absent):
+    # the input inverter's pfet takes the model; the others keep their own
     out = str(tmp_path / "iso0_1.gds")
-    build("iso0_1", out, variant(tmp_path, "iso0_1", side("iso0_1", "pfet"), model=model))
+    build("iso0_1", out, variant(tmp_path, "iso0_1", ["XMP0"], model=model))
     diff, poly, other = regions(out, "diff.drawing", "poly.drawing", absent)
     gates = diff & poly & db.Region(db.Box(0, nm(P_BOTTOM) - 1, 10000, 10000))
     assert gates.count() == 3
+    gates = db.Region(min(gates.each(), key=lambda polygon: polygon.bbox().left))
     assert (other & gates).is_empty()
     if drawn:
         assert (gates - regions(out, drawn)[0]).is_empty()

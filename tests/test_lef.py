@@ -176,7 +176,7 @@ def test_deterministic(lef_gds, tmp_path):
 
 def test_second_label_on_a_net(lef_gds, tmp_path):
     plain = write(lef_gds["iso0_1"], tmp_path).read_text()
-    gds = edited(lef_gds["iso0_1"], tmp_path, add_label("li1.label", "X", 2640, 1500))
+    gds = edited(lef_gds["iso0_1"], tmp_path, add_label("li1.label", "X", 2160, 1500))
     assert write(gds, tmp_path).read_text() == plain
 
 
@@ -203,7 +203,7 @@ EDITS = {
     "unknown label":   (add_label("li1.label", "Y", 1000, 1355), "label Y that is not one of its pins"),
     "unlabelled X":    (drop_label("li1.label", "X"), "no labelled shape for pin X"),
     "unlabelled VGND": (drop_label("met1.label", "VGND"), "no labelled shape for pin VGND"),
-    "shorted labels":  (add_label("li1.label", "A", 2640, 1500), "labels (A and X|X and A) lie on one li1 shape"),
+    "shorted labels":  (add_label("li1.label", "A", 2160, 1500), "labels (A and X|X and A) lie on one li1 shape"),
     "two top cells":   (add_top_cell, "holds 2 top cells, not one"),
 }
 

@@ -40,15 +40,15 @@ def test_library_pins_have_two_points(library, name):
 
 
 def test_sleep_counted_by_hand(library):
-    # SLEEP is drawn on li1 track 4 (x 2.160) from PIN_Y 1.295 - 0.085 = 1.210 to
+    # SLEEP is drawn on li1 track 5 (x 2.640) from PIN_Y 1.295 - 0.085 = 1.210 to
     # 1.665 + 0.085 = 1.750, exactly one mcon (0.170) wide. The met1 tracks at
     # y 1.295 and 1.665 hold an mcon (1.210..1.380, 1.580..1.750) inside it, and
-    # 0.925 and 2.035 fall off its ends. Both pads (x 2.015..2.305, y 1.150..1.440
-    # and 1.520..1.810) are over 0.9 um from the rails at 0.245 and 3.085, 2.0 um
-    # and 0.57 um inside the cell's edges, and the nearest rail mcons are 1.1 um away.
-    x = nm(template.track(template.LI1_X, gates.SECOND_TRACK))
-    assert (x, nm(gates.PIN_Y[0]), nm(gates.PIN_Y[1])) == (2160, 1210, 1750)
-    assert pin_access.count(library("iso0_1"))["SLEEP"] == [(2160, 1295), (2160, 1665)]
+    # 0.925 and 2.035 fall off its ends. Both pads (x 2.495..2.785, y 1.150..1.440
+    # and 1.520..1.810) are over 0.9 um from the rails at 0.245 and 3.085 and
+    # 0.095 um inside the cell's right edge at 2.880, past the 0.070 um that
+    # half of m1.2 asks, and the nearest rail mcons are 1.1 um away.
+    assert (nm(gates.PIN_Y[0]), nm(gates.PIN_Y[1])) == (1210, 1750)
+    assert pin_access.count(library("iso0_1"))["SLEEP"] == [(2640, 1295), (2640, 1665)]
 
 
 # ---------------------------------------------------------------- drawn cases

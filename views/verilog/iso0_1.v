@@ -9,8 +9,8 @@ module iso0_1 (X, A, SLEEP);
   assign X = (A&~SLEEP);
 
   specify
-    (A +=> X) = (0.287, 0.213);
-    (SLEEP -=> X) = (0.204, 0.108);
+    (A +=> X) = (0.334, 0.205);
+    (SLEEP -=> X) = (0.256, 0.086);
   endspecify
 endmodule
 `endcelldefine

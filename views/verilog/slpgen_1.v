@@ -9,8 +9,8 @@ module slpgen_1 (X, A, B_N);
   assign X = (A|~B_N);
 
   specify
-    (A +=> X) = (0.201, 0.239);
-    (B_N -=> X) = (0.129, 0.146);
+    (A +=> X) = (0.200, 0.232);
+    (B_N -=> X) = (0.130, 0.136);
   endspecify
 endmodule
 `endcelldefine
