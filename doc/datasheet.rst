@@ -150,10 +150,111 @@ device rules allow, which is the width to beat.
 3.1 iso0_1 and slpgen_1
 -----------------------
 
-Both cells are an input inverter followed by a NOR (iso0_1) or NAND
-(slpgen_1) of its output and the second input, every device lvt at L
-0.35 um (0.40 um in the input inverter). In iso0_1 SLEEP pulls X low
-through a NOR nfet and turns off the series pfet between VPWR and X.
+Both cells are an input inverter on A followed by a NOR (iso0_1) or NAND
+(slpgen_1) of its output AN and the second input. In iso0_1 SLEEP pulls X
+low through the sleep nfet and turns off the hvt pfet in series with the
+AN pfet, so X is clamped to 0 whatever A does. The devices are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 26 30 8 8
+
+   * - Cell
+     - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+   * - iso0_1
+     - XMN0, XMP0
+     - input inverter
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.64, 0.94
+     - 0.40
+   * - iso0_1
+     - XMN1, XMP1
+     - NOR, AN side
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.64, 0.94
+     - 0.35
+   * - iso0_1
+     - XMN2
+     - sleep nfet
+     - nfet_01v8
+     - 0.64
+     - 0.15
+   * - iso0_1
+     - XMP2
+     - sleep pfet, in series with XMP1
+     - pfet_01v8_hvt
+     - 0.94
+     - 0.15
+   * - slpgen_1
+     - XMN0, XMP0
+     - input inverter
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.40
+   * - slpgen_1
+     - XMN1, XMN2, XMP1, XMP2
+     - NAND of AN and B_N
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.35
+
+The sleep devices of iso0_1 are XMN2 and XMP2. While it isolates with
+A = 0, AN is high and X is held low through XMN1 and XMN2, and both pfets
+are off in series, the hvt one among them, so no off lvt device carries the
+full supply alone. With A = 1, AN is low and the lvt input pfet XMP0 is off
+with the full supply across it. That path stays, because the input
+inverter is driven by data and not by SLEEP. slpgen_1 has no sleep input,
+and every device is lvt.
+
+The drawings were chosen by a study of candidates, each characterised at
+tt and ss by paddock.char, given in the generated table of
+doc/studies/cell_candidates.rst (``build/venv/bin/python
+doc/studies/cell_candidates.py``). A candidate was eligible when its
+SLEEP-driven devices follow Section 2, it was drawn in at most 7 sites with
+two access points on every pin, and it leaked no more than the first
+drawing while isolating with A = 0. Among the eligible ones the least
+A-to-X delay at 0.1 ns and 10 fF was taken. The candidates that end in an
+output inverter (iso_nand_buffer, iso_mtncl and slp_nor_buffer) were
+characterised on their schematics only and were not drawn. In iso0_1 they
+leak 5.27 nW at tt while isolating, the off lvt output pfet, against
+0.58 nW for the first drawing, and slp_nor_buffer is slower than the
+drawn slpgen_1 candidates on its schematic alone, so no drawing of them
+could have been chosen. The table below gives the figures of the chosen
+drawings at tt and 0.1 ns and 10 fF, against the first drawings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Candidate
+     - A to X rise / fall (ps)
+     - Second input to X rise / fall (ps)
+     - Leakage isolating, A = 0 / 1 (pW)
+   * - iso_first (first drawing)
+     - 287 / 213
+     - 204 / 108
+     - 580 / 7177
+   * - iso_sleep (chosen)
+     - 334 / 205
+     - 256 / 86
+     - 3 / 1914
+   * - slp_first (first drawing)
+     - 201 / 239
+     - 129 / 146
+     - none
+   * - slp_wide (chosen)
+     - 200 / 232
+     - 130 / 136
+     - none
+
+The hvt sleep pfet costs iso0_1 47 ps on the rising edge and cuts its
+isolating leakage about 190 times at A = 0 and 3.7 times at A = 1. Both
+cells stay 6 sites wide. Their pins are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -428,11 +529,11 @@ release.
    * - iso0_1
      - SLEEP
      - 2
-     - 2.16; 1.295, 1.665
+     - 2.64; 1.295, 1.665
    * - iso0_1
      - X
-     - 6
-     - 1.68; 0.925 and 2.64; 1.295 to 2.775
+     - 8
+     - 2.16; 0.925 to 2.775 and 2.64; 2.405, 2.775
    * - slpgen_1
      - A
      - 3
@@ -487,11 +588,11 @@ signoff/paddock.toml`` with wire and contact resistance extracted
      - Wiring resistors
    * - iso0_1
      - 9.59
-     - 3.678
-     - 31
+     - 3.525
+     - 32
    * - slpgen_1
      - 9.59
-     - 3.658
+     - 3.660
      - 34
    * - th22s_1
      - 15.98
@@ -501,3 +602,80 @@ signoff/paddock.toml`` with wire and contact resistance extracted
      - 19.18
      - 7.686
      - 59
+
+6. Characterisation checks
+==========================
+
+The Liberty views are made by paddock.char on the netlists that ``signoff
+extract`` writes, and the sign-off's arcs check simulates each table again.
+Two figures were also checked once against simulations of their own,
+written in ``doc/studies/char_crosscheck.py`` from the extracted netlist
+alone. The results of ``build/venv/bin/python
+doc/studies/char_crosscheck.py`` on iso0_1 at tt_025C_1v80 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Liberty
+     - Own simulation
+     - Ratio
+   * - leakage, A = 1 and SLEEP = 1, against a DC operating point
+     - 1.914 nW
+     - 1.914 nW
+     - 1.000
+   * - rise capacitance of A, against the small-signal capacitance
+       averaged over the swing
+     - 5.180 fF
+     - 5.156 fF
+     - 1.005
+   * - capacitance of A, against the small-signal capacitance at 0 V
+     - 5.181 fF
+     - 4.509 fF
+     - 1.149
+
+The Liberty's capacitance is charge over the whole swing with the output
+switching, so it holds the Miller peak near the input inverter's threshold
+and lies above the small-signal value at either rail.
+
+7. Comparison with the kit
+==========================
+
+iso0_1 and slpgen_1 were compared with the kit's nearest cells at 0.1 ns
+and 10 fF by ``build/venv/bin/python doc/studies/kit_comparison.py``, which
+writes the full tables to doc/studies/kit_comparison.rst. The kit's delays
+come from its own Liberty, and its leakage from paddock.char run on the hd
+SPICE and on netlists that Magic extracts from the platform's hs GDS. The
+targets and their results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Target
+     - Corner
+     - Result
+   * - iso0_1, every arc no slower than hd lpflow_inputiso0p_1
+     - tt, ss
+     - not met: A to X rise is 1.91 times the hd cell's at tt (334 against
+       175 ps) and 1.56 times at ss
+   * - iso0_1, isolating leakage below hs and2b_1
+     - tt
+     - met at A = 0 (3.4 pW), not met at A = 1 (1914 pW, 2.11 times)
+   * - iso0_1, isolating leakage within 10 times hd
+     - tt, ss
+     - met at A = 0, not met at A = 1 (278 times at tt, 3070 at ss)
+   * - slpgen_1, every arc no slower than hd or2b_1
+     - tt, ss
+     - not met: A to X rise is 1.33 times at tt and 1.15 times at ss;
+       every other arc is faster
+
+The isolating leakage at A = 1 is the input inverter's lvt pfet, off with
+the full supply across it while A holds AN low. It is listed here because a
+series hvt sleep pfet would cost 0.74 um of lvt-to-hvt space and a gate,
+8 sites in all. The slow rising edges come from the pair of series pfets
+that drive X in both cells. The hs platform has no Liberty at ss, so there
+is no hs figure at that corner. One delay of the table, iso0_1's A to X
+rise at tt, was checked against a separate ngspice run of the script's own,
+which gave 333.79 ps against the Liberty's 333.80 ps.

@@ -282,10 +282,14 @@ column are those of the plan, paddock-sleep architecture.
        the chosen topology.
      - candidate study, and the comparison with the kit after the
        characteriser
-     - The candidate study is not built yet. The present iso0_1 is the
-       first drawing, which drives X through two series lvt pfets with no
-       output stage and uses lvt for every device. The characteriser and
-       the comparison are not built yet.
+     - Built. The candidate study (doc/studies/cell_candidates.py)
+       chose for iso0_1 the NOR with an hvt sleep pfet and a
+       standard-threshold sleep nfet in 6 sites, which leaks 3 pW
+       isolating with A = 0 against the first drawing's 580 pW at tt. The
+       output-inverter candidates leak 5.27 nW there and were
+       characterised on their schematics only. The comparison with the kit
+       is in doc/studies/kit_comparison.rst, and its unmet targets stand
+       in signoff/pending.
    * - 18
      - The race of finding 13 is decided at the inputs of th22s_1, after
        both lsh_1 cells, but the stated condition ended the SEL path at
