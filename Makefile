@@ -18,7 +18,7 @@ NETLIST := $(CELLS:%=build/extracted/%.spice)
 LIB     := $(CORNERS:%=build/lib/paddock_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views pin-access models signoff test update-views clean
+.PHONY: all views pin-access models testbed signoff test update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -69,8 +69,31 @@ update-views: views models
 	cp $(LIB) views/lib/
 	cp $(VERILOG) views/verilog/
 
+# ---------------------------------------------------------------- blocks
+# OpenROAD-flow-scripts on a copy of the sky130hs platform, from a flat
+# netlist that is elaborated but not synthesised.
+FLOW      = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=build/flow NUM_CORES=$(shell nproc)
+PLATFORM  := build/platform/sky130hs/config.mk
+TYPICAL_LIB := views/lib/paddock_$(TYPICAL).lib
+BLOCK_DIR = build/flow/$(1)/sky130hs/$(2)/base
+
+$(PLATFORM): block/flow/platform.py
+	$(PY) block/flow/platform.py $(dir $@)
+
+build/testbed/testbed.v: block/testbed/testbed.v block/flow/flatten.py $(TYPICAL_LIB) $(STAMP)
+	@mkdir -p $(dir $@)
+	$(PY) block/flow/flatten.py testbed $< --liberty $(TYPICAL_LIB) -o $@
+
+$(call BLOCK_DIR,results,testbed)/6_final.odb: build/testbed/testbed.v $(PLATFORM) $(GDS) $(wildcard block/flow/*) \
+		$(wildcard block/testbed/*) $(wildcard views/lef/*.lef) $(TYPICAL_LIB)
+	rm -rf $(foreach kind,logs objects reports results,$(call BLOCK_DIR,$(kind),testbed))
+	$(FLOW) DESIGN_CONFIG=block/testbed/config.mk
+
+testbed: $(call BLOCK_DIR,results,testbed)/6_final.odb
+	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),testbed))
+
 # ---------------------------------------------------------------- checks
-signoff: views models
+signoff: views models testbed
 	@status=0; signoff run signoff/paddock.toml || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -78,4 +101,5 @@ test: $(STAMP)
 	$(PY) -m pytest -q
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/signoff \
+	       build/platform build/testbed build/flow

@@ -1,0 +1,41 @@
+// ---------------------------------------------------------------------------
+// testbed.v   four of every library cell, in chains
+// ---------------------------------------------------------------------------
+
+module testbed (
+    input  iso_in,
+    input  slp_in,
+    input  th_in,
+    input  lsh_in,
+    input  sleep,
+    input  sel,
+    input  b,
+    output iso_out,
+    output slp_out,
+    output th_out,
+    output lsh_out
+);
+    localparam LENGTH = 4;
+
+    wire [LENGTH:0] iso_chain, slp_chain, th_chain, lsh_chain;
+
+    assign iso_chain[0] = iso_in;
+    assign slp_chain[0] = slp_in;
+    assign th_chain[0]  = th_in;
+    assign lsh_chain[0] = lsh_in;
+
+    genvar i;
+    generate
+        for (i = 0; i < LENGTH; i = i + 1) begin : stage
+            iso0_1   iso (.A(iso_chain[i]), .SLEEP(sleep), .X(iso_chain[i + 1]));
+            slpgen_1 slp (.A(slp_chain[i]), .B_N(sel), .X(slp_chain[i + 1]));
+            th22s_1  th  (.A(th_chain[i]), .B(b), .SLEEP(sleep), .X(th_chain[i + 1]));
+            lsh_1    lsh (.A(lsh_chain[i]), .X(lsh_chain[i + 1]));
+        end
+    endgenerate
+
+    assign iso_out = iso_chain[LENGTH];
+    assign slp_out = slp_chain[LENGTH];
+    assign th_out  = th_chain[LENGTH];
+    assign lsh_out = lsh_chain[LENGTH];
+endmodule

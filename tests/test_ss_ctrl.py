@@ -1,0 +1,195 @@
+# ---------------------------------------------------------------------------
+# test_ss_ctrl.py   SS controller model and block model test
+# ---------------------------------------------------------------------------
+
+import glob
+import importlib.util
+import json
+import os
+import re
+import shutil
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TESTS = os.path.join(ROOT, "tests")
+BLOCK = os.path.join(ROOT, "block", "ss_ctrl")
+CASES = os.path.join(ROOT, "tests", "cases", "ss_ctrl")
+SIM = os.path.join(ROOT, "build", "sim", "ss_ctrl")
+SOURCES = [os.path.join(BLOCK, "ss_ctrl.v"), os.path.join(BLOCK, "platform_cells.v")] \
+    + sorted(glob.glob(os.path.join(ROOT, "views", "verilog", "*.v")))
+
+AWAKE_CASES = 2 ** 5
+RESET_CASES = 2 ** 5
+RAILS = ["q_f[0]", "q_f[1]", "q_t[0]", "q_t[1]"]
+RELEASE_1 = {
+    "lsh_1":                   8,
+    "iso0_1":                  4,
+    "slpgen_1":                2,
+    "th22s_1":                 2,
+    "sky130_fd_sc_hs__and2_1": 1,
+    "sky130_fd_sc_hs__or2_1":  2,
+}
+
+_spec = importlib.util.spec_from_file_location("ss_ctrl_model", os.path.join(BLOCK, "model.py"))
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
+
+
+# ---------------------------------------------------------------- model by hand
+# Vectors are integers with pipeline i on bit i, so 0b01 is SEL(0) = 1 and
+# SEL(1) = 0. The data rails are left at NULL unless a case needs them.
+def outputs(rst=0, slp_in=0, sel=0, ko=0, d_t=0, d_f=0):
+    return model.ss_ctrl(rst, slp_in, sel, ko, d_t, d_f)
+
+
+def test_one_selected_pipeline_completes():
+    # SEL(0) = 1 wakes pipeline 0 only, so slp(0) = 0 and slp(1) = 1.
+    # Ko(0) = 1 makes TH22(0) = 1, so Ko_Comb = 1 with the product at 0.
+    result = outputs(sel=0b01, ko=0b01)
+    assert result["slp"] == 0b10
+    assert result["ko_comb"] == 1
+
+
+def test_both_selected_one_complete():
+    # TH22(0) = SEL(0) Ko(0) = 1 while Ko(1) = 0 keeps the product at 0,
+    # so the Ko(0) term alone gives Ko_Comb = 1.
+    result = outputs(sel=0b11, ko=0b01)
+    assert result["slp"] == 0b00
+    assert result["ko_comb"] == 1
+
+
+def test_none_selected_waits_for_every_pipeline():
+    # Both TH22 terms are 0 with SEL = 0 and the product needs Ko(1) too.
+    assert outputs(sel=0b00, ko=0b01)["ko_comb"] == 0
+    assert outputs(sel=0b00, ko=0b11)["ko_comb"] == 1
+
+
+def test_reset_sleeps_the_terms():
+    # rst forces both TH22 terms to 0, which leaves only the product, and
+    # Ko(1) = 0 holds that at 0.
+    assert outputs(rst=1, sel=0b11, ko=0b01)["ko_comb"] == 0
+    assert outputs(rst=0, sel=0b11, ko=0b01)["ko_comb"] == 1
+
+
+def test_slp_in_sleeps_every_pipeline():
+    # slp_in = 1 gives slp(i) = 1 whatever SEL(i), so every rail is clamped
+    # to NULL although both pipelines carry DATA.
+    result = outputs(slp_in=1, sel=0b11, d_t=0b01, d_f=0b10)
+    assert result == {"slp": 0b11, "ko_comb": 0, "q_t": 0, "q_f": 0}
+
+
+def test_rails_pass_only_for_awake_pipelines():
+    # Pipeline 0 carries DATA1 and pipeline 1 DATA0. Only pipeline 1 is
+    # selected, so q_t(0) is clamped and q_f(1) passes.
+    result = outputs(sel=0b10, d_t=0b01, d_f=0b10)
+    assert (result["q_t"], result["q_f"]) == (0b00, 0b10)
+    result = outputs(sel=0b01, d_t=0b01, d_f=0b10)
+    assert (result["q_t"], result["q_f"]) == (0b01, 0b00)
+
+
+def test_model_refuses_a_vector_too_wide():
+    with pytest.raises(ValueError, match="sel"):
+        outputs(sel=0b100)
+    with pytest.raises(ValueError, match="rst"):
+        outputs(rst=2)
+
+
+# ---------------------------------------------------------------- simulation
+def icarus():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail("%s is not on PATH, the block model test needs Icarus Verilog" % tool)
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        pytest.fail("cocotb is not installed (%s)" % error)
+    return get_runner("icarus")
+
+
+def build(folder, sources=SOURCES, parameters=None):
+    runner = icarus()
+    log = os.path.join(folder, "build.log")
+    try:
+        runner.build(sources=sources, hdl_toplevel="ss_ctrl", build_dir=folder, parameters=parameters or {},
+                     clean=True, always=True, timescale=("1ns", "1ps"), log_file=log)
+    except (RuntimeError, SystemExit) as error:
+        text = open(log).read() if os.path.exists(log) else ""
+        pytest.fail("iverilog did not compile ss_ctrl (%s)\n%s" % (error, text))
+    return runner
+
+
+def instances(folder):
+    """Instance count of each cell in the compiled block."""
+    counts = {}
+    with open(os.path.join(folder, "sim.vvp")) as handle:
+        for line in handle:
+            found = re.search(r'\.scope module, "(\w+)" "(\w+)" .*, S_', line)
+            if found:
+                counts[found.group(2)] = counts.get(found.group(2), 0) + 1
+    return counts
+
+
+def test_block_matches_model(monkeypatch):
+    monkeypatch.syspath_prepend(TESTS)
+    runner = build(SIM)
+    assert instances(SIM) == RELEASE_1
+
+    record = os.path.join(SIM, "record.json")
+    log = os.path.join(SIM, "test.log")
+    failure = None
+    try:
+        runner.test(test_module="ss_ctrl_cocotb", hdl_toplevel="ss_ctrl", build_dir=SIM, test_dir=SIM, seed=1,
+                    extra_env={"SS_CTRL_RECORD": record}, log_file=log)
+    except (RuntimeError, SystemExit) as error:
+        failure = error
+    text = open(log).read() if os.path.exists(log) else ""
+    assert os.path.exists(record), "the simulation ended without a record (%s)\n%s" % (failure, text[-4000:])
+
+    with open(record) as handle:
+        result = json.load(handle)
+    mismatches = result["mismatches"]
+    assert not mismatches, "%d mismatches\n%s" % (len(mismatches), "\n".join(mismatches[:12]))
+    assert result["applied"] == AWAKE_CASES + RESET_CASES
+    assert result["awake_high"] == RAILS
+    assert result["slept_driven"] == RAILS
+    assert failure is None, "the simulation failed (%s)\n%s" % (failure, text[-4000:])
+
+
+# ---------------------------------------------------------------- failures
+def test_missing_iverilog_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
+        icarus()
+
+
+def test_missing_cocotb_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
+    with pytest.raises(pytest.fail.Exception, match="cocotb is not installed"):
+        icarus()
+
+
+def test_garbled_verilog_fails(tmp_path):
+    sources = [os.path.join(CASES, "garbled.v")] + SOURCES[1:]
+    with pytest.raises(pytest.fail.Exception, match="iverilog did not compile ss_ctrl"):
+        build(str(tmp_path), sources)
+
+
+@pytest.mark.parametrize("pipelines, width", [(1, 1), (4, 1), (2, 0)])
+def test_other_sizes_are_refused(tmp_path, pipelines, width):
+    with pytest.raises(pytest.fail.Exception, match="only N = 2 with W of 1 or more is built"):
+        build(str(tmp_path), parameters={"N": pipelines, "W": width})
+
+
+def test_release_1_compiles_with_n_2_given(tmp_path):
+    folder = str(tmp_path)
+    build(folder, parameters={"N": 2, "W": 1})
+    assert instances(folder) == RELEASE_1
+
+
+def test_two_bits_add_a_rail_pair_per_bit(tmp_path):
+    # Each added bit brings two lsh_1 and two iso0_1, one of each per rail.
+    folder = str(tmp_path)
+    build(folder, parameters={"N": 2, "W": 2})
+    assert instances(folder) == dict(RELEASE_1, lsh_1=12, iso0_1=8)

@@ -32,9 +32,11 @@ packages.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed |
-| Magic, Netgen, KLayout | called by `signoff` |
-| ngspice | called by `signoff`, by benches/lsh_floor.py and by its tests |
-| Python 3.10 or later | the generators, from PyPI: klayout 0.30.12 and pytest |
+| Magic, Netgen, KLayout | called by `signoff`; Magic also by doc/studies/kit_comparison.py |
+| ngspice | called by `signoff`, by the characteriser, by benches/lsh_floor.py and by their tests |
+| OpenROAD-flow-scripts ($FLOW_HOME), OpenROAD, Yosys | place and route of the blocks; Yosys also flattens their netlists |
+| Icarus Verilog | the controller's model test, through cocotb |
+| Python 3.10 or later | the generators, from PyPI: klayout 0.30.12, and pytest and cocotb 2.1.0 for the tests |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item stands in signoff/pending with its reason, and no
@@ -52,6 +54,9 @@ The repository is laid out as follows.
 | views/lib/ | committed Liberty at tt_025C_1v80 and ss_100C_1v60, written by paddock.liberty |
 | views/verilog/ | committed Verilog models, written by paddock.verilog from the tt Liberty |
 | benches/ | the project's own benches that the sign-off runs |
+| block/ss_ctrl/ | the SS controller's structural Verilog, its Python model and models of the two platform gates |
+| block/testbed/ | the testbed block of the routed check: netlist, flow configuration and SDC |
+| block/flow/ | flow scripts shared by the blocks: platform copy, flattening, freeze, lsh column, power grid, VDDL strap, project checks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (deliberate test bugs for the [[fault]] entries). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
 | doc/ | datasheet.rst, design_review.rst, and doc/studies/ with the scripts that made their figures |
@@ -110,7 +115,40 @@ of input pulses that leave the outputs still, and the leakage of every
 input state at gmin 1e-15 S, counting every source. lsh_1 is run with VDDL
 from the corner's parameter and A driven from 0 to VDDL.
 
-## 6. CI time
+## 6. Blocks
+
+block/ss_ctrl/ss_ctrl.v is the release-1 SS controller (N = 2, W = 1) in
+structural Verilog, with 8 lsh_1, 4 iso0_1, 2 slpgen_1, 2 th22s_1, one
+sky130_fd_sc_hs__and2_1 and two sky130_fd_sc_hs__or2_1. tests/test_ss_ctrl.py
+runs it in Icarus through cocotb, with the cell models of views/verilog,
+against block/ss_ctrl/model.py: every SEL, Ko and slp_in combination once
+with rst low, then the 32 reset cases, each compared after 20 ns.
+
+The testbed is placed and routed by OpenROAD-flow-scripts (`make testbed`)
+on a copy of the sky130hs platform in build/platform/, whose .lyt takes the
+sky130hd platform's LEF/DEF section so that routing streams to the kit's
+layers. The netlist is flattened by Yosys but not synthesised, every
+instance and net is set dont_touch before the floorplan, and the instances
+are thawed only for the power grid. The lsh cells are fixed in one column
+from the bottom row before placement, their VDDL strap runs on met2 to a
+block pin on the die's lower edge, and the met4 stripes keep clear of it.
+`python block/flow/checks.py` then holds the routed block to the allowed
+masters, the lsh column and its strap, zero detailed-routing violations and
+routing on the kit's layers. The testbed's figures from `make testbed` on
+the commit that added it are listed below.
+
+| figure | testbed |
+|---|---|
+| die, core | 28.32 x 33.30 um, 18.72 x 19.98 um (39 sites by 6 rows) |
+| cells | 16 library cells (4 of each), 4 taps, 29 fill cells |
+| utilisation | 60 % (224 um2 of cells) |
+| detailed routing | 0 violations |
+| flow time, 8 cores | 98 s for `make testbed`, 57 s of it in the flow's stages |
+
+The routed check of `signoff run signoff/paddock.toml` passed on it, with
+DRC by Magic and KLayout and LVS of 128 devices.
+
+## 7. CI time
 
 The times below are from `.ci/run` on a clean clone of commit b934f6a with an
 empty HOME, once on 8 cores and once held to 2 cores with `taskset -c 0,1`.
