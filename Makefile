@@ -18,7 +18,7 @@ NETLIST := $(CELLS:%=build/extracted/%.spice)
 LIB     := $(CORNERS:%=build/lib/paddock_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views pin-access models testbed signoff test update-views clean
+.PHONY: all views pin-access models testbed controller signoff test update-views clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -92,9 +92,32 @@ $(call BLOCK_DIR,results,testbed)/6_final.odb: build/testbed/testbed.v $(PLATFOR
 testbed: $(call BLOCK_DIR,results,testbed)/6_final.odb
 	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),testbed))
 
+PLATFORM_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+
+build/ss_ctrl/ss_ctrl.v: block/ss_ctrl/ss_ctrl.v block/flow/flatten.py $(TYPICAL_LIB) $(STAMP)
+	@mkdir -p $(dir $@)
+	$(PY) block/flow/flatten.py ss_ctrl $< --liberty $(TYPICAL_LIB) --liberty $(PLATFORM_LIB) -o $@
+
+$(call BLOCK_DIR,results,ss_ctrl)/6_final.odb: build/ss_ctrl/ss_ctrl.v $(PLATFORM) $(GDS) $(wildcard block/flow/*) \
+		block/ss_ctrl/config.mk block/ss_ctrl/ss_ctrl.sdc $(wildcard views/lef/*.lef) $(TYPICAL_LIB)
+	rm -rf $(foreach kind,logs objects reports results,$(call BLOCK_DIR,$(kind),ss_ctrl))
+	$(FLOW) DESIGN_CONFIG=block/ss_ctrl/config.mk
+
+build/ss_ctrl/ss_ctrl.gds: $(call BLOCK_DIR,results,ss_ctrl)/6_final.odb block/flow/pins.py
+	$(PY) block/flow/pins.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.gds -o $@
+
+build/ss_ctrl/ss_ctrl.spice: $(call BLOCK_DIR,results,ss_ctrl)/6_final.odb block/flow/schematic.py \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(wildcard tests/fixtures/kit/*.spice)
+	$(PY) block/flow/schematic.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v --top ss_ctrl -o $@
+
+controller: build/ss_ctrl/ss_ctrl.gds build/ss_ctrl/ss_ctrl.spice
+	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),ss_ctrl))
+	$(PY) block/ss_ctrl/routed_test.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v
+
 # ---------------------------------------------------------------- checks
-signoff: views models testbed
+signoff: views models testbed controller
 	@status=0; signoff run signoff/paddock.toml || status=$$?; \
+	signoff run signoff/ss_ctrl.toml || status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 test: $(STAMP)

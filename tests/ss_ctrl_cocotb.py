@@ -54,6 +54,7 @@ def vector(name, value, size):
 @cocotb.test()
 async def block_matches_model(dut):
     applied = 0
+    matched = 0
     mismatches = []
     awake_high = set()
     slept_driven = set()
@@ -73,6 +74,7 @@ async def block_matches_model(dut):
         inputs = ", ".join([vector("rst", rst, 1), vector("slp_in", slp_in, 1),
                             vector("sel_l", sel, PIPELINES), vector("ko_l", ko, PIPELINES),
                             vector("d_t_l", d_t, PIPELINES * WIDTH), vector("d_f_l", d_f, PIPELINES * WIDTH)])
+        before = len(mismatches)
         for name in model.OUTPUTS:
             size = SIZES[name]
             found = str(getattr(dut, name).value)
@@ -80,6 +82,7 @@ async def block_matches_model(dut):
             if found != wanted:
                 label = name if size == 1 else "%s[%d:0]" % (name, size - 1)
                 mismatches.append("output %s differs: block %s, model %s (%s)" % (label, found, wanted, inputs))
+        matched += len(mismatches) == before
 
         # rail coverage
         for index in range(PIPELINES * WIDTH):
@@ -90,6 +93,7 @@ async def block_matches_model(dut):
 
     record = {
         "applied": applied,
+        "matched": matched,
         "mismatches": mismatches,
         "awake_high": sorted(awake_high),
         "slept_driven": sorted(slept_driven),

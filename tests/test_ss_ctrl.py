@@ -8,6 +8,7 @@ import json
 import os
 import re
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -152,6 +153,7 @@ def test_block_matches_model(monkeypatch):
     mismatches = result["mismatches"]
     assert not mismatches, "%d mismatches\n%s" % (len(mismatches), "\n".join(mismatches[:12]))
     assert result["applied"] == AWAKE_CASES + RESET_CASES
+    assert result["matched"] == AWAKE_CASES + RESET_CASES
     assert result["awake_high"] == RAILS
     assert result["slept_driven"] == RAILS
     assert failure is None, "the simulation failed (%s)\n%s" % (failure, text[-4000:])
@@ -193,3 +195,76 @@ def test_two_bits_add_a_rail_pair_per_bit(tmp_path):
     folder = str(tmp_path)
     build(folder, parameters={"N": 2, "W": 2})
     assert instances(folder) == dict(RELEASE_1, lsh_1=12, iso0_1=8)
+
+
+# ---------------------------------------------------------------- flat netlist
+# block/ss_ctrl/routed_test.py runs the same test on the flow's 6_final.v
+# after place and route. Here it runs on a flat netlist of the same form
+# (tests/cases/ss_ctrl/flat.v, with taps and fill), so that plain `make test`
+# needs no flow.
+ROUTED_TEST = os.path.join(BLOCK, "routed_test.py")
+FLAT = os.path.join(CASES, "flat.v")
+
+
+def routed_test(netlist, folder):
+    return subprocess.run([sys.executable, ROUTED_TEST, str(netlist), "--build", str(folder)],
+                          capture_output=True, text=True, cwd=ROOT, timeout=300)
+
+
+def flat_copy(tmp_path, *edits):
+    """flat.v with each (old, new) pair replaced once, in turn."""
+    with open(FLAT) as handle:
+        text = handle.read()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "edited.v"
+    path.write_text(text)
+    return path
+
+
+def test_flat_netlist_passes(tmp_path):
+    done = routed_test(FLAT, tmp_path / "sim")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "64 cases applied, 64 match the model" in done.stdout
+    assert "PASS, all 64 cases match the model" in done.stdout
+
+
+def test_swapped_connections_fail(tmp_path):
+    # slp_in and SEL(0) exchanged on the sleep generator of pipeline 0
+    netlist = flat_copy(tmp_path, (".A(slp_in),\n    .B_N(sel[0])", ".A(sel[0]),\n    .B_N(slp_in)"))
+    done = routed_test(netlist, tmp_path / "sim")
+    assert done.returncode == 1
+    assert "64 cases applied, 32 match the model" in done.stdout
+    assert "FAIL, 32 cases differ from the model" in done.stdout
+
+
+def test_swapped_rails_fail(tmp_path):
+    # The true and false rails of bit 0 are exchanged ahead of their clamps.
+    # Pipeline 0 is awake in 16 cases (SEL(0) = 1, slp_in = 0), and the
+    # rails carry DATA in every case, so those 16 differ.
+    netlist = flat_copy(tmp_path, (".A(d_t[0]),", ".A(swap),"), (".A(d_f[0]),", ".A(d_t[0]),"),
+                        (".A(swap),", ".A(d_f[0]),"))
+    done = routed_test(netlist, tmp_path / "sim")
+    assert done.returncode == 1
+    assert "64 cases applied, 48 match the model" in done.stdout
+
+
+def test_added_cell_fails(tmp_path):
+    netlist = flat_copy(tmp_path, (" sky130_fd_sc_hs__tapvpwrvgnd_1 TAP_TAPCELL_ROW_0_0 ();",
+                                   " lsh_1 spare (.X(), .A(rst));"))
+    done = routed_test(netlist, tmp_path / "sim")
+    assert done.returncode == 1
+    assert "not the release-1 cells" in done.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    done = routed_test(tmp_path / "6_final.v", tmp_path / "sim")
+    assert done.returncode == 1
+    assert "6_final.v does not exist" in done.stderr
+
+
+def test_garbled_netlist_fails(tmp_path):
+    done = routed_test(os.path.join(CASES, "garbled.v"), tmp_path / "sim")
+    assert done.returncode == 1
+    assert "iverilog did not compile" in done.stderr

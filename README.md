@@ -15,7 +15,7 @@ dependencies into it.
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS, LEF, extracted netlists, Liberty, Verilog) and runs `signoff run signoff/paddock.toml`, then prints signoff/pending |
+| `make` | builds every view from source (GDS, LEF, extracted netlists, Liberty, Verilog), places and routes the testbed and the controller, and runs `signoff run` on signoff/paddock.toml and signoff/ss_ctrl.toml, then prints signoff/pending |
 | `make test` | runs the unit tests with pytest |
 
 `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/
@@ -32,7 +32,7 @@ packages.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed |
-| Magic, Netgen, KLayout | called by `signoff`; Magic also by doc/studies/kit_comparison.py |
+| Magic, Netgen, KLayout | called by `signoff`; Magic also by doc/studies/kit_comparison.py, Netgen by tests/test_schematic.py |
 | ngspice | called by `signoff`, by the characteriser, by benches/lsh_floor.py and by their tests |
 | OpenROAD-flow-scripts ($FLOW_HOME), OpenROAD, Yosys | place and route of the blocks; Yosys also flattens their netlists |
 | Icarus Verilog | the controller's model test, through cocotb |
@@ -147,6 +147,28 @@ the commit that added it are listed below.
 
 The routed check of `signoff run signoff/paddock.toml` passed on it, with
 DRC by Magic and KLayout and LVS of 128 devices.
+
+The controller goes through the same flow and checks (`make controller`),
+with its core sized from its column of 8 lsh_1, which sets 8 rows, and from
+two met4 stripe pairs across its width. block/flow/pins.py then copies the
+routed GDS's block pins from the pin datatype (16) to the drawing datatype
+(20), block/flow/schematic.py writes the block's LVS schematic from the
+routed netlist with the library schematics and the kit netlists of
+tests/fixtures/kit/ (copied unchanged from the SkyWater sky130_fd_sc_hs
+library, Apache-2.0), and block/ss_ctrl/routed_test.py runs the model test
+again on the routed netlist. `signoff run signoff/ss_ctrl.toml` judges the
+routed block as one drawn cell. The controller's figures from `make
+controller` on the commit that added it are listed below.
+
+| figure | ss_ctrl |
+|---|---|
+| die, core | 26.88 x 39.96 um, 17.28 x 26.64 um (36 sites by 8 rows) |
+| cells | 19 (8 lsh_1, 4 iso0_1, 2 slpgen_1, 2 th22s_1, and2_1, 2 or2_1), 5 taps, 32 fill cells |
+| utilisation | 60 % (275 um2 of cells) |
+| detailed routing | 0 violations |
+| model test on the routed netlist | 64 cases, 64 match the model |
+| `signoff run signoff/ss_ctrl.toml` | drc, lvs (154 devices, 20 ports) and pex (126 fF, 1196 resistors) pass |
+| flow time, 8 cores | 108 s for `make controller`, 62 s of it in the flow's stages |
 
 ## 7. CI time
 
