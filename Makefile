@@ -113,6 +113,7 @@ build/ss_ctrl/ss_ctrl.spice: $(call BLOCK_DIR,results,ss_ctrl)/6_final.odb block
 controller: build/ss_ctrl/ss_ctrl.gds build/ss_ctrl/ss_ctrl.spice
 	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),ss_ctrl))
 	$(PY) block/ss_ctrl/routed_test.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v
+	$(PY) block/ss_ctrl/routed_sequences.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v
 
 # ---------------------------------------------------------------- checks
 signoff: views models testbed controller

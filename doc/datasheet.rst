@@ -679,3 +679,124 @@ that drive X in both cells. The hs platform has no Liberty at ss, so there
 is no hs figure at that corner. One delay of the table, iso0_1's A to X
 rise at tt, was checked against a separate ngspice run of the script's own,
 which gave 333.79 ps against the Liberty's 333.80 ps.
+
+8. SS controller
+================
+
+The SS controller combines the handshakes of N MTNCL pipelines that share
+one stage, after Section 4.2 (Selective Sleeping) of the Ph.D. dissertation
+on an asynchronous MTNCL MSP430 microcontroller::
+
+    slp(i)  = NOT SEL(i) + slp_in
+    Ko_Comb = PROD Ko(i) + SUM TH22(SEL(i), Ko(i))
+
+Release 1 has N = 2 pipelines of W = 1 dual-rail output bit. Each pipeline
+has an lsh_1 on sel_l and one on ko_l, a slpgen_1 giving slp(i) from slp_in
+and SEL(i), and a th22s_1 giving TH22(SEL(i), Ko(i)) that rst sleeps. Each
+output rail passes an lsh_1 and an iso0_1 that slp(i) clamps to NULL. The
+product is a sky130_fd_sc_hs__and2_1 and the sum two sky130_fd_sc_hs__or2_1.
+
+8.1 Ports
+---------
+
+The ports of the controller are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 12 62
+
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - rst
+     - in
+     - 1.8 V
+     - power-up reset, high until VDDL is stable; sleeps the TH22 terms
+   * - slp_in
+     - in
+     - 1.8 V
+     - incoming stage sleep (NULL request), high during power-up
+   * - sel_l[N-1:0]
+     - in
+     - VDDL
+     - function select from the shared selecting stage
+   * - ko_l[N-1:0]
+     - in
+     - VDDL
+     - each pipeline's completion, 1 = RFD, 0 = RFN
+   * - d_t_l, d_f_l[N*W-1:0]
+     - in
+     - VDDL
+     - the pipelines' dual-rail outputs
+   * - slp[N-1:0]
+     - out
+     - 1.8 V
+     - per-pipeline sleep, driven into the VDDL domain
+   * - ko_comb
+     - out
+     - 1.8 V
+     - combined Ko towards the previous stage
+   * - q_t, q_f[N*W-1:0]
+     - out
+     - 1.8 V
+     - the dual-rail outputs, shifted and clamped to NULL while slept
+   * - VPWR, VGND, VDDL
+     - supply
+     -
+     - 1.8 V, ground and the pipelines' supply, with VDDL on a met2 pin
+
+Supplies must follow Section 3.3.1: VPWR up before VDDL rises and down
+after it, with rst and slp_in high until VDDL is stable.
+
+8.2 Rules for the selecting stage
+---------------------------------
+
+The controller cannot enforce two rules of the pipelines' side. First,
+sel_l must come from a selecting stage that every pipeline shares and that
+slp_in alone sleeps, never any slp(i): a SEL(i) from a stage that slp(i)
+sleeps reads 0 after power-up and keeps slp(i) high for ever. Second, each
+SEL(i) must return to 0 before Ko of any selected pipeline rises and reach
+its new value before Ko of any selected pipeline falls, with all SEL bits
+arriving together; otherwise ko_comb signals RFD while a selected pipeline
+still holds DATA, or RFN early on wake.
+
+The second rule is a timing requirement of sel_l, decided at the inputs of
+th22s_1 after both shifters::
+
+    t(slp_in to sel_l) + t(lsh_1, SEL fall) < t(slpgen_1) + t(slp to ko_l) + t(lsh_1, Ko rise)
+
+The cell terms below come from the Liberty at 0.1 ns input slew, each
+stage driving the pins it drives in the controller and slp carrying the
+50 fF sleep fan-out load of the SDC, as printed by ``build/venv/bin/python
+doc/studies/sel_timing.py``. The pipeline's own t(slp to ko_l) is the
+user's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - Corner
+     - slpgen_1 (ns)
+     - lsh_1, Ko rise (ns)
+     - lsh_1, SEL fall (ns)
+     - Bound on t(slp_in to sel_l)
+   * - tt_025C_1v80
+     - 0.511
+     - 0.189
+     - 1.708
+     - t(slp to ko_l) - 1.008 ns
+   * - ss_100C_1v60
+     - 0.708
+     - 0.262
+     - 2.771
+     - t(slp to ko_l) - 1.802 ns
+
+The bound is negative on its own because lsh_1 is slow to fall: its
+output falls only after the weak hvt pull-up raises NQ. The SEL fall term
+at tt was checked by hand from the tt Liberty: SEL drives th22s_1's A
+(3.59 fF) and slpgen_1's B_N (4.68 fF), 8.27 fF in all, which lies 0.784 of
+the way from 2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and
+1.733 ns), so 1.616 + 0.784 x 0.117 = 1.708 ns, as the script gives. The
+and2_1 pin capacitance comes from the platform's tt Liberty at both
+corners, because the platform has no ss Liberty.

@@ -205,8 +205,11 @@ column are those of the plan, paddock-sleep architecture.
        that every pipeline shares and that is slept by slp_in only.
      - loop test of Section 3.1 on the block model, and the study of
        Section 3.2
-     - The study is built and shows the case. The model, the loop test and
-       the block are not built yet.
+     - Built. The loop test (tests/test_ss_ctrl_sequences.py, run by
+       ``make test`` on the block's Verilog, and
+       block/ss_ctrl/routed_sequences.py, run by ``make controller`` on the
+       routed netlist) wakes each requested pipeline with the stage slept
+       by slp_in and finds the deadlock with the stage slept by slp(i).
    * - 13
      - SEL = 11 with both pipelines at DATA, then slp_in rises. Pipeline 0
        reaches NULL first, so Ko_Comb = Ko(0) + Ko(1) = 1 while pipeline 1
@@ -219,8 +222,12 @@ column are those of the plan, paddock-sleep architecture.
        requirement of sel_l.
      - sequence test of Section 3.1 on the block model and the routed
        netlist, and the study of Section 3.2
-     - The study is built and shows the case. The model, the sequence test,
-       the block and the datasheet are not built yet.
+     - Built. The order test runs 16 cases, 8 orders with each pipeline
+       first, on the block's Verilog and on the routed netlist with the
+       Liberty delays of each cell. Where the rule holds Ko_Comb makes one
+       edge. Where it is broken the test finds the false RFD (0.557 ns and
+       3.557 ns wide) or the early RFN (0.479 ns and 1.479 ns wide). The
+       datasheet states the rule as the timing requirement of sel_l.
    * - 14
      - At N = 4 the halos of the reference block's 16
        lpflow_lsbuf_lh_isowell_tap_1 and 8 lpflow_inputiso0p_1 with their
@@ -303,8 +310,12 @@ column are those of the plan, paddock-sleep architecture.
        the shifter terms from the ss Liberty.
      - sequence test of Section 3.1, and the timing requirement of sel_l
        in the datasheet
-     - The sequence test, the datasheet, lsh_1 and its Liberty are not
-       built yet.
+     - Built. The order test sums each path from the Liberty delays of
+       the cells it passes, and doc/studies/sel_timing.py gives the bound
+       at tt and ss for the datasheet's timing requirement of sel_l. With
+       the lsh_1 fall of 1.708 ns at tt and 2.771 ns at ss the selecting
+       stage must be faster than t(slp to ko_l) by 1.008 ns at tt and
+       1.802 ns at ss.
 
 3. Cases of the second review
 =============================
@@ -345,8 +356,8 @@ The two cases are listed below with the rule that fixes each.
      - Block test that closes the loop from slp to sel_l through a model
        of the selecting stage (NULL while slept), runs power-up and two
        DATA cycles, and requires each requested pipeline to wake. It also
-       runs with the stage slept by slp(i), where it must fail. Not built
-       yet.
+       runs with the stage slept by slp(i), where it must fail. Built, on
+       the block's Verilog and the routed netlist.
    * - 2. SEL = 11, both pipelines at DATA (Ko = 00, Ko_Comb = 0), then
        slp_in rises. Pipeline 0 reaches NULL first, so Ko = 10 while SEL is
        still 11. TH22(SEL(0), Ko(0)) = 1 gives Ko_Comb = 1 while pipeline 1
@@ -373,8 +384,8 @@ The two cases are listed below with the rule that fixes each.
        SEL = 11 and unequal pipeline delays in both orders. SEL at 00
        before either Ko rises must give exactly one Ko_Comb edge, and SEL
        falling after the first Ko must show the pulse. The wake is tested
-       with the SEL bits arriving one at a time and together. Not built
-       yet.
+       with the SEL bits arriving one at a time and together. Built, on
+       the block's Verilog and the routed netlist.
 
 3.2 Study
 ---------
@@ -494,8 +505,10 @@ built.
      - State
      - Closes when
    * - SEL source rule (case 1)
-     - rule stated, block not built
+     - closed: the loop test passes with the shared stage and finds the
+       deadlock with the stage slept by slp(i)
      - the loop test of Section 3.1 passes and fails as required
    * - SEL and Ko order rule (case 2)
-     - rule stated, block not built
+     - closed: the order test gives one Ko_Comb edge where the rule holds
+       and finds the pulse where it is broken
      - the sequence test of Section 3.1 passes and fails as required

@@ -270,14 +270,14 @@ def test_our_table_without_the_point_fails():
 
 
 def test_units_and_conditions_are_checked():
-    library().check_units(study.TYPICAL)
+    study.check_units(library(), study.TYPICAL)
     with pytest.raises(StudyError, match="not at ss_100C_1v60"):
-        library().check_units(study.SLOW)
+        study.check_units(library(), study.SLOW)
     with pytest.raises(StudyError, match="slew_upper_threshold_pct_fall"):
-        library(LIBERTY.replace("slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 90")
-                ).check_units(study.TYPICAL)
+        study.check_units(library(LIBERTY.replace("slew_upper_threshold_pct_fall : 80",
+                                                  "slew_upper_threshold_pct_fall : 90")), study.TYPICAL)
     with pytest.raises(StudyError, match="capacitive_load_unit"):
-        library(LIBERTY.replace("(1, pf)", "(1, ff)")).check_units(study.TYPICAL)
+        study.check_units(library(LIBERTY.replace("(1, pf)", "(1, ff)")), study.TYPICAL)
 
 
 @pytest.mark.parametrize("old, new, message", [

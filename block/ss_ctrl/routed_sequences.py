@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# routed_sequences.py   SEL loop and SEL-Ko order tests of a netlist
+# ---------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import json
+import os
+import sys
+from pathlib import Path
+
+BLOCK = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(BLOCK))
+TESTS = os.path.join(ROOT, "tests")
+BUILD = os.path.join(ROOT, "build", "sim", "ss_ctrl_sequences")
+
+_spec = importlib.util.spec_from_file_location("ss_ctrl_routed_test", os.path.join(BLOCK, "routed_test.py"))
+routed_test = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(routed_test)
+RoutedTestError = routed_test.RoutedTestError
+
+COCOTB_TESTS = 3
+ORDER_CASES  = 16
+LOOP_WOKEN   = {"loop_slp_in": [[0], [0, 1]], "loop_slp": [[], []]}
+LOOP_EDGES   = {"loop_slp_in": ["f", "r", "f", "r"], "loop_slp": ["", "", "", ""]}
+LOOP_RESULT  = {"loop_slp_in": "wakes", "loop_slp": "deadlock"}
+LOOP_NAMES   = {"loop_slp_in": "stage slept by slp_in", "loop_slp": "stage slept by slp(i)"}
+
+
+def simulate(netlist, folder, specify=True):
+    """The record of the sequence testbench and cocotb's (tests, failures)."""
+    if not os.path.isfile(netlist):
+        raise RoutedTestError("netlist %s does not exist" % netlist)
+    runner = routed_test.icarus()
+
+    # compile, with the specify delays unless told otherwise
+    log = os.path.join(folder, "build.log")
+    try:
+        runner.build(sources=[netlist] + routed_test.MODELS, hdl_toplevel="ss_ctrl", build_dir=folder, clean=True,
+                     always=True, timescale=("1ns", "1ps"), build_args=["-gspecify"] if specify else [],
+                     log_file=log)
+    except (RuntimeError, SystemExit) as error:
+        raise RoutedTestError("iverilog did not compile %s (%s)\n%s" % (netlist, error, routed_test.tail(log)))
+    counts = {cell: count for cell, count in routed_test.instances(folder).items()
+              if not routed_test.PHYSICAL.match(cell)}
+    if counts != routed_test.RELEASE_1:
+        raise RoutedTestError("%s holds %s, not the release-1 cells %s" % (netlist, counts, routed_test.RELEASE_1))
+
+    # simulate
+    record = os.path.join(folder, "record.json")
+    results = os.path.join(folder, "results.xml")
+    log = os.path.join(folder, "test.log")
+    if TESTS not in sys.path:
+        sys.path.insert(0, TESTS)
+    try:
+        runner.test(test_module="ss_ctrl_sequences", hdl_toplevel="ss_ctrl", build_dir=folder, test_dir=folder,
+                    seed=1, extra_env={"SS_CTRL_SEQUENCES_RECORD": record}, results_xml=results, log_file=log)
+    except (RuntimeError, SystemExit):
+        pass
+    if not os.path.exists(record) or not os.path.exists(results):
+        raise RoutedTestError("the simulation ended without a record\n%s" % routed_test.tail(log))
+    from cocotb_tools.check_results import get_results
+    try:
+        tests, failed = get_results(Path(results))
+    except RuntimeError as error:
+        raise RoutedTestError("cocotb's results can't be read (%s)" % error)
+    with open(record) as handle:
+        return json.load(handle), tests, failed
+
+
+# ---------------------------------------------------------------- verdict
+def loop_problems(record, key):
+    if key not in record:
+        return ["the loop with the %s left no record" % LOOP_NAMES[key]]
+    loop = record[key]
+    problems = ["%s: %s" % (LOOP_NAMES[key], problem) for problem in loop["problems"]]
+    woken = [phase["woken"] for phase in loop["phases"] if phase["phase"] == "data"]
+    edges = [phase["edges"] for phase in loop["phases"]]
+    if loop["result"] != LOOP_RESULT[key]:
+        problems.append("%s: %s, not %s" % (LOOP_NAMES[key], loop["result"], LOOP_RESULT[key]))
+    if woken != LOOP_WOKEN[key]:
+        problems.append("%s: pipelines woken %s, not %s" % (LOOP_NAMES[key], woken, LOOP_WOKEN[key]))
+    if edges != LOOP_EDGES[key]:
+        problems.append("%s: ko_comb edges per phase %s, not %s" % (LOOP_NAMES[key], edges, LOOP_EDGES[key]))
+    return problems
+
+
+def order_problems(record):
+    cases = record.get("order")
+    if cases is None:
+        return ["the order test left no record"]
+    problems = []
+    if len(cases) != ORDER_CASES:
+        problems.append("%d order cases, not %d" % (len(cases), ORDER_CASES))
+    for case in cases:
+        problems += ["%s: %s" % (case["case"], problem) for problem in case["problems"]]
+        if case["edges"] != case["expected_edges"] or case["fault"] != case["expected_fault"] \
+                or case["width_ns"] != case["expected_width_ns"]:
+            problems.append("%s: edges %r, %s, width %s ns" % (case["case"], case["edges"], case["fault"],
+                                                                case["width_ns"]))
+    return problems
+
+
+def verdict(record, tests, failed):
+    problems = loop_problems(record, "loop_slp_in") + loop_problems(record, "loop_slp") + order_problems(record)
+    if tests != COCOTB_TESTS or failed:
+        problems.append("cocotb ran %d tests with %d failures, not %d passing" % (tests, failed, COCOTB_TESTS))
+    return problems
+
+
+def report(record):
+    for key in ("loop_slp_in", "loop_slp"):
+        if key in record:
+            loop = record[key]
+            woken = " then ".join(" ".join(str(index) for index in phase["woken"]) or "none"
+                                  for phase in loop["phases"] if phase["phase"] == "data")
+            edges = " ".join(phase["edges"] or "-" for phase in loop["phases"])
+            print("routed_sequences: loop with the %s: %s, pipelines woken %s, ko_comb edges per phase %s"
+                  % (LOOP_NAMES[key], loop["result"], woken, edges))
+
+    # delays that the cell models must give
+    delays = sorted({(case["phase"], delay) for case in record.get("order", []) for delay in case["slp_ns"]
+                     if delay is not None})
+    if delays:
+        print("routed_sequences: slp delay %s" % ", ".join(
+            "%.3f ns from %s" % (delay, "slp_in" if phase == "null" else "sel_l") for phase, delay in delays))
+
+    print("routed_sequences: %-56s %7s %5s  %-10s %8s" % ("order case", "margin", "edges", "fault", "width"))
+    for case in record.get("order", []):
+        width = "%.3f ns" % case["width_ns"] if case["width_ns"] is not None else ""
+        print("routed_sequences: %-56s %7.3f %5s  %-10s %8s"
+              % (case["case"], case["margin_ns"], case["edges"], case["fault"] or "none", width))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Runs the SEL loop and SEL-Ko order tests on an SS controller "
+                                                 "netlist.")
+    parser.add_argument("netlist")
+    parser.add_argument("--build", default=BUILD, help="simulation folder, emptied first")
+    args = parser.parse_args(argv)
+
+    try:
+        record, tests, failed = simulate(os.path.abspath(args.netlist), os.path.abspath(args.build))
+    except RoutedTestError as error:
+        print("routed_sequences: %s" % error, file=sys.stderr)
+        return 1
+
+    try:
+        report(record)
+        problems = verdict(record, tests, failed)
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        print("routed_sequences: FAIL, the record is garbled (%s: %s)" % (type(error).__name__, error))
+        return 1
+    if problems:
+        for problem in problems[:20]:
+            print("  " + problem)
+        print("routed_sequences: FAIL, %d problems" % len(problems))
+        return 1
+    print("routed_sequences: PASS, both loops and all %d order cases as specified" % ORDER_CASES)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

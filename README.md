@@ -155,8 +155,11 @@ routed GDS's block pins from the pin datatype (16) to the drawing datatype
 (20), block/flow/schematic.py writes the block's LVS schematic from the
 routed netlist with the library schematics and the kit netlists of
 tests/fixtures/kit/ (copied unchanged from the SkyWater sky130_fd_sc_hs
-library, Apache-2.0), and block/ss_ctrl/routed_test.py runs the model test
-again on the routed netlist. `signoff run signoff/ss_ctrl.toml` judges the
+library, Apache-2.0), block/ss_ctrl/routed_test.py runs the model test
+again on the routed netlist, and block/ss_ctrl/routed_sequences.py runs the
+SEL loop test and the SEL and Ko order test of the design review (Section 3,
+Cases of the second review) on it with the Liberty delays of each cell.
+`make test` runs the same two tests on the block's Verilog. `signoff run signoff/ss_ctrl.toml` judges the
 routed block as one drawn cell. The controller's figures from `make
 controller` on the commit that added it are listed below.
 
@@ -169,6 +172,11 @@ controller` on the commit that added it are listed below.
 | model test on the routed netlist | 64 cases, 64 match the model |
 | `signoff run signoff/ss_ctrl.toml` | drc, lvs (154 devices, 20 ports) and pex (126 fF, 1196 resistors) pass |
 | flow time, 8 cores | 108 s for `make controller`, 62 s of it in the flow's stages |
+
+block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
+routed netlist of that run. It printed PASS for both loops and all 16 order
+cases, with the false RFD 0.557 ns and 3.557 ns wide and the early RFN
+0.479 ns and 1.479 ns wide where the rule is broken.
 
 ## 7. CI time
 
