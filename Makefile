@@ -12,11 +12,15 @@ SOURCES := $(wildcard paddock/*.py)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 
-CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL := tt_025C_1v80
 NETLIST := $(CELLS:%=build/extracted/%.spice)
 LIB     := $(CORNERS:%=build/lib/paddock_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+
+GATES        := sky130_fd_sc_hs__and2_1 sky130_fd_sc_hs__or2_1
+GATE_LIB     := $(CORNERS:%=build/lib/platform_%.lib)
+PLATFORM_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
 .PHONY: all views pin-access models testbed controller signoff test update-views clean
 .DELETE_ON_ERROR:
@@ -62,7 +66,19 @@ build/lib/paddock_%.lib: $$(foreach cell,$$(CELLS),build/char/$$*/$$(cell).json)
 $(VERILOG) &: build/lib/paddock_$(TYPICAL).lib paddock/verilog.py
 	$(PY) -m paddock.verilog $< $(CELLS) -o build/verilog
 
-models: $(LIB) $(VERILOG)
+# The platform gates that the controller uses, from their kit netlists.
+# This rule's shorter stem wins over build/char/%.json.
+build/char/platform/%.json: tests/fixtures/kit/$$(notdir $$*).spice paddock/char.py paddock/platform_cells.py $(STAMP)
+	@mkdir -p $(dir $@)
+	$(PY) -m paddock.char $(notdir $*) $(patsubst %/,%,$(dir $*)) --netlist $< -o $@
+
+build/lib/platform_%.lib: $$(foreach gate,$$(GATES),build/char/platform/$$*/$$(gate).json) paddock/liberty.py \
+		paddock/platform_cells.py
+	@mkdir -p $(dir $@)
+	$(PY) -m paddock.liberty $* $(filter %.json,$^) --prefix platform -o $@
+
+models: $(LIB) $(VERILOG) $(GATE_LIB)
+	$(PY) -m paddock.libcompare build/lib/platform_$(TYPICAL).lib $(PLATFORM_LIB) $(GATES)
 
 update-views: views models
 	cp $(LEF) views/lef/
@@ -91,8 +107,6 @@ $(call BLOCK_DIR,results,testbed)/6_final.odb: build/testbed/testbed.v $(PLATFOR
 
 testbed: $(call BLOCK_DIR,results,testbed)/6_final.odb
 	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),testbed))
-
-PLATFORM_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
 build/ss_ctrl/ss_ctrl.v: block/ss_ctrl/ss_ctrl.v block/flow/flatten.py $(TYPICAL_LIB) $(STAMP)
 	@mkdir -p $(dir $@)

@@ -800,3 +800,147 @@ the way from 2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and
 1.733 ns), so 1.616 + 0.784 x 0.117 = 1.708 ns, as the script gives. The
 and2_1 pin capacitance comes from the platform's tt Liberty at both
 corners, because the platform has no ss Liberty.
+
+8.3 Supply sequencing
+---------------------
+
+VPWR must be up before VDDL rises and must stay up until VDDL has fallen,
+with rst and slp_in held high until VDDL is stable. The power_up bench
+runs this order, and the vddl_first bench runs the forbidden one with VPWR
+switched off. There the off VPWR rail is taken as 1 MOhm and 1 pF to
+ground, and every VDDL input follows VDDL as it ramps to its corner value
+in 100 ns. VDDL then back-powers VPWR through the input pfets of the eight
+lsh_1, whose sources are on VDDL and whose bodies are on VPWR. The figures
+below are from the spec check of ``signoff run signoff/ss_ctrl.toml`` on
+the routed controller of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - VPWR reached, VDDL first (V)
+     - 0.49
+     - 0.53
+     - 0.48
+   * - VDDL current settled, VDDL first (uA)
+     - 1.35
+     - 1.13
+     - 1.52
+   * - VDDL peak current while it ramps, VPWR first (uA)
+     - 0.43
+     - 0.20
+     - 0.29
+
+VPWR rises to about 40 % of VDDL, so the forbidden order does back-power
+the 1.8 V domain, and the case stands as a listed miss of the library.
+
+8.4 Benches
+-----------
+
+The controller's benches run on the netlist that signoff extracts, with
+wiring resistance and capacitance, from the routed GDS. Every q rail is
+loaded with 10 fF, each slp with 50 fF and ko_comb with 10 fF. VDDL is
+1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The benches and their bounds
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Bench
+     - Stimulus
+     - Figure and bound
+   * - null_path
+     - SEL = 11, slp_in high, low, high and low for 20 ns each, with the
+       pipeline rails at DATA0 for the first two phases and DATA1 (through
+       NULL, while slept) for the last two
+     - highest q rail while slept under 10 % of VPWR, and every q rail
+       within 10 % of its DATA value while awake, each 5 ns after slp_in
+       moves
+   * - power_up
+     - VPWR ramped in 10 ns, then VDDL in 100 ns, with rst and slp_in
+       following VPWR and every VDDL input following VDDL, so that the
+       pipeline shows q_t = q_f = 1
+     - highest q rail under 10 % of VPWR throughout, and the VDDL current
+       recorded
+   * - sleep_fanout
+     - SEL = 11, slp_in steps up and down with a 0.03 ns slew
+     - slp_in to each slp, both edges, at most 1.2 times the Liberty path
+       sum
+   * - ko_path
+     - SEL = 11, each ko_l steps up and down in turn with a 0.03 ns slew,
+       the other low
+     - ko_l to ko_comb, both edges, at most 1.2 times the Liberty path sum
+   * - slept_leakage
+     - slp_in high, SEL = 00, the pipeline rails at NULL and ko_l high
+     - VPWR and VDDL power, recorded
+   * - vddl_first
+     - see Section 8.3
+     - VPWR voltage and VDDL current, recorded
+
+The Liberty path sums are computed after each run by
+``benches/path_ratio.py`` with ``paddock.paths``. It sums the delay tables
+of our Liberty and of the platform gates' Liberty of the same corner along
+the path, at the input slew the bench measured, and adds to each stage's
+load the extracted capacitance of the net it drives, coupling counted as
+to ground. The sleep path is slpgen_1 from A. The Ko path is lsh_1,
+th22s_1 from B, the or2_1 of the TH22 sum and the or2_1 that drives
+ko_comb. The tests of the script check the slpgen_1 sum against a bilinear
+interpolation of the tt tables by hand (0.490 ns rising and 0.540 ns
+falling at 0.03 ns and 55 fF).
+
+The results below were printed by the spec check of ``signoff run
+signoff/ss_ctrl.toml`` on the routed controller of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 18 18 20
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+     - Bound
+   * - null_path, slept q / VPWR
+     - 0.0069
+     - 0.0079
+     - 0.0063
+     - at most 0.1
+   * - null_path, awake error / VPWR
+     - 0.00003
+     - 0.00008
+     - 0.00002
+     - at most 0.1
+   * - power_up, highest q / VPWR
+     - 0.076
+     - 0.085
+     - 0.070
+     - at most 0.1
+   * - sleep_fanout, delay / sum
+     - 1.039
+     - 1.039
+     - 1.042
+     - at most 1.2
+   * - ko_path, delay / sum
+     - 1.175
+     - 1.172
+     - 1.226
+     - at most 1.2, unmet at ff
+   * - slept_leakage (nW)
+     - 47.7
+     - 147.1
+     - 15.3
+     - recorded
+
+The Ko path misses its bound at ff. Its sums fall about 0.08 ns short of
+the measured rise at every corner (0.603 against 0.519 ns at tt for
+ko_l(0)), which weighs most at ff, where the path is shortest. Part of the
+gap is in the platform gates, whose Liberty here comes from their schematic
+netlists without wiring. At tt those netlists give delays 11 to 19 % under
+the platform's own Liberty. The miss is listed in signoff/pending.
+Slept leakage is drawn almost wholly from VPWR (26.5 nA of the 47.7 nW at
+tt), while VDDL gives 0.03 nA.

@@ -82,7 +82,11 @@ covers it. The last column states whether that test or run is built.
        has its own PDN script that connects VDDL and keeps the VDDL straps
        clear of met4 supply stripes. Utilisation is reported.
      - floorplan test, place and route of both blocks in CI
-     - not built yet
+     - Built. The controller's core is 8 rows for its column of 8 lsh_1,
+       block/flow/vddl.tcl and pdn.tcl connect VDDL and keep the met4
+       stripes clear of the VDDL straps, and both blocks are placed and
+       routed in CI at 60 % utilisation. No separate floorplan test is
+       written.
    * - 2
      - Platform gates (and2_1, or2_1) named as cells of the library
        configuration are simulated and looked up in a Liberty that lacks
@@ -114,7 +118,9 @@ covers it. The last column states whether that test or run is built.
      - DONT_BUFFER_PORTS = 1, set_dont_touch on every instance and net
        before any repair, tie and repair steps skipped.
      - test holding the masters of each 6_final.odb to the allowed list
-     - not built yet
+     - Built. block/flow/flow.mk sets DONT_BUFFER_PORTS, freeze.tcl sets
+       dont_touch on every instance and net, and block/flow/checks.py
+       fails a routed block with a master off the allowed list.
    * - 5
      - Sign-off and the characteriser were said to drive A of lsh_1 to
        different levels. Sign-off drives an input to the supply named by
@@ -123,7 +129,8 @@ covers it. The last column states whether that test or run is built.
      - lsh_1's Liberty carries related_power_pin VDDL on A, and the
        configuration states levels.A = [0, "vddl"] as well.
      - arcs check at tt and ss
-     - not built yet
+     - Built. The arcs check of ``signoff run signoff/paddock.toml`` passes
+       on lsh_1 at tt, ss and ff.
    * - 6
      - VDDL up before VPWR forward-biases the input pfet of each lsh_1 into
        the VPWR nwell. VPWR up first leaves the unpowered shifters in random
@@ -132,7 +139,9 @@ covers it. The last column states whether that test or run is built.
      - VPWR rises before VDDL and falls after it. rst and slp_in are held
        high until VDDL is stable, so the clamps hold NULL.
      - power_up bench at tt, ss and ff
-     - not built yet
+     - Built. The highest q rail reaches 0.076, 0.085 and 0.070 of VPWR at
+       tt, ss and ff, under the 0.1 bound. The vddl_first bench shows the
+       forbidden order lifting an off VPWR to about 0.5 V, a listed miss.
    * - 7
      - With DATA1 on the pipeline rails q_f is 0 whether its clamp works or
        not, so the NULL-path bench proved one clamp only.
@@ -140,7 +149,9 @@ covers it. The last column states whether that test or run is built.
      - The bench drives DATA0 and then DATA1, so each rail is high once
        while awake and must fall while slept.
      - null_path bench, fault "one rail unclamped"
-     - not built yet
+     - Built. null_path passes at tt, ss and ff, and the fault, which ties
+       SLEEP of the false-rail iso0_1 of bit 0 to a tie-low cell, drives
+       q_f[0] to 1.01 of VPWR while slept and is caught.
    * - 8
      - Release 2 with 7 x 7 tables in all side states and all ordered
        input pair runs 71 to 90 minutes of CI against a 60-minute budget.
@@ -149,7 +160,8 @@ covers it. The last column states whether that test or run is built.
        and each of the 512 input combinations applied once. Release 1
        measures each budget line.
      - CI time recorded in the README for each release
-     - not built yet
+     - Built for the steps of release 1 so far, in Section 7 of the
+       README.
    * - 9
      - The Ko and sleep paths exceed equation (3) of the dissertation, and
        the delay benches had no limits.
@@ -158,7 +170,10 @@ covers it. The last column states whether that test or run is built.
        (4). The delay benches carry limits from the Liberty path sums at tt
        and ss.
      - sleep_fanout and ko_path benches
-     - not built yet
+     - The benches are built with limits of 1.2 times the Liberty path sum
+       at tt, ss and ff. sleep_fanout meets it (1.04), and ko_path misses
+       it at ff (1.226), a listed miss. doc/comparison.rst is not written
+       yet.
    * - 10
      - The installed sky130hs.lyt streams routing to layers 3/0, 5/0 and so
        on, so DRC of the routed GDS passes while LVS fails.
@@ -167,7 +182,9 @@ covers it. The last column states whether that test or run is built.
        section. Block pins are copied from the pin to the drawing datatype.
      - test that each routed GDS holds its routing on met1 to met5 drawing
        layers, lvs of both blocks
-     - not built yet
+     - Built. block/flow/platform.py writes the platform copy,
+       block/flow/pins.py copies the pins, and lvs of the testbed and the
+       controller passes in their sign-off runs.
    * - 11
      - A 30 um core snaps to 26.64 um of rows, and pdngen stops with
        PDN-0185 because the met5 straps need 28.8 um.
@@ -175,7 +192,10 @@ covers it. The last column states whether that test or run is built.
      - The core is at least 28.8 um in both directions, or the block's
        PDN script uses straps that fit.
      - floorplan test, place and route of both blocks in CI
-     - not built yet
+     - Built. block/flow/pdn.tcl draws met4 stripes that fit the
+       controller's 17.28 um core, and both blocks are placed and routed
+       in CI. No separate floorplan test is
+       written.
 
 2.1 Later findings
 ------------------

@@ -19,6 +19,7 @@ from paddock import schematic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "paddock.limits.toml")
+CONTROLLER_LIMITS = os.path.join(ROOT, "signoff", "ss_ctrl.limits.toml")
 
 # ---------------------------------------------------------------- table grid
 SLEWS_NS = (0.01, 0.04, 0.1, 0.3, 1.0)
@@ -72,12 +73,29 @@ class Corner:
         return float(self.params[key])
 
 
-def corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    return {item["name"]: Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]),
-                                 dict(item.get("params", {})))
-            for item in data.get("corner", [])}
+def corners(paths=(LIMITS, CONTROLLER_LIMITS)):
+    """Corners of every limits file by name. A name given twice must mean the same corner."""
+    if isinstance(paths, str):
+        paths = (paths,)
+    found, origin = {}, {}
+    for path in paths:
+        label = os.path.relpath(path, ROOT)
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharError("%s can't be read (%s)" % (label, error))
+        for item in data.get("corner", []):
+            try:
+                corner = Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]),
+                                dict(item.get("params", {})))
+            except (KeyError, TypeError, ValueError) as error:
+                raise CharError("%s has a corner without a usable %s" % (label, error))
+            if corner.name in found and found[corner.name] != corner:
+                raise CharError("corner %s differs between %s and %s" % (corner.name, origin[corner.name], label))
+            found.setdefault(corner.name, corner)
+            origin.setdefault(corner.name, label)
+    return found
 
 
 def evaluate(function, state):
@@ -573,14 +591,22 @@ def netlist_ports(path, name):
     raise CharError("%s holds no subcircuit %s" % (path, name))
 
 
-def characterise(name, corner_name, netlist, folder):
+def describe(name):
+    """The cell class that plan() reads, for a platform gate or one of our cells."""
+    from paddock import platform_cells
+    if name in platform_cells.CELLS:
+        return platform_cells.CELLS[name]
     from paddock.build import cell_class
+    return cell_class(name)
 
+
+def characterise(name, corner_name, netlist, folder):
     table = corners()
     if corner_name not in table:
-        raise CharError("no corner %s in %s" % (corner_name, os.path.relpath(LIMITS, ROOT)))
+        raise CharError("no corner %s in %s or %s" % (corner_name, os.path.relpath(LIMITS, ROOT),
+                                                        os.path.relpath(CONTROLLER_LIMITS, ROOT)))
     corner = table[corner_name]
-    cell = plan(cell_class(name), netlist_ports(netlist, name))
+    cell = plan(describe(name), netlist_ports(netlist, name))
     stdout, stderr = run(cell, corner, netlist, folder)
     return results(cell, corner, stdout, stderr)
 

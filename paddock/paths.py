@@ -42,10 +42,15 @@ def read(paths):
 
 
 def find(libraries, cell):
-    for library in libraries:
-        if ('cell ("%s")' % cell) in library.text or ("cell (%s)" % cell) in library.text:
-            return library, library.cell(cell)
-    raise LibertyError("no Liberty given holds cell %s" % cell)
+    """The one library that holds a cell, and the cell's group."""
+    holders = [library for library in libraries
+               if ('cell ("%s")' % cell) in library.text or ("cell (%s)" % cell) in library.text]
+    if not holders:
+        raise LibertyError("no Liberty given holds cell %s" % cell)
+    if len(holders) > 1:
+        raise LibertyError("cell %s is in more than one Liberty given: %s"
+                           % (cell, ", ".join(library.label for library in holders)))
+    return holders[0], holders[0].cell(cell)
 
 
 def capacitance(libraries, cell, pin):

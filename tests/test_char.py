@@ -5,11 +5,13 @@
 import importlib.util
 import os
 import re
+import tomllib
 
 import pytest
 
 from paddock import char, schematic
 from paddock.build import cell_class
+from paddock.cell import RowCell
 from paddock.char import CharError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -698,3 +700,69 @@ def test_crosscheck_swing_mean():
     assert crosscheck.average([(0, 1.0), (1, 3.0), (2, 1.0)]) == pytest.approx(2.0)
     with pytest.raises(crosscheck.CrossCheckError):
         crosscheck.average([(0, 1.0)])
+
+
+# ---------------------------------------------------------------- corners of both limits files
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_corners_of_library_and_controller():
+    table = char.corners()
+    assert list(table) == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+    assert table["ff_n40C_1v95"] == char.Corner("ff_n40C_1v95", "ff", 1.95, -40.0, {"vddl": 1.32})
+    assert table["tt_025C_1v80"] == TT
+
+
+def test_one_corner_in_two_files_with_equal_values_accepted():
+    table = char.corners((char.LIMITS, case("corners_fast.toml")))
+    assert sorted(table) == ["ff_n40C_1v95", "ss_100C_1v60", "tt_025C_1v80"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_one_corner_in_two_files_with_different_values_refused(order):
+    files = [char.LIMITS, case("corners_clash.toml")]
+    with pytest.raises(CharError, match="corner tt_025C_1v80 differs between"):
+        char.corners([files[index] for index in order])
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent.toml", "can't be read"),
+    ("corners_garbled.toml", "can't be read"),
+    ("corners_short.toml", "without a usable 'vdd'"),
+])
+def test_unreadable_limits_refused(name, words):
+    with pytest.raises(CharError, match=words):
+        char.corners((char.LIMITS, case(name)))
+
+
+def test_signoff_corners_match_the_limits():
+    with open(os.path.join(ROOT, "signoff", "paddock.toml"), "rb") as handle:
+        listed = tomllib.load(handle)["corner"]
+    table = char.corners()
+    assert [item["name"] for item in listed] == list(table)
+    for item in listed:
+        if "vdd" in item:
+            copy = char.Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]),
+                               dict(item.get("params", {})))
+            assert copy == table[item["name"]]
+
+
+# ---------------------------------------------------------------- platform gates
+@pytest.mark.parametrize("name, sense, states", [
+    ("sky130_fd_sc_hs__and2_1", "positive_unate", [[{"B": 1}], [{"A": 1}]]),
+    ("sky130_fd_sc_hs__or2_1", "positive_unate", [[{"B": 0}], [{"A": 0}]]),
+])
+def test_platform_gate_plan(name, sense, states):
+    netlist = os.path.join(ROOT, "tests", "fixtures", "kit", name + ".spice")
+    cell = char.plan(char.describe(name), char.netlist_ports(netlist, name))
+    assert cell.inputs == ["A", "B"] and cell.outputs == ["X"]
+    assert cell.supplies == ["VGND", "VNB", "VPB", "VPWR"]
+    assert [(arc.pin, arc.sense) for arc in cell.arcs] == [("A", sense), ("B", sense)]
+    assert [arc.states for arc in cell.arcs] == states
+
+
+def test_our_cell_described_by_its_pcell():
+    found = char.describe("iso0_1")
+    assert found.NAME == "iso0_1" and issubclass(found, RowCell)
+

@@ -8,13 +8,14 @@ import re
 
 import pytest
 
-from paddock import char, liberty, schematic, verilog
+from paddock import char, liberty, platform_cells, schematic, verilog
 from paddock.build import build, cell_class
 from paddock.verilog import VerilogError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ("iso0_1", "lsh_1", "slpgen_1", "th22s_1")
 TT = char.Corner("tt_025C_1v80", "tt", 1.8, 25.0, {"vddl": 1.2})
+FF = char.Corner("ff_n40C_1v95", "ff", 1.95, -40.0, {"vddl": 1.32})
 MIDDLE = verilog.POINT
 
 
@@ -30,8 +31,11 @@ TABLES = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.05, "fall_tra
 
 
 def result(name, corner=TT):
-    ports = schematic.read(os.path.join(ROOT, "cells", name, name + ".spice")).ports
-    cell = char.plan(cell_class(name), ports)
+    if name in platform_cells.CELLS:
+        ports = char.netlist_ports(platform_cells.CELLS[name].netlist(), name)
+    else:
+        ports = schematic.read(os.path.join(ROOT, "cells", name, name + ".spice")).ports
+    cell = char.plan(char.describe(name), ports)
     arcs = []
     for number, arc in enumerate(cell.arcs):
         item = {"pin": arc.pin, "output": arc.output, "sense": arc.sense, "states": [arc.states[0]] * 2,
@@ -195,6 +199,23 @@ def test_write_takes_area_from_the_gds(tmp_path, monkeypatch):
     liberty.write("tt_025C_1v80", [str(source)], str(out))
     assert "area : 9.5904;" in body(out.read_text(), "cell", "iso0_1")
     assert list(verilog.read(str(out))) == ["iso0_1"]
+
+
+def test_platform_gates_need_no_gds(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "ROOT", str(tmp_path))
+    sources = []
+    for name in platform_cells.CELLS:
+        source = tmp_path / (name + ".json")
+        source.write_text(json.dumps(result(name, FF)))
+        sources.append(str(source))
+    out = tmp_path / "platform_ff_n40C_1v95.lib"
+    liberty.write("ff_n40C_1v95", sources, str(out), prefix="platform")
+    text = out.read_text()
+    assert 'library ("platform_ff_n40C_1v95")' in text and "nom_voltage : 1.95;" in text
+    for name, function in (("sky130_fd_sc_hs__and2_1", "(A&B)"), ("sky130_fd_sc_hs__or2_1", "(A|B)")):
+        cell = body(text, "cell", name)
+        assert "area : 7.9920;" in cell
+        assert 'function : "%s";' % function in cell
 
 
 @pytest.mark.parametrize("corner, content, words", [

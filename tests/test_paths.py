@@ -84,3 +84,39 @@ def test_command_line(capsys):
     assert paths.main(["--lib", TWO, "--edge", "rise", "--slew", "0.1", "--load", "0.02", "buf:A", "inv:A"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "total 8.5000 ns"
     assert paths.main(["--lib", TWO, "--edge", "rise", "--slew", "0.1", "--load", "0.02", "buf"]) == 1
+
+
+# ---------------------------------------------------------------- two Liberty files
+GATE = os.path.join(ROOT, "tests", "cases", "paths", "gate.lib")
+
+
+@pytest.mark.parametrize("order", [(TWO, GATE), (GATE, TWO)])
+def test_sum_over_two_files(order):
+    # buf, A rising at 0.1 ns into and2's A (0.02 pF): cell_rise 1.5 ns and
+    # rise_transition 0.15 ns. and2 at slew 0.15 ns (a quarter of the way to
+    # 0.3) and 0.02 pF: 2.5 on the first row, 4.5 on the second, so 3.0 ns.
+    libraries = paths.read(list(order))
+    steps = paths.path(libraries, [paths.Stage("buf", "A"), paths.Stage("and2", "A")], "rise", 0.1, 0.02)
+    assert [round(step.delay_ns, 9) for step in steps] == [1.5, 3.0]
+
+
+@pytest.mark.parametrize("order", [(TWO, GATE), (GATE, TWO)])
+def test_cell_in_both_files_refused(order):
+    libraries = paths.read(list(order))
+    with pytest.raises(LibertyError, match="inv is in more than one Liberty given"):
+        paths.path(libraries, [paths.Stage("inv", "A")], "rise", 0.1, 0.01)
+
+
+def test_cell_in_neither_file_refused():
+    libraries = paths.read([TWO, GATE])
+    with pytest.raises(LibertyError, match="no Liberty given holds cell or2"):
+        paths.path(libraries, [paths.Stage("buf", "A"), paths.Stage("or2", "A")], "rise", 0.1, 0.01)
+
+
+def test_command_line_with_two_files(capsys):
+    assert paths.main(["--lib", TWO, "--lib", GATE, "--edge", "rise", "--slew", "0.1", "--load", "0.02",
+                       "buf:A", "and2:A"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "total 4.5000 ns"
+    assert paths.main(["--lib", TWO, "--lib", GATE, "--edge", "rise", "--slew", "0.1", "--load", "0.02",
+                       "inv:A"]) == 1
+    assert "more than one Liberty" in capsys.readouterr().err

@@ -20,8 +20,9 @@ dependencies into it.
 
 `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/
 after a change to a layout or to the characteriser. The [[rebuilt]] checks
-of the sign-off fail while they differ. `make -j8 models` runs the eight
-characterisation runs on eight cores.
+of the sign-off fail while they differ. `make -j8 models` spreads the
+eighteen characterisation runs (four cells and two platform gates at three
+corners) over eight cores.
 
 ## 2. Tools
 
@@ -48,10 +49,10 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter, characteriser, Liberty and Verilog writers |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums and the platform comparison |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
-| views/lib/ | committed Liberty at tt_025C_1v80 and ss_100C_1v60, written by paddock.liberty |
+| views/lib/ | committed Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, written by paddock.liberty |
 | views/verilog/ | committed Verilog models, written by paddock.verilog from the tt Liberty |
 | benches/ | the project's own benches that the sign-off runs |
 | block/ss_ctrl/ | the SS controller's structural Verilog, its Python model and models of the two platform gates |
@@ -115,6 +116,45 @@ of input pulses that leave the outputs still, and the leakage of every
 input state at gmin 1e-15 S, counting every source. lsh_1 is run with VDDL
 from the corner's parameter and A driven from 0 to VDDL.
 
+The corners are read from signoff/paddock.limits.toml and
+signoff/ss_ctrl.limits.toml together, and a corner named in both must have
+the same values in both. ff_n40C_1v95 comes from the controller's file
+only, because the locked limits hold tt and ss. Its Liberty is built and
+committed like the other two, and signoff/paddock.toml lists it as a third
+corner with its values copied from the controller's file. The Verilog
+models keep the delays of tt.
+
+`make models` also characterises the two platform gates that the
+controller uses (sky130_fd_sc_hs__and2_1 and sky130_fd_sc_hs__or2_1) at the
+three corners, on the kit netlists in tests/fixtures/kit/, into
+build/lib/platform_CORNER.lib. These files are not committed. The
+platform ships a Liberty at tt only, and the hs layouts can't be extracted
+here, so the runs use the schematic netlists without parasitics. The gates'
+descriptions are in paddock/platform_cells.py. After the build,
+`python -m paddock.libcompare` compares our tt delays and output slews of
+both gates with the platform's tt Liberty at slew 0.1 ns and 10 fF, for
+every arc and output edge, and fails `make models` where one differs by
+more than 25 %. The platform's Liberty is read under $FLOW_HOME, so
+`make models` fails where it is not set. The measured delays are listed
+below.
+
+| gate | arc | rise delay, ours and platform | fall delay, ours and platform |
+|---|---|---|---|
+| and2_1 | A to X | 105 and 118 ps (-11 %) | 102 and 124 ps (-18 %) |
+| and2_1 | B to X | 105 and 119 ps (-12 %) | 111 and 131 ps (-16 %) |
+| or2_1 | A to X | 105 and 125 ps (-16 %) | 138 and 170 ps (-19 %) |
+| or2_1 | B to X | 97 and 119 ps (-18 %) | 131 and 155 ps (-15 %) |
+
+Our runs are faster because the schematic netlists carry neither wiring
+nor junction areas. The output slews lie 1 to 20 % under the platform's.
+They are compared because and2_1's rise and fall delays are too close for
+swapped edges to show in the delays alone.
+
+`python -m paddock.paths` sums a path's delays over one or more Liberty
+files (`--lib` given once for each), so a path can run through our cells
+and the platform gates. A cell found in more than one of the files is an
+error.
+
 ## 6. Blocks
 
 block/ss_ctrl/ss_ctrl.v is the release-1 SS controller (N = 2, W = 1) in
@@ -172,6 +212,16 @@ controller` on the commit that added it are listed below.
 | model test on the routed netlist | 64 cases, 64 match the model |
 | `signoff run signoff/ss_ctrl.toml` | drc, lvs (154 devices, 20 ports) and pex (126 fF, 1196 resistors) pass |
 | flow time, 8 cores | 108 s for `make controller`, 62 s of it in the flow's stages |
+
+`signoff run signoff/ss_ctrl.toml` also runs the controller's benches
+(benches/null_path.sp, power_up.sp, sleep_fanout.sp, ko_path.sp,
+slept_leakage.sp and vddl_first.sp) on its extracted netlist at tt, ss and
+ff, and plants the fault one_rail_unclamped, which rebuilds the block with
+one false rail unclamped and must fail null_path. benches/path_ratio.py
+gives sleep_fanout and ko_path their bound, the Liberty path sum with the
+extracted wiring of each net. The results per corner are in Section 8.4 of
+the datasheet. ko_path misses its bound at ff and vddl_first shows
+back-powering, both listed in signoff/pending.
 
 block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
