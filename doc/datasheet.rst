@@ -456,6 +456,9 @@ and VPWR down that junction is forward biased, which back-powers VPWR and
 can trigger latch-up. While VDDL is not yet stable, the controller holds
 rst and slp_in high, so every isolation cell clamps its rail whatever the
 unpowered shifters hold.
+The vddl_first bench of Section 8.3 runs the forbidden order on the
+routed controller, where an off VPWR with 1 MOhm to ground rises to 0.49 V
+at tt.
 
 3.3.2 VDDL floor
 ~~~~~~~~~~~~~~~~
@@ -502,6 +505,20 @@ corner. lsh_1 switched both ways 20 mV above every floor (0.75, 0.89 and
 through the input pfet with its body on VPWR, about 0.7 V above its
 source, and the extracted netlist, which adds junction and wiring
 capacitance, floors 50 mV above the schematic.
+
+3.4 Delay, energy and leakage
+-----------------------------
+
+The tables below give each arc's delay and internal energy at an input
+slew of 0.1 ns and a load of 10 fF, and the range of leakage over the
+states that the Liberty lists, with the leakiest state. They are written
+by ``build/venv/bin/python doc/cell_figures.py`` from the committed
+Liberty of this release, which ``make models`` characterised on the
+extracted layouts. Energy is the Liberty's internal energy, without the
+load's own C V^2, so a small negative value means that the cell returned
+charge on that edge. lsh_1's leakage includes VDDL.
+
+.. include:: cell_figures.rst
 
 4. Pin access
 =============

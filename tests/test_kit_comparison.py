@@ -70,6 +70,7 @@ library ("made_tt_025C_1v80") {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
+  voltage_unit : "1V";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, pf);
   nom_voltage : 1.8;
@@ -91,6 +92,18 @@ library ("made_tt_025C_1v80") {
   lu_table_template ("turned_2x2") {
     variable_1 : total_output_net_capacitance;
     variable_2 : input_net_transition;
+    index_1 ("1, 2");
+    index_2 ("1, 2");
+  }
+  power_lut_template ("grid_2x2") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.3");
+    index_2 ("0.01, 0.03");
+  }
+  power_lut_template ("turned_power") {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_transition_time;
     index_1 ("1, 2");
     index_2 ("1, 2");
   }
@@ -150,6 +163,24 @@ library ("made_tt_025C_1v80") {
           values ("0.04, 0.05", "0.06, 0.07");
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("grid_2x2") {
+          values ("0.0125, 0.02", "0.03, 0.04");
+        }
+        fall_power ("grid_2x2") {
+          values ("0.0225, 0.03", "0.04, 0.05");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("grid_2x2") {
+          values ("0.009, 0.02", "0.03, 0.04");
+        }
+        fall_power ("grid_2x2") {
+          values ("-0.001, 0.03", "0.04, 0.05");
+        }
+      }
     }
   }
   cell ("made_and2b_1") {
@@ -186,6 +217,32 @@ library ("made_tt_025C_1v80") {
           index_1 ("0.05, 0.2");
           index_2 ("0.005, 0.02");
           values ("0.1, 0.1", "0.1, 0.1");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("grid_2x2") {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.005, 0.02");
+          values ("0.01, 0.02", "0.03, 0.06");
+        }
+        fall_power ("grid_2x2") {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.005, 0.02");
+          values ("-0.006, -0.006", "-0.006, -0.006");
+        }
+      }
+      internal_power () {
+        related_pin : "A_N";
+        rise_power ("turned_power") {
+          index_1 ("0.005, 0.02");
+          index_2 ("0.05, 0.2");
+          values ("0.025, 0.025", "0.025, 0.025");
+        }
+        fall_power ("grid_2x2") {
+          index_1 ("0.05, 0.2");
+          index_2 ("0.005, 0.02");
+          values ("0.004, 0.004", "0.004, 0.004");
         }
       }
       timing () {
@@ -369,7 +426,7 @@ def test_a_missing_figure_leaves_the_target_undecided():
 
 
 def test_only_the_isolating_leakage_carries_targets():
-    iso, slp = study.PAIRS
+    iso, slp = study.PAIRS[:2]
     assert [row[3:] for row in study.rows(iso) if row[1][0] == "leakage"] == [("within", "below")] * 2
     assert [row[3:] for row in study.rows(slp) if row[1][0] == "leakage"] == [(None, None)] * 4
     assert all(row[3] == "no slower" for row in study.rows(slp) if row[1][0] == "delay")
@@ -415,3 +472,325 @@ def test_a_kit_cell_is_planned_in_its_own_pins():
     assert cell.FUNCTIONS == {"X": "B&!A_N"}
     plan = char.plan(cell, ["A_N", "B", "VGND", "VNB", "VPB", "VPWR", "X"])
     assert [(arc.pin, arc.sense) for arc in plan.arcs] == [("B", "positive_unate"), ("A_N", "negative_unate")]
+
+
+# ---------------------------------------------------------------- th22s_1 and lsh_1 pairs
+def pair_named(ours, hd):
+    found = [pair for pair in study.PAIRS if pair.ours.name == ours and pair.hd.short == hd]
+    assert len(found) == 1
+    return found[0]
+
+
+AND3B = pair_named("th22s_1", "and3b_1")
+MAJ3 = pair_named("th22s_1", "maj3_1")
+LSBUF = pair_named("lsh_1", "lpflow_lsbuf_lh_isowell_tap_1")
+
+
+def test_and3b_takes_sleep_on_its_inverted_input():
+    cell = AND3B.hd
+    study.function_check("(!A_N&B&C)", AND3B.function, cell.pins, "and3b_1", cell.tied, cell.held)
+    with pytest.raises(StudyError, match="differs"):
+        study.function_check("(!A_N&B&C)", AND3B.function, {"A": "A_N", "B": "C", "SLEEP": "B"}, "and3b_1")
+
+
+def test_maj3_matches_only_with_c_and_sleep_held_low():
+    cell = MAJ3.hd
+    study.function_check("(A&B) | (A&C) | (B&C)", MAJ3.function, cell.pins, "maj3_1", cell.tied, cell.held)
+    with pytest.raises(StudyError, match="differs"):
+        study.function_check("(A&B) | (A&C) | (B&C)", MAJ3.function, cell.pins, "maj3_1", {"C": 1}, cell.held)
+    with pytest.raises(StudyError, match="differs"):
+        study.function_check("(A&B) | (A&C) | (B&C)", MAJ3.function, cell.pins, "maj3_1", cell.tied,
+                             {"SLEEP": 1})
+
+
+def test_th22s_isolating_leakage_covers_every_data_state():
+    states = AND3B.leakage_states()
+    assert len(states) == 4
+    assert all(state["SLEEP"] == 1 for state in states)
+    assert sorted((state["A"], state["B"]) for state in states) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert [row[3:] for row in study.rows(AND3B) if row[1][0] == "leakage"] == [("within", "below")] * 4
+    assert [row[3:] for row in study.rows(LSBUF) if row[1][0] == "leakage"] == [(None, None)] * 2
+
+
+def test_maj3_is_planned_with_c_as_an_input():
+    cell = study.kit_class(MAJ3.hd, MAJ3)
+    assert cell.PINS == {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT"}
+    plan = char.plan(cell, ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"])
+    assert [arc.pin for arc in plan.arcs] == ["A", "B", "C"]
+
+
+def test_the_level_shifter_input_is_driven_from_vddl():
+    cell = study.kit_class(LSBUF.hd, LSBUF)
+    plan = char.plan(cell, ["A", "LOWLVPWR", "VGND", "VPB", "VPWR", "X"])
+    corner = study.kit_corner(char.Corner("tt_025C_1v80", "tt", 1.8, 25.0, {"vddl": 1.2}))
+    assert corner.supply("LOWLVPWR") == 1.2
+    assert plan.level("A", corner) == 1.2
+    assert plan.supplies == ["LOWLVPWR", "VGND", "VPB", "VPWR"]
+    bare = study.kit_corner(char.Corner("tt_025C_1v80", "tt", 1.8, 25.0))
+    with pytest.raises(char.CharError, match="no parameter lowlvpwr"):
+        plan.level("A", bare)
+
+
+def test_tied_states_are_left_out_of_the_kit_leakage():
+    result = {"leakage": [{"state": {"A": a, "B": b, "C": c}, "watts": (1 + a + 2 * b + 4 * c) * 1e-12}
+                          for a in (0, 1) for b in (0, 1) for c in (0, 1)]}
+    found = study.run_leakage(result, MAJ3.hd)
+    assert found == {study.leak_key({"A": a, "B": b}): pytest.approx(1 + a + 2 * b) for a in (0, 1) for b in (0, 1)}
+
+
+def char_result():
+    grid = [[0.001 * (10 * i + j) for j in range(len(char.LOADS_PF))] for i in range(len(char.SLEWS_NS))]
+    arc = {"pin": "A", "cell_rise": grid, "cell_fall": [[2 * value for value in row] for row in grid],
+           "rise_transition": [[3 * value for value in row] for row in grid],
+           "fall_transition": [[4 * value for value in row] for row in grid],
+           "rise_power": [[5 * value for value in row] for row in grid],
+           "fall_power": [[-6 * value for value in row] for row in grid]}
+    return {"arcs": [arc], "capacitance": {"A": {"rise": 0.006, "fall": 0.0055}}}
+
+
+def test_the_level_shifter_timing_is_taken_at_the_study_point():
+    found = study.run_timing(char_result(), LSBUF.hd)
+    point = 0.001 * (10 * char.SLEWS_NS.index(0.1) + char.LOADS_PF.index(0.01)) * 1e3
+    assert found[("delay", "A", "rise")] == pytest.approx(point)
+    assert found[("delay", "A", "fall")] == pytest.approx(2 * point)
+    assert found[("transition", "A", "rise")] == pytest.approx(3 * point)
+    assert found[("transition", "A", "fall")] == pytest.approx(4 * point)
+    assert found[("energy", "A", "rise")] == pytest.approx(5 * point)
+    assert found[("energy", "A", "fall")] == pytest.approx(-6 * point)
+    assert found[("capacitance", "A")] == pytest.approx(6.0)
+    assert sorted(found) == sorted(study.timing_keys(LSBUF.hd))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda result: result["arcs"].clear(), "0 arcs"),
+    (lambda result: result["arcs"].append(dict(result["arcs"][0])), "2 arcs"),
+    (lambda result: result["arcs"][0].pop("fall_transition"), "no fall_transition"),
+    (lambda result: result["capacitance"].clear(), "no capacitance"),
+    (lambda result: result["arcs"][0].pop("fall_power"), "no fall_power"),
+])
+def test_a_garbled_level_shifter_run_fails(garble, message):
+    result = char_result()
+    garble(result)
+    with pytest.raises(StudyError, match=message):
+        study.run_timing(result, LSBUF.hd)
+
+
+def made_figures(pair, ours_values, hd_values):
+    """Figures at both corners where every delay and leakage takes the given values."""
+    figures = {}
+    for corner in study.CORNERS:
+        for cell, values in ((pair.ours, ours_values), (pair.hd, hd_values)):
+            found = study.Figures()
+            for _, key, _, _, _ in study.rows(pair):
+                found[key] = values.get(key, 100.0)
+            if cell is pair.hd:
+                for pin in cell.held:
+                    for edge in ("rise", "fall"):
+                        found[("delay", pin, edge)] = Gap("no pin", False)
+            figures[(corner, cell.name)] = found
+    return figures
+
+
+def delay_target(pair, ours, hd):
+    found = study.targets(made_figures(pair, ours, hd), [pair])
+    return [item for item in found if "no slower" in item[0] and item[1] == study.TYPICAL][0]
+
+
+def test_an_arc_that_maj3_lacks_carries_no_target():
+    label, _, result, worst = delay_target(MAJ3, {("delay", "SLEEP", "rise"): 900.0}, {})
+    assert label == "th22s_1, every arc no slower than hd maj3_1"
+    assert result == "met"
+    assert delay_target(MAJ3, {("delay", "B", "fall"): 101.0}, {})[2:] == ("not met", "B to X fall, 1.01 times")
+
+
+def test_a_sleep_arc_of_and3b_carries_its_target():
+    assert delay_target(AND3B, {("delay", "SLEEP", "fall"): 101.0}, {})[2:] == ("not met",
+                                                                              "SLEEP to X fall, 1.01 times")
+    assert delay_target(AND3B, {}, {})[2] == "met"
+
+
+@pytest.mark.parametrize("ours, worst", [
+    ({("delay", "A", "rise"): 130.0, ("delay", "B", "rise"): 120.0}, "A to X rise, 1.30 times"),
+    ({("delay", "A", "rise"): 120.0, ("delay", "B", "rise"): 130.0}, "B to X rise, 1.30 times"),
+])
+def test_the_slowest_th22s_arc_is_named_in_either_order(ours, worst):
+    assert delay_target(AND3B, ours, {})[2:] == ("not met", worst)
+
+
+def test_a_failed_maj3_figure_leaves_its_target_undecided():
+    figures = made_figures(MAJ3, {}, {})
+    figures[(study.TYPICAL, MAJ3.hd.name)][("delay", "A", "rise")] = Gap("no Liberty")
+    found = [item for item in study.targets(figures, [MAJ3]) if item[1] == study.TYPICAL]
+    assert found[0][2] == "undecided"
+
+
+def leakage_target(pair, ours, hd):
+    found = study.targets(made_figures(pair, ours, hd), [pair])
+    return [item for item in found if "within" in item[0] and item[1] == study.TYPICAL][0]
+
+
+def test_th22s_slept_leakage_within_ten_times_and_just_past():
+    states = AND3B.leakage_states()
+    hd = {study.leak_key(state): 1.0 for state in states}
+    ours = {study.leak_key(state): 10.0 for state in states}
+    label, _, result, _ = leakage_target(AND3B, ours, hd)
+    assert label == "th22s_1, isolating leakage within 10 times hd and3b_1 at every state of A and B"
+    assert result == "met"
+    ours[study.leak_key(states[2])] = 10.01
+    assert leakage_target(AND3B, ours, hd)[2:] == ("not met", "SLEEP = 1 and A = 1 and B = 0, 10 times")
+
+
+@pytest.mark.parametrize("first, last, worst", [
+    (50.0, 20.0, "SLEEP = 1 and A = 0 and B = 0, 50 times"),
+    (20.0, 50.0, "SLEEP = 1 and A = 1 and B = 1, 50 times"),
+])
+def test_the_leakiest_slept_state_is_named_in_either_order(first, last, worst):
+    states = MAJ3.leakage_states()
+    hd = {study.leak_key(state): 1.0 for state in states}
+    ours = {study.leak_key(state): 5.0 for state in states}
+    ours[study.leak_key(states[0])], ours[study.leak_key(states[-1])] = first, last
+    assert leakage_target(MAJ3, ours, hd)[2:] == ("not met", worst)
+
+
+def test_no_hs_target_is_listed_without_an_hs_cell():
+    found = study.targets(made_figures(LSBUF, {}, {}), [LSBUF]) + study.targets(made_figures(MAJ3, {}, {}), [MAJ3])
+    assert not [item for item in found if "hs" in item[0].split(", ", 1)[1].split()]
+    assert [item[0] for item in found if item[1] == study.TYPICAL][0] == (
+        "lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1")
+
+
+def test_the_th22s_deck_holds_b_high_and_sleep_low():
+    check = [item for item in study.CHECKS if item["cell"] == "th22s_1"][0]
+    deck = study.check_deck("models.lib", "th22s_1.spice", ["A", "B", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"],
+                            check)
+    assert "v_b b 0 DC 1.8" in deck
+    assert "v_sleep sleep 0 DC 0" in deck
+    assert "val=0.9 rise=1 targ v(x) val=0.9 rise=1" in deck
+    with pytest.raises(StudyError, match="port C of th22s_1 has no level"):
+        study.check_deck("models.lib", "th22s_1.spice", ["A", "B", "C", "VGND", "VPWR", "X"], check)
+
+
+# ---------------------------------------------------------------- switching energy
+HALF_TT = 0.5 * 10 * 1.8 * 1.8
+SLEEP_RISE = '''      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("grid_2x2") {
+          values ("0.009, 0.02", "0.03, 0.04");
+        }
+'''
+A_FALL = '''        fall_power ("grid_2x2") {
+          values ("0.0225, 0.03", "0.04, 0.05");
+        }
+'''
+POWER_GRID = ('power_lut_template ("grid_2x2") {\n    variable_1 : input_transition_time;\n'
+              '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.1, 0.3");')
+
+
+def test_our_energy_is_read_at_its_grid_point_with_half_the_load_moved():
+    found = study.liberty_figures(library(), PAIR.ours, PAIR, study.TYPICAL)
+    assert found[("energy", "A", "rise")] == pytest.approx(12.5 + HALF_TT)
+    assert found[("energy", "A", "fall")] == pytest.approx(22.5 - HALF_TT)
+    assert found[("energy", "SLEEP", "rise")] == pytest.approx(9.0 + HALF_TT)
+    assert found[("energy", "SLEEP", "fall")] == pytest.approx(-1.0 - HALF_TT)
+
+
+def test_kit_energy_is_interpolated_as_it_stands():
+    found = study.liberty_figures(library(), PAIR.hs, PAIR, study.TYPICAL)
+    assert found[("energy", "A", "rise")] == pytest.approx(1e3 * (4 * 0.01 + 2 * 0.02 + 2 * 0.03 + 0.06) / 9)
+    assert found[("energy", "A", "fall")] == pytest.approx(-6.0)
+    assert found[("energy", "SLEEP", "rise")] == pytest.approx(25.0)
+    assert found[("energy", "SLEEP", "fall")] == pytest.approx(4.0)
+
+
+def test_half_the_load_moves_each_edge_its_own_way():
+    assert study.half_load(10.0, "rise", 1.6) == pytest.approx(10.0 + 12.8)
+    assert study.half_load(10.0, "fall", 1.6) == pytest.approx(10.0 - 12.8)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (SLEEP_RISE, '      internal_power () {\n        related_pin : "SLEEP";\n', "SLEEP to X has no rise_power table"),
+    (A_FALL, "", "A to X has no fall_power table"),
+    ('related_pin : "SLEEP";\n        rise_power', 'related_pin : "B";\n        rise_power',
+     "0 internal_power groups from SLEEP"),
+    ('related_pin : "SLEEP";\n        rise_power', 'related_pin : "A";\n        rise_power',
+     "2 internal_power groups from A"),
+    ('"0.0125, 0.02"', '"0.0125, 0.0x2"', "not a number"),
+    ('"0.0125, 0.02"', '"0.0125"', "values are not 2 x 2"),
+    ('rise_power ("grid_2x2") {\n          values ("0.0125', 'rise_power ("grid_3x3") {\n          values ("0.0125',
+     "0 power templates grid_3x3"),
+    (POWER_GRID, POWER_GRID.replace("total_output_net_capacitance", "output_net_transition"), "has variables"),
+    (POWER_GRID, POWER_GRID.replace('"0.1, 0.3"', '"0.05, 0.3"'), "rise_power has no grid point"),
+])
+def test_a_missing_or_garbled_energy_table_fails(old, new, message):
+    assert LIBERTY.count(old) >= 1
+    text = LIBERTY.replace(old, new, 1)
+    with pytest.raises(StudyError, match=re.escape(message)):
+        study.liberty_figures(library(text), PAIR.ours, PAIR, study.TYPICAL)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('voltage_unit : "1V";', 'voltage_unit : "1mV";', "voltage_unit 1mV, not 1V"),
+    ('  voltage_unit : "1V";\n', "", "0 voltage_unit attributes"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1V";\n  internal_power_unit : "1fJ";', "internal_power_unit 1fJ"),
+])
+def test_an_energy_unit_that_is_not_pj_fails(old, new, message):
+    with pytest.raises(StudyError, match=re.escape(message)):
+        study.check_units(library(LIBERTY.replace(old, new, 1)), study.TYPICAL)
+
+
+def test_an_energy_unit_named_as_pj_passes():
+    study.check_units(library(LIBERTY.replace('voltage_unit : "1V";',
+                                              'voltage_unit : "1V";\n  internal_power_unit : "1pJ";', 1)),
+                      study.TYPICAL)
+
+
+def test_the_energy_check_passes_within_ten_percent_and_fails_past_it():
+    assert study.check_delay(28.7 * 1.099, 28.7, 6.3)
+    assert study.check_delay(28.7 * 0.901, 28.7, 6.3)
+    assert not study.check_delay(28.7 * 1.11, 28.7, 6.3)
+    assert not study.check_delay(28.7 * 2, 28.7, 6.3)
+    assert not study.check_delay(28.7 / 2, 28.7, 6.3)
+
+
+@pytest.mark.parametrize("edge, other", [(28.7, 26.0), (26.0, 28.7)])
+def test_the_energy_check_fails_a_swapped_edge_in_either_order(edge, other):
+    assert study.check_delay(edge, edge, other)
+    assert not study.check_delay(other, edge, other)
+
+
+def test_the_energy_deck_takes_half_the_load_off_each_edge():
+    rise = "\n".join(study.energy_lines(1.8, 0.5, 4.1667, "rise"))
+    fall = "\n".join(study.energy_lines(1.8, 0.5, 4.1667, "fall"))
+    assert "integ i(v_vpwr) from=0.5n to=4.1667n" in rise
+    assert "let energy = -1.8 * q_supply + 1.8 * i_rest * 3.6667e-9 - 1.62e-14" in rise
+    assert "+ 1.62e-14" in fall
+
+
+def test_the_energy_deck_is_written_only_for_an_energy_check():
+    ports = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert "kitcheck energy" not in study.check_deck("models.lib", "iso0_1.spice", ports, study.CHECK)
+    for check in study.ENERGY_CHECKS:
+        assert "kitcheck energy" in study.check_deck("models.lib", "cell.spice", ports, check)
+
+
+def test_the_energy_line_is_read_or_refused():
+    out = "kitcheck delay 3.3e-10\nkitcheck energy 2.87e-14\n"
+    assert study.check_result(out, "") == pytest.approx(3.3e-10)
+    assert study.check_result(out, "", "energy") == pytest.approx(2.87e-14)
+    with pytest.raises(StudyError, match="0 energy lines"):
+        study.check_result("kitcheck delay 3.3e-10\n", "", "energy")
+    with pytest.raises(StudyError, match="not one readable line"):
+        study.check_result("kitcheck energy 2.8x7e-14\n", "", "energy")
+
+
+def test_an_energy_figure_carries_no_target():
+    energy = [(rule, hs_rule) for _, key, _, rule, hs_rule in study.rows(PAIR) if key[0] == "energy"]
+    assert energy == [(None, None)] * 4
+
+
+def test_the_kit_form_check_takes_half_the_load_and_refuses_the_whole():
+    # hd lpflow_inputiso0p_1 at tt, then a Liberty in paddock.char's form
+    assert study.check_form(21.9, 26.4, "rise", 1.8)
+    assert not study.check_form(21.9, 21.9 - HALF_TT, "rise", 1.8)
+    assert study.check_form(-6.0, -6.7, "fall", 1.8)
+    assert not study.check_form(-6.0, -6.0 + HALF_TT, "fall", 1.8)

@@ -1,0 +1,252 @@
+========================================
+paddock-sleep comparison, release 1
+========================================
+
+1. Controller overheads
+=======================
+
+The dissertation on an asynchronous MTNCL MSP430 microcontroller, Section
+4.2 (Selective Sleeping), gives the handshake delay that selective sleeping
+adds to a stage as equation (3) and the area it adds to a stage split into
+N functions as equation (4)::
+
+    delay(TH22) + 2 delay(TH12)                              (3)
+    N area(TH22) + area(OR tree of width N) + (N + 1) area(TH12)   (4)
+
+One TH12 of (3) is the sleep generator and the other is the OR of the Ko
+combination. The Ko product is not counted, because an MTNCL stage needs it
+anyway. Release 1 maps each term to one cell: TH22 is th22s_1, the
+sleep-generating TH12 is slpgen_1 and the OR terms are the platform's
+sky130_fd_sc_hs__or2_1. With N = 2 the Ko path holds one OR level more than
+(3) counts, the or2_1 that joins the product and the TH22 sum. The lsh_1 on
+each Ko and the iso0_1 on each output rail are not in either equation and
+are shown apart.
+
+1.1 Delay
+---------
+
+Each term below is a Liberty delay at an input slew of 0.1 ns, printed by
+``python -m paddock.paths`` with ``--lib views/lib/paddock_CORNER.lib --lib
+build/lib/platform_CORNER.lib`` after ``make models`` of this release. Each
+stage drives the pin capacitance of the next, the last or2_1 drives 10 fF,
+slpgen_1 drives the 50 fF of the block's constraints and lsh_1 drives
+th22s_1's B and and2_1's A. The or2_1 terms come from our runs on the kit
+netlist, which are 11 to 19 % faster than the platform's own tt Liberty.
+Rise is the edge towards RFD on the Ko path and towards sleep on slp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term
+     - tt rise (ns)
+     - tt fall (ns)
+     - ss rise (ns)
+     - ss fall (ns)
+   * - TH22, th22s_1 B to X
+     - 0.161
+     - 0.331
+     - 0.238
+     - 0.484
+   * - TH12 of the Ko OR, or2_1 A to X
+     - 0.053
+     - 0.093
+     - 0.084
+     - 0.136
+   * - TH12 of the sleep generator, slpgen_1 A to X
+     - 0.478
+     - 0.526
+     - 0.662
+     - 0.818
+   * - Equation (3) with these cells
+     - 0.691
+     - 0.950
+     - 0.983
+     - 1.437
+   * - Extra OR level, or2_1 B to X
+     - 0.081
+     - 0.103
+     - 0.112
+     - 0.150
+   * - Release 1 overhead
+     - 0.772
+     - 1.053
+     - 1.095
+     - 1.587
+   * - lsh_1 on Ko, A to X (apart)
+     - 0.184
+     - 1.670
+     - 0.255
+     - 2.713
+   * - iso0_1 on each rail, A to X at 10 fF (apart)
+     - 0.334
+     - 0.205
+     - 0.491
+     - 0.292
+
+Release 1 adds one OR level, 12 % of equation (3) at tt rising and 11 %
+falling. The sleep generator is the largest term because it drives the
+sleep net of a whole pipeline. lsh_1, which (3) does not count, costs more
+than the whole of (3) on the falling Ko edge (1.670 against 0.950 ns at tt),
+because its output falls only once the weak hvt pull-up raises its inner
+node. On the extracted controller the ko_path bench of the datasheet,
+Section 8.4, measured the full Ko path including lsh_1 at 0.603 ns rising
+and 2.475 ns falling at tt.
+
+1.2 Area
+--------
+
+The areas below are the Liberty areas of this release, 1.5984 um2 a site
+for our cells and 7.992 um2 for or2_1 and and2_1 from the platform's
+Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 14 18 20
+
+   * - Term, N = 2
+     - Cells
+     - Area each (um2)
+     - Area (um2)
+   * - N area(TH22), th22s_1
+     - 2
+     - 15.984
+     - 31.968
+   * - OR tree of width N, or2_1
+     - 1
+     - 7.992
+     - 7.992
+   * - (N + 1) area(TH12), 2 slpgen_1 and 1 or2_1
+     - 3
+     - 9.590, 7.992
+     - 27.173
+   * - Equation (4) with these cells
+     -
+     -
+     - 67.133
+   * - Release 1 overhead
+     - 6
+     -
+     - 67.133
+   * - lsh_1 on SEL, Ko and the rails (apart)
+     - 8
+     - 19.181
+     - 153.446
+   * - iso0_1 on the rails (apart)
+     - 4
+     - 9.590
+     - 38.362
+   * - and2_1 of the Ko product (not overhead)
+     - 1
+     - 7.992
+     - 7.992
+
+Release 1 meets equation (4) exactly, since each of its six overhead cells
+is one term. The shifters and clamps that the two supplies need are 2.9
+times that overhead, so in this controller the level crossing, not the
+selective sleeping, sets the area. The dissertation's claim about leakage
+is context for these figures and is not used as a pass mark.
+
+2. Cells against the kit
+========================
+
+Each release-1 cell is compared with the nearest cells of the kit's
+sky130_fd_sc_hd library, and iso0_1 and slpgen_1 also with the nearest
+sky130hs cells, at an input slew of 0.1 ns and a load of 10 fF. Both sides
+of each figure are taken the same way. Delay and area come from the
+Liberty of each side, except for lpflow_lsbuf_lh_isowell_tap_1, whose
+Liberty holds its low supply at VPWR, so its delays are simulated with its
+low supply and A at VDDL on the bench of lsh_1. Leakage is simulated for
+both sides on their netlists with the cell slept or isolating. The figures
+below are summarised from the tables of doc/studies/kit_comparison.rst,
+which ``build/venv/bin/python doc/studies/kit_comparison.py`` wrote on
+this release. A ratio is ours over the kit cell's, and the worst arc is the
+one with the largest ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Pair
+     - Area (um2)
+     - Worst arc, tt
+     - Worst arc, ss
+     - Slept leakage, tt and ss
+   * - iso0_1 against hd lpflow_inputiso0p_1
+     - 9.59 and 7.51
+     - A rise, 1.91
+     - A rise, 1.56
+     - 278 and 3070 times, A = 1
+   * - slpgen_1 against hd or2b_1
+     - 9.59 and 7.51
+     - A rise, 1.33
+     - A rise, 1.15
+     - no target
+   * - th22s_1 against hd and3b_1
+     - 15.98 and 8.76
+     - A fall, 2.20
+     - A fall, 1.72
+     - 770 and 6868 times, A = B = 0
+   * - th22s_1 against hd maj3_1
+     - 15.98 and 10.01
+     - A fall, 1.16
+     - A rise, 0.96
+     - 1844 and 12079 times, A = B = 0
+   * - lsh_1 against hd lpflow_lsbuf_lh_isowell_tap_1
+     - 19.18 and 35.03
+     - A fall, 4.49
+     - A fall, 4.55
+     - 816 times at A = 0, tt, no target
+
+Switching energy has no target and is compared in the kit's form, with
+half the load's C V^2 taken off each edge, which the study applies to our
+Liberty figures as well. The energies of one output rise and fall at tt are
+listed below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pair, arc
+     - Ours (fJ)
+     - hd (fJ)
+     - hs (fJ)
+   * - iso0_1, A
+     - 28.80, 6.70
+     - 26.37, -6.72
+     - 25.39, -0.73
+   * - slpgen_1, A
+     - 29.25, 7.78
+     - 24.85, -6.32
+     - 24.28, 5.46
+   * - th22s_1 against and3b_1, A
+     - 27.22, 11.59
+     - 27.14, -6.27
+     -
+   * - th22s_1 against and3b_1, SLEEP
+     - 43.62, 11.64
+     - 27.22, -6.11
+     -
+   * - th22s_1 against maj3_1, A
+     - 27.22, 11.59
+     - 27.83, 0.04
+     -
+   * - lsh_1 against lpflow_lsbuf_lh_isowell_tap_1, A
+     - 52.99, 48.63
+     - 46.53, 33.31
+     -
+
+Our cells spend within 7 fJ of the hd cells on the rising edge of the
+data arcs, 16 fJ more on th22s_1's SLEEP rise, and 12 to 18 fJ more on
+every falling edge. The lsbuf's figures are simulated on the
+kit's netlist, which has no wiring capacitance, so they read low against
+ours.
+
+Every pair misses its delay target of no slower than the kit cell except
+th22s_1 against maj3_1 at ss, and every isolating cell misses its leakage
+target of within 10 times. All the misses are listed in signoff/pending.
+lsh_1 loses on its fall, which waits on the weak hvt pull-up. The causes
+of the leakage misses were not studied here.
+lsh_1 is the one cell that is smaller than its kit counterpart, at 55 % of
+its area. No sky130hs netlist of and3b_1, maj3_1 or a level shifter is on
+this machine, so th22s_1 and lsh_1 are compared with hd cells alone.

@@ -60,7 +60,7 @@ The repository is laid out as follows.
 | block/flow/ | flow scripts shared by the blocks: platform copy, flattening, freeze, lsh column, power grid, VDDL strap, project checks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (deliberate test bugs for the [[fault]] entries). tests/test_platform.py reads the sky130hs platform's GDS under $FLOW_HOME and fails where it is missing |
-| doc/ | datasheet.rst, design_review.rst, and doc/studies/ with the scripts that made their figures |
+| doc/ | datasheet.rst, design_review.rst, comparison.rst (overheads against the dissertation and the cells against the kit), cell_figures.py and the cell_figures.rst it writes for the datasheet, and doc/studies/ with the scripts that made their figures |
 | .ci/run | the CI script |
 
 ## 4. Cells
@@ -230,22 +230,32 @@ cases, with the false RFD 0.557 ns and 3.557 ns wide and the early RFN
 
 ## 7. CI time
 
-The times below are from `.ci/run` on a clean clone of commit b934f6a with an
-empty HOME, once on 8 cores and once held to 2 cores with `taskset -c 0,1`.
-The plan's budget for release 1 is 39 minutes on 2 cores.
+The times below are from `.ci/run` on a clean clone with an empty HOME on
+8 cores, for commit b934f6a (the cells and their characterisation) and for
+commit cbe8b0f (three corners, both blocks placed and routed, the
+controller's benches and its fault). Commit b934f6a was also run held to 2
+cores with `taskset -c 0,1`. Commit cbe8b0f was not run on 2 cores. The
+plan's budget for release 1 is 39 minutes on 2 cores.
 
-| step | 8 cores | 2 cores | budget line of the plan |
-|---|---|---|---|
-| packages (apt) | 5 s | 5 s | install and unit tests, 5 min |
-| unit tests, with the venv set-up | 22 s | 23 s | install and unit tests, 5 min |
-| views (GDS, LEF, readback, pin access) | 4 s | 3 s | cells, LEF, extraction, 2 min |
-| characterisation (`make -j models`, extraction included) | 71 s | 165 s | characterisation, 4 min |
-| `signoff run signoff/paddock.toml` | 24 s | 46 s | signoff run, library, 15 min |
-| sum of the steps | 126 s | 242 s | total, 39 min |
+| step | b934f6a, 8 cores | b934f6a, 2 cores | cbe8b0f, 8 cores | budget line of the plan |
+|---|---|---|---|---|
+| packages (apt) | 5 s | 5 s | 4 s | install and unit tests, 5 min |
+| unit tests, with the venv set-up | 22 s | 23 s | 44 s | install and unit tests, 5 min |
+| views (GDS, LEF, readback, pin access) | 4 s | 3 s | 4 s | cells, LEF, extraction, 2 min |
+| characterisation (`make -j models`, extraction included) | 71 s | 165 s | 117 s | characterisation, 4 min |
+| testbed flow | | | 113 s | testbed and controller place and route, 4 min |
+| controller flow, with its model and sequence tests on the routed netlist | | | 137 s | testbed and controller place and route, 4 min, and model tests, 1 min |
+| `signoff run` of the library (b934f6a) and of both configurations (cbe8b0f) | 24 s | 46 s | 286 s | signoff run, library, 15 min, and controller, 8 min |
+| sum of the steps | 126 s | 242 s | 705 s | total, 39 min |
 
-Each characterisation run printed its own time in the 2-core run, listed
-below. th22s_1 takes longest because it has three arcs and eight leakage
-states.
+At cbe8b0f the sign-off step holds the controller's six benches at three
+corners and the fault one_rail_unclamped, whose rebuild of the block took
+158 s of it. Characterisation runs 18 ngspice runs there, against 8 at
+b934f6a.
+
+Each characterisation run printed its own time in the 2-core run of
+b934f6a, listed below. th22s_1 takes longest because it has three arcs and
+eight leakage states.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -253,6 +263,3 @@ states.
 | slpgen_1 | 28 s | 30 s |
 | th22s_1 | 67 s | 65 s |
 | lsh_1 | 21 s | 25 s |
-
-Place and route, the model tests and the controller's sign-off are not
-built yet, so their budget lines have no figure.
