@@ -12,25 +12,14 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from paddock.libread import Library, LibertyError, table      # noqa: E402
+from paddock.libread import Library, LibertyError, check_units, table      # noqa: E402
 
 # ---------------------------------------------------------------- settings
 CELLS   = ["iso0_1", "slpgen_1", "th22s_1", "lsh_1"]
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 SLEW_NS = 0.1
 LOAD_PF = 0.01
-UNITS   = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
 OUT     = os.path.join(ROOT, "doc", "cell_figures.rst")
-
-
-def check_units(library):
-    for name, unit in UNITS.items():
-        found = library.header.simple(name)
-        if found != unit:
-            raise LibertyError("%s has %s %s, not %s" % (library.label, name, found, unit))
-    if library.header.complex("capacitive_load_unit") != ["1", "pf"]:
-        raise LibertyError("%s has capacitive_load_unit %s, not (1, pf)"
-                           % (library.label, library.header.complex("capacitive_load_unit")))
 
 
 # ---------------------------------------------------------------- one cell

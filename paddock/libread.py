@@ -242,3 +242,30 @@ def bilinear(slews, loads, rows, slew, load):
     v = (load - loads[j]) / (loads[j + 1] - loads[j])
     return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
             + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
+
+
+# ---------------------------------------------------------------- units
+UNIT_KINDS = ("time", "capacitance", "leakage", "energy")
+
+
+def check_units(library, kinds=UNIT_KINDS):
+    """Refuses a library whose units differ from the ones every reader here assumes."""
+    header = library.header
+    if "time" in kinds and header.simple("time_unit") != "1ns":
+        raise LibertyError("%s has time_unit %s, not 1ns" % (library.label, header.simple("time_unit")))
+    if "capacitance" in kinds:
+        unit = header.complex("capacitive_load_unit")
+        if len(unit) != 2 or to_number(unit[0], "capacitive_load_unit") != 1 or unit[1].strip('"').lower() != "pf":
+            raise LibertyError("%s has capacitive_load_unit (%s), not (1, pf)" % (library.label, ", ".join(unit)))
+    if "leakage" in kinds and header.simple("leakage_power_unit") != "1nW":
+        raise LibertyError("%s has leakage_power_unit %s, not 1nW"
+                           % (library.label, header.simple("leakage_power_unit")))
+
+    # Liberty gives internal energy in voltage_unit squared times
+    # capacitive_load_unit unless the header names its own unit.
+    if "energy" in kinds:
+        if header.simple("voltage_unit") != "1V":
+            raise LibertyError("%s has voltage_unit %s, not 1V" % (library.label, header.simple("voltage_unit")))
+        if header.values("internal_power_unit") and header.simple("internal_power_unit") != "1pJ":
+            raise LibertyError("%s has internal_power_unit %s, not 1pJ"
+                               % (library.label, header.simple("internal_power_unit")))

@@ -6,7 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from paddock.libread import Library, LibertyError, table
+from paddock.libread import Library, LibertyError, check_units, table
 
 SENSES = {"positive_unate", "negative_unate"}
 
@@ -35,9 +35,11 @@ def read(paths):
     for path in paths:
         try:
             with open(path) as handle:
-                libraries.append(Library(handle.read(), path))
+                library = Library(handle.read(), path)
         except OSError as error:
             raise LibertyError("%s can't be read (%s)" % (path, error.strerror))
+        check_units(library, ("time", "capacitance"))
+        libraries.append(library)
     return libraries
 
 

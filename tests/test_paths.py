@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 
 import pytest
 
@@ -120,3 +121,18 @@ def test_command_line_with_two_files(capsys):
     assert paths.main(["--lib", TWO, "--lib", GATE, "--edge", "rise", "--slew", "0.1", "--load", "0.02",
                        "inv:A"]) == 1
     assert "more than one Liberty" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- units
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit 1ps, not 1ns"),
+    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)", "not (1, pf)"),
+])
+def test_other_units_fail(tmp_path, old, new, message):
+    with open(TWO) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / "units.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        paths.read([str(path)])

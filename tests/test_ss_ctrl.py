@@ -6,8 +6,6 @@ import glob
 import importlib.util
 import json
 import os
-import re
-import shutil
 import subprocess
 import sys
 
@@ -98,15 +96,18 @@ def test_model_refuses_a_vector_too_wide():
 
 
 # ---------------------------------------------------------------- simulation
+# The runner and the instance count are the routed test's own.
+_spec = importlib.util.spec_from_file_location("ss_ctrl_routed_test", os.path.join(BLOCK, "routed_test.py"))
+routed = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(routed)
+instances = routed.instances
+
+
 def icarus():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail("%s is not on PATH, the block model test needs Icarus Verilog" % tool)
     try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        pytest.fail("cocotb is not installed (%s)" % error)
-    return get_runner("icarus")
+        return routed.icarus()
+    except routed.RoutedTestError as error:
+        pytest.fail(str(error))
 
 
 def build(folder, sources=SOURCES, parameters=None):
@@ -119,17 +120,6 @@ def build(folder, sources=SOURCES, parameters=None):
         text = open(log).read() if os.path.exists(log) else ""
         pytest.fail("iverilog did not compile ss_ctrl (%s)\n%s" % (error, text))
     return runner
-
-
-def instances(folder):
-    """Instance count of each cell in the compiled block."""
-    counts = {}
-    with open(os.path.join(folder, "sim.vvp")) as handle:
-        for line in handle:
-            found = re.search(r'\.scope module, "(\w+)" "(\w+)" .*, S_', line)
-            if found:
-                counts[found.group(2)] = counts.get(found.group(2), 0) + 1
-    return counts
 
 
 def test_block_matches_model(monkeypatch):

@@ -19,6 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from paddock import char
+from paddock.libread import check_units as libread_check_units
 from paddock.libread import (NUMBER, Group, LibertyError, Library, Parser, Table, bilinear,  # noqa: F401
                              bracket, numbers, table, to_number, tokens)
 
@@ -168,22 +169,7 @@ def environ(name):
 # ---------------------------------------------------------------- Liberty reading
 def check_units(library, corner=None):
     header = library.header
-    if header.simple("time_unit") != "1ns":
-        raise StudyError("%s has time_unit %s, not 1ns" % (library.label, header.simple("time_unit")))
-    unit = header.complex("capacitive_load_unit")
-    if len(unit) != 2 or to_number(unit[0], "capacitive_load_unit") != 1 or unit[1].lower() != "pf":
-        raise StudyError("%s has capacitive_load_unit (%s), not (1, pf)" % (library.label, ", ".join(unit)))
-    if header.simple("leakage_power_unit") != "1nW":
-        raise StudyError("%s has leakage_power_unit %s, not 1nW"
-                         % (library.label, header.simple("leakage_power_unit")))
-
-    # Liberty gives internal energy in voltage_unit squared times
-    # capacitive_load_unit unless the header names its own unit.
-    if header.simple("voltage_unit") != "1V":
-        raise StudyError("%s has voltage_unit %s, not 1V" % (library.label, header.simple("voltage_unit")))
-    if header.values("internal_power_unit") and header.simple("internal_power_unit") != "1pJ":
-        raise StudyError("%s has internal_power_unit %s, not 1pJ"
-                         % (library.label, header.simple("internal_power_unit")))
+    libread_check_units(library)
     for name, value in THRESHOLDS.items():
         if header.number(name) != value:
             raise StudyError("%s has %s %g, not %g" % (library.label, name, header.number(name), value))
