@@ -27,7 +27,7 @@ are shown apart.
 
 Each term below is a Liberty delay at an input slew of 0.1 ns, printed by
 ``python -m paddock.paths`` with ``--lib views/lib/paddock_CORNER.lib --lib
-build/lib/platform_CORNER.lib`` after ``make models`` of this release. Each
+build/lib/platform_CORNER.lib`` after ``make models`` at commit cbe8b0f. Each
 stage drives the pin capacitance of the next, the last or2_1 drives 10 fF,
 slpgen_1 drives the 50 fF of the block's constraints and lsh_1 drives
 th22s_1's B and and2_1's A. The or2_1 terms come from our runs on the kit
@@ -96,7 +96,7 @@ and 2.475 ns falling at tt.
 1.2 Area
 --------
 
-The areas below are the Liberty areas of this release, 1.5984 um2 a site
+The areas below are the Liberty areas of commit cbe8b0f, 1.5984 um2 a site
 for our cells and 7.992 um2 for or2_1 and and2_1 from the platform's
 Liberty.
 
@@ -159,8 +159,8 @@ Liberty holds its low supply at VPWR, so its delays are simulated with its
 low supply and A at VDDL on the bench of lsh_1. Leakage is simulated for
 both sides on their netlists with the cell slept or isolating. The figures
 below are summarised from the tables of doc/studies/kit_comparison.rst,
-which ``build/venv/bin/python doc/studies/kit_comparison.py`` wrote on
-this release. A ratio is ours over the kit cell's, and the worst arc is the
+which ``build/venv/bin/python doc/studies/kit_comparison.py`` wrote for
+commit 59a4cc9. A ratio is ours over the kit cell's, and the worst arc is the
 one with the largest ratio.
 
 .. list-table::

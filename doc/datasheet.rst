@@ -513,7 +513,7 @@ The tables below give each arc's delay and internal energy at an input
 slew of 0.1 ns and a load of 10 fF, and the range of leakage over the
 states that the Liberty lists, with the leakiest state. They are written
 by ``build/venv/bin/python doc/cell_figures.py`` from the committed
-Liberty of this release, which ``make models`` characterised on the
+Liberty of commit cbe8b0f, which ``make models`` characterised on the
 extracted layouts. Energy is the Liberty's internal energy, without the
 load's own C V^2, so a small negative value means that the cell returned
 charge on that edge. lsh_1's leakage includes VDDL.
@@ -829,7 +829,7 @@ ground, and every VDDL input follows VDDL as it ramps to its corner value
 in 100 ns. VDDL then back-powers VPWR through the input pfets of the eight
 lsh_1, whose sources are on VDDL and whose bodies are on VPWR. The figures
 below are from the spec check of ``signoff run signoff/ss_ctrl.toml`` on
-the routed controller of this release.
+the routed controller at commit cbe8b0f.
 
 .. list-table::
    :header-rows: 1
@@ -911,7 +911,7 @@ interpolation of the tt tables by hand (0.490 ns rising and 0.540 ns
 falling at 0.03 ns and 55 fF).
 
 The results below were printed by the spec check of ``signoff run
-signoff/ss_ctrl.toml`` on the routed controller of this release.
+signoff/ss_ctrl.toml`` on the routed controller at commit cbe8b0f.
 
 .. list-table::
    :header-rows: 1

@@ -139,8 +139,9 @@ covers it. The last column states whether that test or run is built.
      - VPWR rises before VDDL and falls after it. rst and slp_in are held
        high until VDDL is stable, so the clamps hold NULL.
      - power_up bench at tt, ss and ff
-     - Built. The highest q rail reaches 0.076, 0.085 and 0.070 of VPWR at
-       tt, ss and ff, under the 0.1 bound. The vddl_first bench shows the
+     - Built. In the spec check of ``signoff run signoff/ss_ctrl.toml`` at
+       commit cbe8b0f the highest q rail reaches 0.076, 0.085 and 0.070 of
+       VPWR at tt, ss and ff, under the 0.1 bound. The vddl_first bench shows the
        forbidden order lifting an off VPWR to about 0.5 V, a listed miss.
    * - 7
      - With DATA1 on the pipeline rails q_f is 0 whether its clamp works or
@@ -149,9 +150,11 @@ covers it. The last column states whether that test or run is built.
      - The bench drives DATA0 and then DATA1, so each rail is high once
        while awake and must fall while slept.
      - null_path bench, fault "one rail unclamped"
-     - Built. null_path passes at tt, ss and ff, and the fault, which ties
-       SLEEP of the false-rail iso0_1 of bit 0 to a tie-low cell, drives
-       q_f[0] to 1.01 of VPWR while slept and is caught.
+     - Built. null_path passes at tt, ss and ff in ``signoff run
+       signoff/ss_ctrl.toml`` at commit cbe8b0f, which also catches the
+       fault. The fault ties SLEEP of the false-rail iso0_1 of bit 0 to a
+       tie-low cell, and ``signoff sim`` of null_path on the faulty block
+       read q_f[0] at 1.01 of VPWR while slept.
    * - 8
      - Release 2 with 7 x 7 tables in all side states and all ordered
        input pair runs 71 to 90 minutes of CI against a 60-minute budget.
@@ -171,8 +174,9 @@ covers it. The last column states whether that test or run is built.
        and ss.
      - sleep_fanout and ko_path benches
      - The benches are built with limits of 1.2 times the Liberty path sum
-       at tt, ss and ff. sleep_fanout meets it (1.04), and ko_path misses
-       it at ff (1.226), a listed miss. doc/comparison.rst is not written
+       at tt, ss and ff. In ``signoff run signoff/ss_ctrl.toml`` at commit
+       cbe8b0f sleep_fanout meets it (1.04), and ko_path misses it at ff
+       (1.226), a listed miss. doc/comparison.rst is not written
        yet.
    * - 10
      - The installed sky130hs.lyt streams routing to layers 3/0, 5/0 and so

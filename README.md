@@ -135,8 +135,8 @@ descriptions are in paddock/platform_cells.py. After the build,
 both gates with the platform's tt Liberty at slew 0.1 ns and 10 fF, for
 every arc and output edge, and fails `make models` where one differs by
 more than 25 %. The platform's Liberty is read under $FLOW_HOME, so
-`make models` fails where it is not set. The measured delays are listed
-below.
+`make models` fails where it is not set. The delays below were printed by
+that comparison in `make -j8 models` on the tree of commit cbe8b0f.
 
 | gate | arc | rise delay, ours and platform | fall delay, ours and platform |
 |---|---|---|---|
