@@ -151,16 +151,18 @@ is context for these figures and is not used as a pass mark.
 ========================
 
 Each release-1 cell is compared with the nearest cells of the kit's
-sky130_fd_sc_hd library, and iso0_1 and slpgen_1 also with the nearest
-sky130hs cells, at an input slew of 0.1 ns and a load of 10 fF. Both sides
-of each figure are taken the same way. Delay and area come from the
-Liberty of each side, except for lpflow_lsbuf_lh_isowell_tap_1, whose
-Liberty holds its low supply at VPWR, so its delays are simulated with its
-low supply and A at VDDL on the bench of lsh_1. Leakage is simulated for
-both sides on their netlists with the cell slept or isolating. The figures
-below are summarised from the tables of doc/studies/kit_comparison.rst,
-which ``build/venv/bin/python doc/studies/kit_comparison.py`` wrote for
-commit 59a4cc9. A ratio is ours over the kit cell's, and the worst arc is the
+sky130_fd_sc_hd library and, where the platform has one, the nearest
+sky130hs cell, at an input slew of 0.1 ns and a load of 10 fF. Both sides
+of each figure come from the same bench, paddock.char, run on netlists
+extracted with their capacitance from the layouts. Ours and the hd cells
+are extracted by signoff extract. The hs cells are extracted by Magic with
+the same settings, because the machine holds no hs SPICE for signoff to
+match them against. Only area comes from the Liberty of each side. The hd
+level shifter takes its low supply and A at VDDL, as lsh_1 does. The
+figures below are summarised from the tables of
+doc/studies/kit_comparison.rst, which ``build/venv/bin/python
+doc/studies/kit_comparison.py`` wrote in the commit that added this
+paragraph. A ratio is ours over the kit cell's, and the worst arc is the
 one with the largest ratio.
 
 .. list-table::
@@ -174,34 +176,53 @@ one with the largest ratio.
      - Slept leakage, tt and ss
    * - iso0_1 against hd lpflow_inputiso0p_1
      - 9.59 and 7.51
-     - A rise, 1.91
-     - A rise, 1.56
-     - 278 and 3070 times, A = 1
+     - A rise, 1.76
+     - A rise, 1.66
+     - 280 and 883 times, A = 1
+   * - iso0_1 against hs and2b_1
+     - 9.59 and 11.19
+     - A rise, 2.66
+     - A rise, 2.70
+     - 2.11 and 1.42 times, A = 1
    * - slpgen_1 against hd or2b_1
      - 9.59 and 7.51
-     - A rise, 1.33
-     - A rise, 1.15
+     - A rise, 1.20
+     - A rise, 1.17
+     - no target
+   * - slpgen_1 against hs or2b_1
+     - 9.59 and 11.19
+     - A rise, 1.61
+     - A rise, 1.62
      - no target
    * - th22s_1 against hd and3b_1
      - 15.98 and 8.76
-     - A fall, 2.20
-     - A fall, 1.72
-     - 770 and 6868 times, A = B = 0
+     - A fall, 2.14
+     - A fall, 2.06
+     - 778 and 1883 times
+   * - th22s_1 against hs and3b_1
+     - 15.98 and 12.79
+     - A fall, 3.51
+     - A fall, 3.88
+     - 5.83 and 3.03 times
    * - th22s_1 against hd maj3_1
      - 15.98 and 10.01
-     - A fall, 1.16
-     - A rise, 0.96
-     - 1844 and 12079 times, A = B = 0
+     - A rise, 1.10
+     - A rise, 1.05
+     - 1926 and 2139 times, A = B = 0
+   * - th22s_1 against hs maj3_1
+     - 15.98 and 12.79
+     - A fall, 2.18
+     - A fall, 2.30
+     - 10 and 5.39 times, A = B = 0
    * - lsh_1 against hd lpflow_lsbuf_lh_isowell_tap_1
      - 19.18 and 35.03
-     - A fall, 4.49
-     - A fall, 4.55
-     - 816 times at A = 0, tt, no target
+     - A fall, 3.24
+     - A fall, 3.21
+     - 833 times at A = 0, tt, no target
 
 Switching energy has no target and is compared in the kit's form, with
-half the load's C V^2 taken off each edge, which the study applies to our
-Liberty figures as well. The energies of one output rise and fall at tt are
-listed below, from the same run.
+half the load's C V^2 taken off each edge on both sides. The energies of
+one output rise and fall at tt are listed below, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -213,40 +234,51 @@ listed below, from the same run.
      - hs (fJ)
    * - iso0_1, A
      - 28.80, 6.70
-     - 26.37, -6.72
-     - 25.39, -0.73
+     - 24.65, -4.17
+     - 26.66, 0.42
    * - slpgen_1, A
      - 29.25, 7.78
-     - 24.85, -6.32
-     - 24.28, 5.46
+     - 22.58, -2.65
+     - 23.48, 3.97
    * - th22s_1 against and3b_1, A
      - 27.22, 11.59
-     - 27.14, -6.27
-     -
+     - 24.84, -2.83
+     - 26.26, 1.09
    * - th22s_1 against and3b_1, SLEEP
      - 43.62, 11.64
-     - 27.22, -6.11
-     -
+     - 33.27, -3.67
+     - 39.31, -0.06
    * - th22s_1 against maj3_1, A
      - 27.22, 11.59
-     - 27.83, 0.04
-     -
+     - 22.65, 5.53
+     - 20.76, 17.20
    * - lsh_1 against lpflow_lsbuf_lh_isowell_tap_1, A
      - 52.99, 48.63
-     - 46.53, 33.31
+     - 60.97, 58.50
      -
 
-Our cells spend within 7 fJ of the hd cells on the rising edge of the
-data arcs, 16 fJ more on th22s_1's SLEEP rise, and 12 to 18 fJ more on
-every falling edge. The lsbuf's figures are simulated on the
-kit's netlist, which has no wiring capacitance, so they read low against
-ours.
+Our cells spend 1 to 7 fJ more than the kit's nearest cells on the rising
+edge of the data arcs, 4 to 10 fJ more on th22s_1's SLEEP rise, and 4 to
+15 fJ more on falling edges, except against the hs maj3_1, whose falls
+cost more than ours (17.20 against 11.59 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
+shifter on both edges.
 
-Every pair misses its delay target of no slower than the kit cell except
-th22s_1 against maj3_1 at ss, and every isolating cell misses its leakage
-target of within 10 times. All the misses are listed in signoff/pending.
-lsh_1 loses on its fall, which waits on the weak hvt pull-up. The causes
-of the leakage misses were not studied here.
-lsh_1 is the one cell that is smaller than its kit counterpart, at 55 % of
-its area. No sky130hs netlist of and3b_1, maj3_1 or a level shifter is on
-this machine, so th22s_1 and lsh_1 are compared with hd cells alone.
+Every pair misses its delay target of no slower than the hd cell, and
+every isolating cell misses its leakage targets of below the hs cell and
+within 10 times the hd cell. All the misses are listed in signoff/pending.
+The hs cells are faster than the hd cells and leak 86 to 621 times more
+while isolating or slept, yet iso0_1 at A = 1 and th22s_1 leak more than
+either, through an lvt pfet that is off across the supply. lsh_1 loses
+on its fall, which waits on the weak hvt pull-up, and is the one cell that
+is smaller than its kit counterpart, at 55 % of its area. The platform has
+no level shifter, so lsh_1 is compared with the hd cell alone.
+
+Each kind of figure of the study was checked once by a separate ngspice
+run of a deck of the study's own: one delay, energy and leakage each of
+iso0_1 and hd lpflow_inputiso0p_1, all within 1 % (Section 5 of
+doc/studies/kit_comparison.rst). Every area was checked against its LEF
+macro's width times height. Every delay of the bench on a kit cell whose
+Liberty times it at our supplies lies within 25 % of the kit's own
+Liberty, from 0.79 (hd maj3_1's B-to-X fall at ss, with C driven as the
+Liberty takes it) to 1.16 (hd or2b_1's B_N-to-X rise at tt) of it.
+

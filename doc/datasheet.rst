@@ -9,7 +9,9 @@ paddock-sleep holds the cells of the Selective Sleeping control block of
 MTNCL pipelines on SKY130. The cells are drawn in 3.33 um rows that abut
 the sky130hs platform cells, so one row can hold both. Every cell is
 generated from a klayout.db PCell with device sizes read from its
-schematic, and is signed off by ``signoff run signoff/paddock.toml``.
+schematic, and is judged by ``signoff run signoff/paddock.toml``. For
+release 1 that run ends SIGNOFF OPEN, on items listed in signoff/pending,
+so no cell is signed off yet.
 
 1.1 Row template
 ----------------
@@ -114,8 +116,9 @@ nfet under N_TOP 1.08 um to 0.71 um and a pfet over P_BOTTOM 2.015 um to
 ========
 
 The cells built so far are listed below. Widths are read back from the
-generated GDS by ``make views``, and the rule count is the width that the
-device rules allow, which is the width to beat.
+generated GDS by the readback of ``make views`` at commit 7a88bf7, and
+agree with the SIZE of each committed LEF. The rule count is the width that
+the device rules allow, which is the width to beat.
 
 .. list-table::
    :header-rows: 1
@@ -214,18 +217,18 @@ and every device is lvt.
 The drawings were chosen by a study of candidates, each characterised at
 tt and ss by paddock.char, given in the generated table of
 doc/studies/cell_candidates.rst (``build/venv/bin/python
-doc/studies/cell_candidates.py``). A candidate was eligible when its
-SLEEP-driven devices follow Section 2, it was drawn in at most 7 sites with
-two access points on every pin, and it leaked no more than the first
-drawing while isolating with A = 0. Among the eligible ones the least
-A-to-X delay at 0.1 ns and 10 fF was taken. The candidates that end in an
-output inverter (iso_nand_buffer, iso_mtncl and slp_nor_buffer) were
-characterised on their schematics only and were not drawn. In iso0_1 they
-leak 5.27 nW at tt while isolating, the off lvt output pfet, against
-0.58 nW for the first drawing, and slp_nor_buffer is slower than the
-drawn slpgen_1 candidates on its schematic alone, so no drawing of them
-could have been chosen. The table below gives the figures of the chosen
-drawings at tt and 0.1 ns and 10 fF, against the first drawings.
+doc/studies/cell_candidates.py`` at commit fe53118). A candidate was
+eligible when its SLEEP-driven devices follow Section 2, it was drawn in at
+most 7 sites with two access points on every pin, and it leaked no more
+than the first drawing while isolating with A = 0. Among the eligible ones
+the least A-to-X delay at 0.1 ns and 10 fF was taken. The candidates that
+end in an output inverter (iso_nand_buffer, iso_mtncl and slp_nor_buffer)
+were characterised on their schematics only and were not drawn. In iso0_1
+they leak 5.27 nW at tt while isolating, the off lvt output pfet, against
+0.58 nW for the first drawing, and slp_nor_buffer is slower than the drawn
+slpgen_1 candidates on its schematic alone, so no drawing of them could
+have been chosen. The table below gives the figures of the chosen drawings
+at tt and 0.1 ns and 10 fF, against the first drawings.
 
 .. list-table::
    :header-rows: 1
@@ -337,13 +340,13 @@ and B do.
 While slept, Z is high and X low, so the lvt output pfet XMP4 is off with
 the full supply across it, in no series with a sleep device. This path
 stays. It sets the cell's leakage whenever X is low, slept or not: the
-characteriser's Liberty (``make models``, views/lib) gives 5.27 nW at
-tt_025C_1v80 and 15.4 nW at ss_100C_1v60 in every slept state, against
-0.006 nW and 0.028 nW with X high. Cutting the path needs an hvt sleep pfet
-in series with XMP4, which costs 0.74 um of lvt-to-hvt space and a gate,
-more than the cell has. The sleep nfet keeps L 0.15 um, because the slept
-leakage is set by XMP4 and a longer sleep nfet would widen the cell by its
-extra length.
+characteriser's Liberty (``make models`` at commit cbe8b0f, views/lib)
+gives 5.27 nW at tt_025C_1v80 and 15.4 nW at ss_100C_1v60 in every slept
+state, against 0.006 nW and 0.028 nW with X high. Cutting the path needs an
+hvt sleep pfet in series with XMP4, which costs 0.74 um of lvt-to-hvt space
+and a gate, more than the cell has. The sleep nfet keeps L 0.15 um, because
+the slept leakage is set by XMP4 and a longer sleep nfet would widen the
+cell by its extra length.
 
 The cell is drawn 10 sites wide against the 9 that the rules allow. The
 output inverter takes its own diffusion on the left, because its source
@@ -469,8 +472,8 @@ the corner's supply. ``benches/lsh_floor.py`` finds it by bisection to
 10 mV between the corner's VDDL and 0.30 V, in one ngspice run, and
 signoff runs it as the bench lsh_floor. The floors below were printed by
 the spec check of ``signoff run signoff/paddock.toml`` on the extracted
-layout of this release. The schematic column was printed by ``signoff sim
-signoff/paddock.toml lsh_floor --schematic``.
+layout at commit 7a88bf7. The schematic column was printed by ``signoff
+sim signoff/paddock.toml lsh_floor --schematic`` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -497,14 +500,14 @@ signoff/paddock.toml lsh_floor --schematic``.
      - 0.69
      - 0.90
 
-Each extracted floor was checked once by a second simulation,
-``python3 benches/lsh_floor.py --confirm`` with signoff's header for each
-corner. lsh_1 switched both ways 20 mV above every floor (0.75, 0.89 and
-0.76 V) and failed to bring X down after the fall 20 mV below it (0.71,
-0.85 and 0.72 V). The slow cold corner sets the floor. There AN rises
-through the input pfet with its body on VPWR, about 0.7 V above its
-source, and the extracted netlist, which adds junction and wiring
-capacitance, floors 50 mV above the schematic.
+Each extracted floor was checked by a second simulation, ``python3
+benches/lsh_floor.py --confirm`` at commit 7a88bf7 with the header and
+netlist of signoff's run for each corner. lsh_1 switched both ways 20 mV
+above every floor (0.75, 0.89 and 0.76 V) and failed to bring X down after
+the fall 20 mV below it (0.71, 0.85 and 0.72 V). The slow cold corner sets
+the floor. There AN rises through the input pfet with its body on VPWR,
+about 0.7 V above its source, and the extracted netlist, which adds
+junction and wiring capacitance, floors 50 mV above the schematic.
 
 3.4 Delay, energy and leakage
 -----------------------------
@@ -520,6 +523,97 @@ charge on that edge. lsh_1's leakage includes VDDL.
 
 .. include:: cell_figures.rst
 
+3.5 Pin capacitance
+-------------------
+
+The supply domain and input capacitance of every signal pin are listed
+below. Each capacitance is the Liberty's, the larger of the rise and fall
+values, from ``make models`` at commit cbe8b0f. The Liberty gives X no
+capacitance and limits its load to 60 fF at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 25 25
+
+   * - Cell
+     - Pin
+     - Direction
+     - Domain
+     - tt_025C_1v80 (fF)
+     - ss_100C_1v60 (fF)
+   * - iso0_1
+     - A
+     - input
+     - VPWR
+     - 5.181
+     - 5.070
+   * - iso0_1
+     - SLEEP
+     - input
+     - VPWR
+     - 2.439
+     - 2.386
+   * - iso0_1
+     - X
+     - output
+     - VPWR
+     -
+     -
+   * - slpgen_1
+     - A
+     - input
+     - VPWR
+     - 5.368
+     - 5.252
+   * - slpgen_1
+     - B_N
+     - input
+     - VPWR
+     - 4.680
+     - 4.570
+   * - slpgen_1
+     - X
+     - output
+     - VPWR
+     -
+     -
+   * - th22s_1
+     - A
+     - input
+     - VPWR
+     - 3.593
+     - 3.511
+   * - th22s_1
+     - B
+     - input
+     - VPWR
+     - 3.820
+     - 3.739
+   * - th22s_1
+     - SLEEP
+     - input
+     - VPWR
+     - 4.282
+     - 4.172
+   * - th22s_1
+     - X
+     - output
+     - VPWR
+     -
+     -
+   * - lsh_1
+     - A
+     - input
+     - VDDL
+     - 8.419
+     - 8.200
+   * - lsh_1
+     - X
+     - output
+     - VPWR
+     -
+     -
+
 4. Pin access
 =============
 
@@ -528,8 +622,8 @@ point is a crossing of an li1 x track and a met1 y track where an mcon lies
 inside the pin's li1, its met1 pad (the mcon grown by 0.06 um) keeps
 0.14 um from other met1 and 0.07 um inside the cell's sides, and the mcon
 keeps 0.19 um from other mcons. The counts below were printed by
-``python -m paddock.pin_access`` in ``make views`` on the layouts of this
-release.
+``python -m paddock.pin_access`` in ``make views`` at commit 7a88bf7, and
+the tracks by the same command with ``--points``.
 
 .. list-table::
    :header-rows: 1
@@ -593,7 +687,9 @@ release.
 
 The area and wiring figures below are those of ``signoff run
 signoff/paddock.toml`` with wire and contact resistance extracted
-(``parasitics = "rc"``), on the layouts of this release.
+(``parasitics = "rc"``), at commit 7a88bf7. Each area is the product of
+the size that its lef check reads from the LEF, and equals the Liberty's
+area. The wiring is printed by its pex check.
 
 .. list-table::
    :header-rows: 1
@@ -628,7 +724,8 @@ extract`` writes, and the sign-off's arcs check simulates each table again.
 Two figures were also checked once against simulations of their own,
 written in ``doc/studies/char_crosscheck.py`` from the extracted netlist
 alone. The results of ``build/venv/bin/python
-doc/studies/char_crosscheck.py`` on iso0_1 at tt_025C_1v80 are listed below.
+doc/studies/char_crosscheck.py`` at commit 7a88bf7, on iso0_1 at
+tt_025C_1v80, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -659,43 +756,57 @@ and lies above the small-signal value at either rail.
 7. Comparison with the kit
 ==========================
 
-iso0_1 and slpgen_1 were compared with the kit's nearest cells at 0.1 ns
+Every release-1 cell was compared with the kit's nearest cells at 0.1 ns
 and 10 fF by ``build/venv/bin/python doc/studies/kit_comparison.py``, which
-writes the full tables to doc/studies/kit_comparison.rst. The kit's delays
-come from its own Liberty, and its leakage from paddock.char run on the hd
-SPICE and on netlists that Magic extracts from the platform's hs GDS. The
-targets and their results are listed below.
+writes the full tables to doc/studies/kit_comparison.rst. Both sides are
+characterised by paddock.char on netlists extracted with their capacitance
+from the layouts, the hd cells by signoff extract and the hs cells by Magic
+from the platform's GDS. The targets and their results at tt and ss are
+listed below, from the run of the commit that added this section. The
+side-by-side figures and their summary are in the companion document
+paddock-sleep comparison, release 1, Section 2.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 60
 
    * - Target
-     - Corner
      - Result
    * - iso0_1, every arc no slower than hd lpflow_inputiso0p_1
-     - tt, ss
-     - not met: A to X rise is 1.91 times the hd cell's at tt (334 against
-       175 ps) and 1.56 times at ss
+     - not met: A to X rise is 1.76 times the hd cell's at tt (334 against
+       190 ps) and 1.66 times at ss
    * - iso0_1, isolating leakage below hs and2b_1
-     - tt
-     - met at A = 0 (3.4 pW), not met at A = 1 (1914 pW, 2.11 times)
+     - met at A = 0 (3.4 pW at tt), not met at A = 1 (1914 pW, 2.11 times
+       at tt and 1.42 times at ss)
    * - iso0_1, isolating leakage within 10 times hd
-     - tt, ss
-     - met at A = 0, not met at A = 1 (278 times at tt, 3070 at ss)
+     - met at A = 0 at tt, not met at A = 1 (280 times at tt, 883 at ss)
    * - slpgen_1, every arc no slower than hd or2b_1
-     - tt, ss
-     - not met: A to X rise is 1.33 times at tt and 1.15 times at ss;
+     - not met: A to X rise is 1.20 times at tt and 1.17 times at ss;
        every other arc is faster
+   * - th22s_1, every arc no slower than hd and3b_1
+     - not met: A to X fall is 2.14 times at tt (476 against 222 ps) and
+       2.06 times at ss
+   * - th22s_1, every A and B arc no slower than hd maj3_1 with C at 0
+     - not met: A to X rise is 1.10 times at tt and 1.05 times at ss
+   * - th22s_1, slept leakage below hs and3b_1 and maj3_1
+     - not met in any state of A and B: 5.83 and 10 times at tt, 3.03 and
+       5.39 times at ss
+   * - th22s_1, slept leakage within 10 times hd and3b_1 and maj3_1
+     - not met in any state: up to 778 and 1926 times at tt
+   * - lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1
+     - not met: A to X fall is 3.24 times at tt (1733 against 536 ps) and
+       3.21 times at ss; the rise is faster
 
-The isolating leakage at A = 1 is the input inverter's lvt pfet, off with
-the full supply across it while A holds AN low. It is listed here because a
-series hvt sleep pfet would cost 0.74 um of lvt-to-hvt space and a gate,
-8 sites in all. The slow rising edges come from the pair of series pfets
-that drive X in both cells. The hs platform has no Liberty at ss, so there
-is no hs figure at that corner. One delay of the table, iso0_1's A to X
-rise at tt, was checked against a separate ngspice run of the script's own,
-which gave 333.79 ps against the Liberty's 333.80 ps.
+The isolating leakage of iso0_1 at A = 1 is the input inverter's lvt pfet,
+off with the full supply across it while A holds AN low, and th22s_1's is
+its lvt output pfet (Section 3.2). A series hvt sleep pfet would cost
+0.74 um of lvt-to-hvt space and a gate, more than either cell has. The
+slow rising edges of iso0_1 and slpgen_1 come from the pair of series
+pfets that drive X. The hs platform has no Liberty at ss, but its cells
+are simulated there on the same bench. One delay, one energy and one
+leakage each of iso0_1 and hd lpflow_inputiso0p_1 were checked against
+separate ngspice runs of the study's own, all within 1 % (iso0_1's A to X
+rise at tt: 333.79 ps against the Liberty's 333.80 ps).
 
 8. SS controller
 ================
@@ -783,11 +894,11 @@ th22s_1 after both shifters::
 
     t(slp_in to sel_l) + t(lsh_1, SEL fall) < t(slpgen_1) + t(slp to ko_l) + t(lsh_1, Ko rise)
 
-The cell terms below come from the Liberty at 0.1 ns input slew, each
-stage driving the pins it drives in the controller and slp carrying the
-50 fF sleep fan-out load of the SDC, as printed by ``build/venv/bin/python
-doc/studies/sel_timing.py``. The pipeline's own t(slp to ko_l) is the
-user's.
+The cell terms below come from the Liberty at 0.1 ns input slew, each stage
+driving the pins it drives in the controller and slp carrying the 50 fF
+sleep fan-out load of the SDC, as printed by ``build/venv/bin/python
+doc/studies/sel_timing.py`` at commit 7a88bf7. The pipeline's own t(slp to
+ko_l) is the user's.
 
 .. list-table::
    :header-rows: 1
@@ -809,14 +920,14 @@ user's.
      - 2.771
      - t(slp to ko_l) - 1.802 ns
 
-The bound is negative on its own because lsh_1 is slow to fall: its
-output falls only after the weak hvt pull-up raises NQ. The SEL fall term
-at tt was checked by hand from the tt Liberty: SEL drives th22s_1's A
-(3.59 fF) and slpgen_1's B_N (4.68 fF), 8.27 fF in all, which lies 0.784 of
-the way from 2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and
-1.733 ns), so 1.616 + 0.784 x 0.117 = 1.708 ns, as the script gives. The
-and2_1 pin capacitance comes from the platform's tt Liberty at both
-corners, because the platform has no ss Liberty.
+The bound is negative on its own because lsh_1 is slow to fall: its output
+falls only after the weak hvt pull-up raises NQ. The SEL fall term at tt
+follows from the tt Liberty: SEL drives th22s_1's A (3.59 fF) and
+slpgen_1's B_N (4.68 fF), 8.27 fF in all, which lies 0.784 of the way from
+2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and 1.733 ns), so
+1.616 + 0.784 x 0.117 = 1.708 ns, as the script gives. The and2_1 pin
+capacitance comes from the platform's tt Liberty at both corners, because
+the platform has no ss Liberty.
 
 8.3 Supply sequencing
 ---------------------
@@ -829,7 +940,8 @@ ground, and every VDDL input follows VDDL as it ramps to its corner value
 in 100 ns. VDDL then back-powers VPWR through the input pfets of the eight
 lsh_1, whose sources are on VDDL and whose bodies are on VPWR. The figures
 below are from the spec check of ``signoff run signoff/ss_ctrl.toml`` on
-the routed controller at commit cbe8b0f.
+the routed controller at commit cbe8b0f, and a run at commit 7a88bf7
+printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -907,11 +1019,12 @@ load the extracted capacitance of the net it drives, coupling counted as
 to ground. The sleep path is slpgen_1 from A. The Ko path is lsh_1,
 th22s_1 from B, the or2_1 of the TH22 sum and the or2_1 that drives
 ko_comb. The tests of the script check the slpgen_1 sum against a bilinear
-interpolation of the tt tables by hand (0.490 ns rising and 0.540 ns
-falling at 0.03 ns and 55 fF).
+interpolation of the tt tables written out in the test (0.490 ns rising
+and 0.540 ns falling at 0.03 ns and 55 fF).
 
 The results below were printed by the spec check of ``signoff run
-signoff/ss_ctrl.toml`` on the routed controller at commit cbe8b0f.
+signoff/ss_ctrl.toml`` on the routed controller at commit cbe8b0f, and a
+run at commit 7a88bf7 printed the same figures.
 
 .. list-table::
    :header-rows: 1

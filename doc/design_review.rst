@@ -109,7 +109,8 @@ covers it. The last column states whether that test or run is built.
        doc/comparison.rst
      - Readback test built. It reads 6 sites back for iso0_1 and
        slpgen_1, the widths counted, and 10 sites for th22s_1, one over
-       the count. doc/comparison.rst not written yet.
+       the count. doc/comparison.rst gives each cell's area beside its
+       kit counterparts (Section 2), where only lsh_1 is the smaller.
    * - 4
      - The flow's default port buffering and repair steps add or swap
        platform cells that have no kit netlist, so LVS of the block cannot
@@ -176,8 +177,9 @@ covers it. The last column states whether that test or run is built.
      - The benches are built with limits of 1.2 times the Liberty path sum
        at tt, ss and ff. In ``signoff run signoff/ss_ctrl.toml`` at commit
        cbe8b0f sleep_fanout meets it (1.04), and ko_path misses it at ff
-       (1.226), a listed miss. doc/comparison.rst is not written
-       yet.
+       (1.226), a listed miss. doc/comparison.rst states both overheads
+       at tt and ss with lsh_1 and iso0_1 apart. Release 1 adds one OR
+       level to (3) and meets (4) exactly.
    * - 10
      - The installed sky130hs.lyt streams routing to layers 3/0, 5/0 and so
        on, so DRC of the routed GDS passes while LVS fails.

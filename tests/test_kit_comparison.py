@@ -512,11 +512,24 @@ def test_th22s_isolating_leakage_covers_every_data_state():
     assert [row[3:] for row in study.rows(LSBUF) if row[1][0] == "leakage"] == [(None, None)] * 2
 
 
-def test_maj3_is_planned_with_c_as_an_input():
+def test_maj3_is_planned_with_c_held_as_a_supply():
     cell = study.kit_class(MAJ3.hd, MAJ3)
-    assert cell.PINS == {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT"}
+    assert cell.PINS == {"A": "INPUT", "B": "INPUT", "X": "OUTPUT"}
     plan = char.plan(cell, ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"])
-    assert [arc.pin for arc in plan.arcs] == ["A", "B", "C"]
+    assert [(arc.pin, arc.states) for arc in plan.arcs] == [("A", [{"B": 1}]), ("B", [{"A": 1}])]
+    assert "C" in plan.supplies
+    corner = study.kit_corner(char.Corner("tt_025C_1v80", "tt", 1.8, 25.0), MAJ3.hd)
+    assert corner.supply("C") == 0.0
+    with pytest.raises(char.CharError, match="no parameter c"):
+        char.Corner("tt_025C_1v80", "tt", 1.8, 25.0).supply("C")
+
+
+def test_a_pin_tied_high_is_held_at_the_corner_supply():
+    cell = study.Cell("made_maj3_1", "hd", {"A": "A", "B": "B"}, tied={"C": 1}, held={"SLEEP": 0},
+                      function="(A&B)|(A&C)|(B&C)")
+    corner = study.kit_corner(char.Corner("ss_100C_1v60", "ss", 1.6, 100.0), cell)
+    assert corner.supply("C") == 1.6
+    assert study.kit_class(cell, MAJ3).FUNCTIONS == {"X": "(A&B)|(A&1)|(B&1)"}
 
 
 def test_the_level_shifter_input_is_driven_from_vddl():
@@ -531,11 +544,17 @@ def test_the_level_shifter_input_is_driven_from_vddl():
         plan.level("A", bare)
 
 
-def test_tied_states_are_left_out_of_the_kit_leakage():
-    result = {"leakage": [{"state": {"A": a, "B": b, "C": c}, "watts": (1 + a + 2 * b + 4 * c) * 1e-12}
-                          for a in (0, 1) for b in (0, 1) for c in (0, 1)]}
+def test_kit_leakage_is_taken_in_our_pins():
+    result = {"leakage": [{"state": {"A": a, "B": b}, "watts": (1 + a + 2 * b) * 1e-12}
+                          for a in (0, 1) for b in (0, 1)]}
     found = study.run_leakage(result, MAJ3.hd)
     assert found == {study.leak_key({"A": a, "B": b}): pytest.approx(1 + a + 2 * b) for a in (0, 1) for b in (0, 1)}
+
+
+def test_kit_leakage_in_other_pins_fails():
+    result = {"leakage": [{"state": {"A": 0, "B": 0, "C": 0}, "watts": 1e-12}]}
+    with pytest.raises(StudyError, match="leakage in pins A, B, C, not A, B"):
+        study.run_leakage(result, MAJ3.hd)
 
 
 def char_result():
@@ -579,11 +598,13 @@ def made_figures(pair, ours_values, hd_values):
     """Figures at both corners where every delay and leakage takes the given values."""
     figures = {}
     for corner in study.CORNERS:
-        for cell, values in ((pair.ours, ours_values), (pair.hd, hd_values)):
+        for cell, values in ((pair.ours, ours_values), (pair.hd, hd_values), (pair.hs, hd_values)):
+            if cell is None:
+                continue
             found = study.Figures()
             for _, key, _, _, _ in study.rows(pair):
                 found[key] = values.get(key, 100.0)
-            if cell is pair.hd:
+            if cell is not pair.ours:
                 for pin in cell.held:
                     for edge in ("rise", "fall"):
                         found[("delay", pin, edge)] = Gap("no pin", False)
@@ -653,10 +674,17 @@ def test_the_leakiest_slept_state_is_named_in_either_order(first, last, worst):
 
 
 def test_no_hs_target_is_listed_without_an_hs_cell():
-    found = study.targets(made_figures(LSBUF, {}, {}), [LSBUF]) + study.targets(made_figures(MAJ3, {}, {}), [MAJ3])
+    found = study.targets(made_figures(LSBUF, {}, {}), [LSBUF])
     assert not [item for item in found if "hs" in item[0].split(", ", 1)[1].split()]
-    assert [item[0] for item in found if item[1] == study.TYPICAL][0] == (
-        "lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1")
+    assert [item[0] for item in found if item[1] == study.TYPICAL] == [
+        "lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1"]
+
+
+def test_th22s_has_an_hs_counterpart_of_each_hd_cell():
+    assert AND3B.hs.name == "sky130_fd_sc_hs__and3b_1" and AND3B.hs.pins == AND3B.hd.pins
+    assert MAJ3.hs.name == "sky130_fd_sc_hs__maj3_1" and MAJ3.hs.tied == {"C": 0}
+    found = [item[0] for item in study.targets(made_figures(MAJ3, {}, {}), [MAJ3]) if item[1] == study.SLOW]
+    assert "th22s_1, isolating leakage below hs at every state of A and B" in found
 
 
 def test_the_th22s_deck_holds_b_high_and_sleep_low():
@@ -769,7 +797,9 @@ def test_the_energy_deck_takes_half_the_load_off_each_edge():
 def test_the_energy_deck_is_written_only_for_an_energy_check():
     ports = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert "kitcheck energy" not in study.check_deck("models.lib", "iso0_1.spice", ports, study.CHECK)
-    for check in study.ENERGY_CHECKS:
+    energy = [check for check in study.CHECKS if check["kind"] == "energy"]
+    assert [check["cell"] for check in energy] == ["iso0_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1"]
+    for check in energy:
         assert "kitcheck energy" in study.check_deck("models.lib", "cell.spice", ports, check)
 
 
@@ -788,9 +818,138 @@ def test_an_energy_figure_carries_no_target():
     assert energy == [(None, None)] * 4
 
 
-def test_the_kit_form_check_takes_half_the_load_and_refuses_the_whole():
-    # hd lpflow_inputiso0p_1 at tt, then a Liberty in paddock.char's form
-    assert study.check_form(21.9, 26.4, "rise", 1.8)
-    assert not study.check_form(21.9, 21.9 - HALF_TT, "rise", 1.8)
-    assert study.check_form(-6.0, -6.7, "fall", 1.8)
-    assert not study.check_form(-6.0, -6.0 + HALF_TT, "fall", 1.8)
+# ---------------------------------------------------------------- leakage, area and Liberty checks
+LEAK = [check for check in study.CHECKS if check["kind"] == "leakage"][0]
+
+
+def test_the_leakage_deck_counts_every_source_at_an_operating_point():
+    ports = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
+    deck = study.check_deck("models.lib", "iso0_1.spice", ports, LEAK)
+    assert "v_a a 0 DC 1.8" in deck and "v_sleep sleep 0 DC 1.8" in deck
+    assert "\nop\n" in deck and "tran" not in deck
+    assert ".option gmin=1e-15" in deck
+    assert ("let leakage = (-1.8 * i(v_a)) + (-1.8 * i(v_sleep)) + (-1.8 * i(v_vpb)) + (-1.8 * i(v_vpwr))"
+            in deck)
+    with pytest.raises(StudyError, match="port LOWLVPWR of iso0_1 has no level"):
+        study.check_deck("models.lib", "iso0_1.spice", ports + ["LOWLVPWR"], LEAK)
+
+
+def test_the_leakage_line_is_read_or_refused():
+    assert study.check_result("kitcheck leakage 1.9e-09\n", "", "leakage") == pytest.approx(1.9e-9)
+    with pytest.raises(StudyError, match="0 leakage lines"):
+        study.check_result("kitcheck delay 1.9e-09\n", "", "leakage")
+    with pytest.raises(StudyError, match="ngspice reported"):
+        study.check_result("singular matrix\nkitcheck leakage 1.9e-09\n", "", "leakage")
+
+
+def leakage_figures(value):
+    figures = {(study.TYPICAL, "iso0_1"): study.Figures()}
+    figures[(study.TYPICAL, "iso0_1")][study.leak_key({"A": 1, "SLEEP": 1})] = value
+    return figures
+
+
+@pytest.mark.parametrize("separate, result", [
+    (1914.0 * 1.099, "pass"),
+    (1914.0 * 0.901, "pass"),
+    (1914.0 * 1.11, "fail"),
+    (1914.0 / 2, "fail"),
+    (Gap("ngspice exited with 1"), "undecided"),
+])
+def test_the_leakage_check_holds_within_ten_percent(separate, result):
+    failures = []
+    row = study.check_row(leakage_figures(1914.0), separate, failures, dict(LEAK, cell="iso0_1"))
+    assert row[-1] == result
+    assert bool(failures) == (result != "pass")
+
+
+MADE_LEF = """MACRO made_iso_1
+  CLASS CORE ;
+  SIZE 2.880 BY 3.330 ;
+END made_iso_1
+MACRO made_iso_10
+  SIZE 9.000 BY 3.330 ;
+END made_iso_10
+"""
+
+
+def test_the_lef_area_is_width_times_height_of_that_macro():
+    assert study.lef_area(MADE_LEF, "made_iso_1", "made.lef") == pytest.approx(2.88 * 3.33)
+    assert study.lef_area(MADE_LEF, "made_iso_10", "made.lef") == pytest.approx(9.0 * 3.33)
+
+
+@pytest.mark.parametrize("text, message", [
+    (MADE_LEF.replace("made_iso_1\n", "made_iso_2\n", 1), "0 macros made_iso_1"),
+    (MADE_LEF.replace("  SIZE 2.880 BY 3.330 ;\n", ""), "0 SIZE lines"),
+    (MADE_LEF.replace("2.880", "2.8x0"), "not a number"),
+])
+def test_a_garbled_lef_fails(text, message):
+    with pytest.raises(StudyError, match=message):
+        study.lef_area(text, "made_iso_1", "made.lef")
+
+
+def test_the_area_check_holds_within_half_a_percent():
+    assert study.check_area(9.5904, 9.5904)
+    assert study.check_area(9.5904, 9.5904 * 1.0049)
+    assert study.check_area(9.5904, 9.5904 * 0.9951)
+    assert not study.check_area(9.5904, 9.5904 * 1.006)
+    assert not study.check_area(9.5904, 2 * 9.5904)
+    assert not study.check_area(0.0, 0.0)
+
+
+def test_the_bench_stands_within_a_quarter_of_the_kit_liberty():
+    assert study.check_liberty(124.9, 100.0)
+    assert study.check_liberty(75.1, 100.0)
+    assert not study.check_liberty(125.1, 100.0)
+    assert not study.check_liberty(74.9, 100.0)
+    assert not study.check_liberty(200.0, 100.0)
+    assert not study.check_liberty(100.0, 0.0)
+
+
+@pytest.mark.parametrize("when, result", [
+    ("(B&!C)", True),
+    ("(!B&C)", False),
+    ("(B&!C) | (!B&C)", True),
+    ("C", False),
+])
+def test_a_conditional_timing_group_is_kept_only_where_it_can_hold_with_c_at_0(when, result):
+    assert study.may_hold(when, {"C": 0}, "maj3_1") is result
+
+
+@pytest.mark.parametrize("first, second, rise", [
+    ("(!A_N)", "(A_N)", 1e3 * (4 * 0.1 + 2 * 0.2 + 2 * 0.3 + 0.6) / 9),
+    ("(A_N)", "(!A_N)", 200.0),
+])
+def test_of_two_conditional_groups_the_one_that_holds_with_the_tie_is_read(first, second, rise):
+    text = LIBERTY.replace('timing () {\n        related_pin : "B";',
+                           'timing () {\n        related_pin : "B";\n        when : "%s";' % first, 1)
+    text = text.replace('timing () {\n        related_pin : "A_N";',
+                        'timing () {\n        related_pin : "B";\n        when : "%s";' % second, 1)
+    cell = study.Cell("made_and2b_1", "hs", {"A": "B"}, tied={"A_N": 0}, held={"SLEEP": 0})
+    pair = study.Pair(PAIR.ours, PAIR.hd, cell, "A&!SLEEP")
+    found = study.liberty_figures(library(text), cell, pair, study.TYPICAL)
+    assert found[("delay", "A", "rise")] == pytest.approx(rise)
+    both = text.replace('when : "(A_N)";', 'when : "(!A_N)";')
+    with pytest.raises(StudyError, match="2 timing groups from B"):
+        study.liberty_figures(library(both), cell, pair, study.TYPICAL)
+
+
+NETLIST = """* made
+.subckt made_iso_1 A SLEEP VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C0 A VGND 1e-16
+.ends
+"""
+
+
+def test_an_extracted_netlist_must_hold_its_cell_and_capacitance(tmp_path):
+    path = tmp_path / "made_iso_1.spice"
+    path.write_text(NETLIST)
+    assert study.checked_netlist(str(path), "made_iso_1", "magic") == str(path)
+    path.write_text(NETLIST.replace("C0 A VGND 1e-16\n", ""))
+    with pytest.raises(StudyError, match="holds no capacitance"):
+        study.checked_netlist(str(path), "made_iso_1", "magic")
+    path.write_text(NETLIST.replace("made_iso_1", "made_iso_2"))
+    with pytest.raises(StudyError, match="no subcircuit of that name"):
+        study.checked_netlist(str(path), "made_iso_1", "magic")
+    with pytest.raises(StudyError, match="wrote no netlist"):
+        study.checked_netlist(str(tmp_path / "none.spice"), "made_iso_1", "magic")

@@ -62,12 +62,12 @@ class Cell:
     name: str
     family: str                     # ours, hd or hs
     pins: dict                      # our pin to this cell's pin
-    corners: tuple = CORNERS
+    corners: tuple = CORNERS        # corners of the kit's Liberty for this cell
     tied: dict = field(default_factory=dict)        # this cell's pins held at a level
     held: dict = field(default_factory=dict)        # our pins held, where this cell has no match
     function: str = None                            # this cell's own function, where pins are tied
     levels: dict = field(default_factory=dict)      # input pin to the supply that drives it
-    simulated: bool = False                         # timing from paddock.char, not from Liberty
+    liberty_timing: bool = True                     # whether its Liberty times it at our supplies
 
     @property
     def short(self):
@@ -78,7 +78,7 @@ class Cell:
 class Pair:
     ours: Cell
     hd: Cell
-    hs: Cell                        # None where no hs netlist is on the machine
+    hs: Cell                        # None where the platform has no such cell
     function: str                   # X in our pins
     isolating: str = None           # our pin that isolates at 1
     data: tuple = ()
@@ -100,6 +100,8 @@ class Pair:
 ISO = {"A": "A", "SLEEP": "SLEEP"}
 SLP = {"A": "A", "B_N": "B_N"}
 TH22 = {"A": "A", "B": "B", "SLEEP": "SLEEP"}
+AND3B = {"A": "B", "B": "C", "SLEEP": "A_N"}
+MAJ3 = {"A": "A", "B": "B"}
 PAIRS = [
     Pair(Cell("iso0_1", "ours", ISO),
          Cell("sky130_fd_sc_hd__lpflow_inputiso0p_1", "hd", ISO),
@@ -110,17 +112,18 @@ PAIRS = [
          Cell("sky130_fd_sc_hs__or2b_1", "hs", SLP, (TYPICAL,)),
          "A|!B_N"),
     Pair(Cell("th22s_1", "ours", TH22),
-         Cell("sky130_fd_sc_hd__and3b_1", "hd", {"A": "B", "B": "C", "SLEEP": "A_N"}),
-         None,
+         Cell("sky130_fd_sc_hd__and3b_1", "hd", AND3B),
+         Cell("sky130_fd_sc_hs__and3b_1", "hs", AND3B, (TYPICAL,)),
          "A&B&!SLEEP", isolating="SLEEP", data=("A", "B")),
     Pair(Cell("th22s_1", "ours", TH22),
-         Cell("sky130_fd_sc_hd__maj3_1", "hd", {"A": "A", "B": "B"}, tied={"C": 0}, held={"SLEEP": 0},
+         Cell("sky130_fd_sc_hd__maj3_1", "hd", MAJ3, tied={"C": 0}, held={"SLEEP": 0},
               function="(A&B)|(A&C)|(B&C)"),
-         None,
+         Cell("sky130_fd_sc_hs__maj3_1", "hs", MAJ3, (TYPICAL,), tied={"C": 0}, held={"SLEEP": 0},
+              function="(A&B)|(A&C)|(B&C)"),
          "A&B&!SLEEP", isolating="SLEEP", data=("A", "B")),
     Pair(Cell("lsh_1", "ours", {"A": "A"}),
          Cell("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", "hd", {"A": "A"}, levels={"A": "LOWLVPWR"},
-              simulated=True),
+              liberty_timing=False),
          None,
          "A"),
 ]
@@ -129,21 +132,24 @@ PAIRS = [
 # at VDDL of the corner like our own VDDL.
 SUPPLIES = {"LOWLVPWR": "vddl"}
 
+# Separate runs of one figure of each kind. A check of ours stands against
+# our Liberty and a check of an hd cell against the bench's figure.
+TT = {"corner": TYPICAL, "process": "tt", "vdd": 1.8, "temp": 25.0}
+ISO_HD = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+ISO_RISE = dict(TT, pin="A", input="rise", edge="rise", side={"SLEEP": 0})
+ISO_LEAK = dict(TT, state={"A": 1, "SLEEP": 1})
 CHECKS = [
-    {"cell": "iso0_1", "pin": "A", "input": "rise", "edge": "rise", "side": {"SLEEP": 0},
-     "corner": TYPICAL, "process": "tt", "vdd": 1.8, "temp": 25.0},
-    {"cell": "th22s_1", "pin": "A", "input": "rise", "edge": "rise", "side": {"B": 1, "SLEEP": 0},
-     "corner": TYPICAL, "process": "tt", "vdd": 1.8, "temp": 25.0},
+    dict(ISO_RISE, kind="delay", cell="iso0_1"),
+    dict(TT, kind="delay", cell="th22s_1", pin="A", input="rise", edge="rise", side={"B": 1, "SLEEP": 0}),
+    dict(ISO_RISE, kind="delay", cell=ISO_HD),
+    dict(ISO_RISE, kind="energy", cell="iso0_1"),
+    dict(ISO_RISE, kind="energy", cell=ISO_HD),
+    dict(ISO_LEAK, kind="leakage", cell="iso0_1"),
+    dict(ISO_LEAK, kind="leakage", cell=ISO_HD),
 ]
 CHECK = CHECKS[0]
-
-# The hd run tests only the form of the kit's energy (half the load's
-# C V^2 off each edge, as half_load takes it), because the hd SPICE holds
-# no parasitics and its run lies under the kit's Liberty.
-ENERGY_CHECKS = [
-    dict(CHECKS[0], family="ours"),
-    dict(CHECKS[0], cell="sky130_fd_sc_hd__lpflow_inputiso0p_1", family="hd"),
-]
+AREA_BOUND = 0.005
+LIBERTY_BOUND = 0.25
 
 
 def liberty_path(family, corner):
@@ -155,8 +161,12 @@ def liberty_path(family, corner):
     return os.path.join(environ("FLOW_HOME"), "platforms", "sky130hs", "lib", "sky130_fd_sc_hs__%s.lib" % corner)
 
 
-def hd_netlist():
-    return os.path.join(environ("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+def lef_path(family, name):
+    if family == "ours":
+        return os.path.join(ROOT, "views", "lef", "%s.lef" % name)
+    if family == "hd":
+        return os.path.join(environ("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+    return os.path.join(environ("FLOW_HOME"), "platforms", "sky130hs", "lef", "sky130_fd_sc_hs_merged.lef")
 
 
 def environ(name):
@@ -268,6 +278,13 @@ def function_check(function, ours, pins, where, tied=None, held=None):
             raise StudyError("%s function %s differs from %s at %s" % (where, function, ours, state))
 
 
+def may_hold(when, tied, where):
+    """Whether a timing group's when can hold with the tied pins at their levels."""
+    names = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", when)) - set(tied))
+    return any(evaluate(when, dict(tied, **dict(zip(names, values))), where)
+               for values in itertools.product((0, 1), repeat=len(names)))
+
+
 def leakage_when(group, state, pins, where):
     """nW of the leakage_power group whose when holds in state alone."""
     inputs = list(state)
@@ -294,6 +311,9 @@ def liberty_figures(library, cell, pair, corner):
     figures["function"] = function
     for pin, theirs in cell.pins.items():
         timing = [item for item in output.children("timing") if item.simple("related_pin") == theirs]
+        if len(timing) > 1 and all(item.values("when") for item in timing):
+            timing = [item for item in timing if may_hold(item.simple("when"), cell.tied, where)]
+            figures[("conditional", pin)] = True
         if len(timing) != 1:
             raise StudyError("%s has %d timing groups from %s, not one" % (where, len(timing), theirs))
         for edge in ("rise", "fall"):
@@ -327,54 +347,71 @@ def leak_key(state):
     return ("leakage",) + tuple(sorted(state.items()))
 
 
-# ---------------------------------------------------------------- kit leakage by paddock.char
-def kit_class(cell, pair):
+# ---------------------------------------------------------------- kit cells by paddock.char
+def kit_class(cell, pair, free=False):
+    """A cell class for paddock.char in the kit cell's pins.
+
+    Tied pins are left out and held as supplies, or with free, driven as
+    inputs, as the kit's Liberty takes them."""
     pins = {cell.pins[pin]: "INPUT" for pin in pair.inputs() if pin in cell.pins}
-    pins.update({pin: "INPUT" for pin in cell.tied})
+    if free:
+        pins.update({pin: "INPUT" for pin in cell.tied})
     pins["X"] = "OUTPUT"
     function = cell.function or re.sub(r"\w+", lambda match: cell.pins.get(match.group(), match.group()),
                                        pair.function)
+    for pin, level in ({} if free else cell.tied).items():
+        function = re.sub(r"\b%s\b" % re.escape(pin), str(level), function)
     return type("Kit", (), {"NAME": cell.name, "PINS": pins, "FUNCTIONS": {"X": function},
                             "LEVELS": dict(cell.levels), "ISOLATION": {}})
 
 
-def kit_corner(corner):
+def kit_corner(corner, cell=None):
+    """The corner with the kit's own supply names, and each tied pin of cell as a supply at its level."""
     params = dict(corner.params)
     for port, name in SUPPLIES.items():
         if name in corner.params:
             params[port.lower()] = corner.params[name]
+    for pin, level in (cell.tied if cell else {}).items():
+        params[pin.lower()] = corner.vdd * level
     return dataclasses.replace(corner, params=params)
 
 
-def kit_figures(cell, pair, corner, netlist, folder, energy_only=False):
-    """pW of every input state and, for a simulated cell, its timing, in our pins, from paddock.char.
+def kit_figures(cell, pair, corner, netlist, folder, free=False):
+    """Leakage (pW) of every input state and timing, energy and capacitance at the study's point, in our pins.
 
-    With energy_only, the cell's switching energy alone."""
-    corner = kit_corner(corner)
+    With free, the tied pins are driven and the timing alone is returned."""
+    corner = kit_corner(corner, None if free else cell)
     try:
-        plan = char.plan(kit_class(cell, pair), char.netlist_ports(netlist, cell.name))
+        plan = char.plan(kit_class(cell, pair, free), char.netlist_ports(netlist, cell.name))
         stdout, stderr = char.run(plan, corner, netlist, folder)
         result = char.results(plan, corner, stdout, stderr)
     except char.CharError as error:
         raise StudyError("paddock.char on %s at %s: %s" % (cell.name, corner.name, error))
-    timing = {key: half_load(value, key[2], corner.vdd) if key[0] == "energy" else value
-              for key, value in run_timing(result, cell).items()} if cell.simulated or energy_only else {}
-    if energy_only:
-        return {key: value for key, value in timing.items() if key[0] == "energy"}
-    found = run_leakage(result, cell)
-    found.update(timing)
+    found = {} if free else run_leakage(result, cell)
+    found.update({key: half_load(value, key[2], corner.vdd) if key[0] == "energy" else value
+                  for key, value in run_timing(result, cell).items()})
     return found
 
 
+def free_run(cell, reference, corner):
+    """Whether the check against the kit's Liberty needs a run with the tied pins driven.
+
+    A Liberty timing group with no when takes every side state, so a tied
+    pin must be driven to stand beside it."""
+    return bool(cell.tied) and corner in cell.corners and cell.liberty_timing and not all(
+        reference[(corner, cell.name)].get(("conditional", pin)) for pin in cell.pins)
+
+
 def run_leakage(result, cell):
-    """pW by state of the cell's matched pins, at the levels of its tied pins."""
+    """pW by state of the cell's matched pins."""
     back = {theirs: ours for ours, theirs in cell.pins.items()}
     found = {}
     for item in result["leakage"]:
         state = item["state"]
-        if any(state.get(pin) != level for pin, level in cell.tied.items()):
-            continue
-        found[leak_key({back[pin]: value for pin, value in state.items() if pin in back})] = item["watts"] * 1e12
+        if set(state) != set(back):
+            raise StudyError("paddock.char on %s gave leakage in pins %s, not %s"
+                             % (cell.name, ", ".join(sorted(state)), ", ".join(sorted(back))))
+        found[leak_key({back[pin]: value for pin, value in state.items()})] = item["watts"] * 1e12
     return found
 
 
@@ -404,23 +441,29 @@ def run_timing(result, cell):
     return found
 
 
-def energy_keys(cell):
-    return [("energy", pin, edge) for pin in cell.pins for edge in ("rise", "fall")]
-
-
 def timing_keys(cell):
     keys = [(kind, pin, edge) for pin in cell.pins for kind in ("delay", "transition", "energy")
             for edge in ("rise", "fall")]
     return keys + [("capacitance", pin) for pin in cell.pins]
 
 
+# The same extraction as signoff extract's for the hd cells: every
+# capacitance kept, no resistance.
 MAGIC_SCRIPT = """\
 gds readonly true
 gds read {gds}
 load {cell}
+select top cell
+expand
 extract path .
+extract do local
+extract no resistance
+extract do aliases
 extract all
 ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
 ext2spice -o {cell}.spice
 quit -noprompt
 """
@@ -460,7 +503,7 @@ def extract(cell):
     return path
 
 
-# ---------------------------------------------------------------- separate delay run
+# ---------------------------------------------------------------- separate runs
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -471,30 +514,44 @@ RESULT = re.compile(r"^kitcheck (\w+) (%s)\s*$" % NUMBER)
 
 
 def check_deck(models, netlist, ports, check):
+    """A deck of this script's own for one check: an op point for leakage, else one ramped edge."""
     vdd = check["vdd"]
+    levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    head = ['.lib "%s" %s' % (models, check["process"]),
+            '.include "%s"' % netlist,
+            ".temp %g" % check["temp"],
+            ""]
+    if check["kind"] == "leakage":
+        levels.update({pin: vdd * value for pin, value in check["state"].items()})
+        lines = ["* %s leakage at %s, %s, kit_comparison check"
+                 % (check["cell"], state_text(check["state"]), check["corner"]),
+                 ".option gmin=%s" % char.GMIN] + head
+        lines += sources(ports, levels, check["cell"])
+        terms = ["(-%g * i(v_%s))" % (levels[port], port.lower()) for port in ports
+                 if port != "X" and levels[port] != 0]
+        lines += ["c_load x 0 %gf" % (LOAD_PF * 1e3),
+                  "x_dut %s %s" % (" ".join(port.lower() for port in ports), check["cell"]),
+                  "",
+                  ".control",
+                  "op",
+                  "let leakage = %s" % " + ".join(terms),
+                  'echo "kitcheck leakage $&leakage"',
+                  "quit",
+                  ".endc",
+                  ".end",
+                  ""]
+        return "\n".join(lines)
+
     edge, driven = check["edge"], check["input"]
     share = THRESHOLDS["slew_upper_threshold_pct_%s" % driven] - THRESHOLDS["slew_lower_threshold_pct_%s" % driven]
     ramp = SLEW_NS * 100 / share
     start = 0.5
     low, high = (0.0, vdd) if driven == "rise" else (vdd, 0.0)
-    levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
     levels.update({pin: vdd * value for pin, value in check["side"].items()})
+    levels[check["pin"]] = "PWL(0 %g %gn %g %gn %g)" % (low, start, low, start + ramp, high)
     lines = ["* %s %s to X %s at %g ns and %g fF, %s, kit_comparison check"
-             % (check["cell"], check["pin"], edge, SLEW_NS, LOAD_PF * 1e3, check["corner"]),
-             '.lib "%s" %s' % (models, check["process"]),
-             '.include "%s"' % netlist,
-             ".temp %g" % check["temp"],
-             ""]
-    for port in ports:
-        if port == "X":
-            continue
-        if port == check["pin"]:
-            lines.append("v_%s %s 0 PWL(0 %g %gn %g %gn %g)" % (port.lower(), port.lower(), low, start, low,
-                                                                start + ramp, high))
-        elif port in levels:
-            lines.append("v_%s %s 0 DC %g" % (port.lower(), port.lower(), levels[port]))
-        else:
-            raise StudyError("port %s of %s has no level" % (port, check["cell"]))
+             % (check["cell"], check["pin"], edge, SLEW_NS, LOAD_PF * 1e3, check["corner"])] + head
+    lines += sources(ports, levels, check["cell"])
     lines += ["c_load x 0 %gf" % (LOAD_PF * 1e3),
               "x_dut %s %s" % (" ".join(port.lower() for port in ports), check["cell"]),
               "",
@@ -503,13 +560,26 @@ def check_deck(models, netlist, ports, check):
               "meas tran delay trig v(%s) val=%g %s=1 targ v(x) val=%g %s=1"
               % (check["pin"].lower(), vdd / 2, driven, vdd / 2, edge),
               'echo "kitcheck delay $&delay"']
-    if "family" in check:
+    if check["kind"] == "energy":
         lines += energy_lines(vdd, start, start + ramp + 3.5, edge)
     lines += ["quit",
               ".endc",
               ".end",
               ""]
     return "\n".join(lines)
+
+
+def sources(ports, levels, cell):
+    lines = []
+    for port in ports:
+        if port == "X":
+            continue
+        if port not in levels:
+            raise StudyError("port %s of %s has no level" % (port, cell))
+        level = levels[port]
+        lines.append("v_%s %s 0 %s" % (port.lower(), port.lower(),
+                                        level if isinstance(level, str) else "DC %g" % level))
+    return lines
 
 
 def energy_lines(vdd, start, stop, edge):
@@ -532,18 +602,13 @@ def check_result(stdout, stderr, name="delay"):
     return to_number(found[0].group(2), "the separate run's %s" % name)
 
 
-def separate_delay(folder, check):
-    return separate_run(folder, check)[0] * 1e12
+SCALE = {"delay": 1e12, "energy": 1e15, "leakage": 1e12}
 
 
-def separate_energy(folder, check):
-    """fJ of the check's output edge from a separate run."""
-    return separate_run(folder, check)[1] * 1e15
-
-
-def separate_run(folder, check):
-    """Delay (s) and, where the check names a family, internal energy (J) of a separate run."""
-    netlist = hd_netlist() if check.get("family") == "hd" else os.path.join(EXTRACTED, check["cell"] + ".spice")
+def separate_run(folder, check, netlist):
+    """The check's figure from a separate run, in ps, fJ or pW."""
+    if isinstance(netlist, Gap):
+        raise StudyError("no netlist of %s: %s" % (check["cell"], netlist.reason))
     ports = char.netlist_ports(netlist, check["cell"])
     models = os.path.join(environ("PDK_ROOT"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(models):
@@ -562,13 +627,18 @@ def separate_run(folder, check):
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
         raise StudyError("ngspice exited with %d on the separate run" % done.returncode)
-    delay = check_result(done.stdout, done.stderr)
-    energy = check_result(done.stdout, done.stderr, "energy") if "family" in check else None
-    return delay, energy
+    return check_result(done.stdout, done.stderr, check["kind"]) * SCALE[check["kind"]]
+
+
+def check_liberty(bench, liberty, bound=LIBERTY_BOUND):
+    """Whether a bench delay lies within bound of the kit's Liberty delay of the same edge."""
+    if liberty <= 0:
+        return False
+    return abs(bench - liberty) <= bound * liberty
 
 
 def check_delay(simulated, edge_value, other_value, bound=CHECK_BOUND):
-    """Whether a simulated delay matches its Liberty edge within bound and lies nearer it than the other edge."""
+    """Whether a simulated figure matches its edge within bound and lies nearer it than the other edge."""
     if edge_value <= 0:
         return False
     close = abs(simulated - edge_value) <= bound * edge_value
@@ -576,10 +646,23 @@ def check_delay(simulated, edge_value, other_value, bound=CHECK_BOUND):
     return close and not swapped
 
 
-def check_form(simulated, edge_value, edge, vdd):
-    """Whether a run in the half-load form lies nearer the Liberty figure than the same run in paddock.char's."""
-    whole = half_load(simulated, "fall" if edge == "rise" else "rise", vdd)
-    return abs(simulated - edge_value) < abs(whole - edge_value)
+def lef_area(text, name, label):
+    """um2 of a MACRO's SIZE in LEF text."""
+    blocks = re.findall(r"^MACRO\s+%s\s*$(.*?)^END\s+%s\s*$" % (re.escape(name), re.escape(name)), text, re.M | re.S)
+    if len(blocks) != 1:
+        raise StudyError("%s holds %d macros %s, not one" % (label, len(blocks), name))
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", blocks[0], re.M)
+    if len(sizes) != 1:
+        raise StudyError("%s macro %s has %d SIZE lines, not one" % (label, name, len(sizes)))
+    width, height = (to_number(value, "%s %s SIZE" % (label, name)) for value in sizes[0])
+    return width * height
+
+
+def check_area(lef_area, liberty_area, bound=AREA_BOUND):
+    """Whether a Liberty area matches the LEF's width times height within bound."""
+    if lef_area <= 0:
+        return False
+    return abs(liberty_area - lef_area) <= bound * lef_area
 
 
 # ---------------------------------------------------------------- targets
@@ -667,7 +750,7 @@ def section(number, title):
 
 def pair_figures(figures, corner, pair):
     """Figures of our cell, the hd cell and the hs cell of a pair at a corner."""
-    hs = figures[(corner, pair.hs.name)] if pair.hs else Figures(Gap("no hs netlist", False))
+    hs = figures[(corner, pair.hs.name)] if pair.hs else Figures(Gap("the platform has no such cell", False))
     return figures[(corner, pair.ours.name)], figures[(corner, pair.hd.name)], hs
 
 
@@ -711,7 +794,7 @@ def describe(worst, names, keys, ours, theirs):
     return "%s, %s times" % (names[worst], ratio(ours[keys[worst]], theirs[keys[worst]]))
 
 
-def document(figures, notes, libraries, checks, energy_checks=()):
+def document(figures, notes, libraries, checks, areas=(), references=()):
     lines = [".. kit_comparison.rst   generated by doc/studies/kit_comparison.py, do not edit",
              "",
              "=================================",
@@ -721,12 +804,12 @@ def document(figures, notes, libraries, checks, energy_checks=()):
              "The release-1 cells iso0_1, slpgen_1, th22s_1 and lsh_1 are compared with the nearest",
              "cells of the SKY130 kit at an input slew of %g ns and a load of %g fF. Every cell has an" % (
                  SLEW_NS, LOAD_PF * 1e3),
-             "hd counterpart, and iso0_1 and slpgen_1 also have one from the sky130hs platform.",
-             "The kit's cells draw their figures from the kit's own Liberty, except leakage, which is",
-             "simulated by paddock.char at the settings of our own cells, on the hd SPICE for the hd",
-             "cells and, because the machine has no hs SPICE, on netlists that Magic extracts from the",
-             "platform's GDS for the hs cells. The hd level shifter is simulated in full, because its",
-             "Liberty holds its low supply at VPWR rather than at VDDL.",
+             "hd counterpart, and iso0_1, slpgen_1 and th22s_1 also have sky130hs ones. The platform has",
+             "no level shifter. Both sides are run on the same bench, paddock.char, on netlists extracted",
+             "with their capacitance from the layouts: ours and the hd cells by signoff extract, and the",
+             "hs cells, which the machine holds no SPICE of, by Magic with the same settings. Only the",
+             "kit cells' area and function are read from the kit's Liberty, whose timing stands as a",
+             "check of the bench in Section %d." % (len(CORNERS) + 4),
              ""]
 
     lines += section(1, "Cells")
@@ -773,28 +856,35 @@ def document(figures, notes, libraries, checks, energy_checks=()):
                         [list(item) for item in targets(figures)], (46, 16, 12, 26))
     number += 1
 
-    lines += section(number, "Check of two delays")
-    lines += ["One delay each of iso0_1 and th22s_1 is compared below with a separate ngspice run of a",
-              "deck of this script's own on the extracted netlist, with a straight ramp whose 20 to 80 %",
-              "time is %g ns and 50 %% thresholds." % SLEW_NS,
-              "The check fails beyond %d %% or where the other edge's value lies" % (
-                  100 * CHECK_BOUND),
-              "nearer the separate run.", ""]
-    lines += list_table(["Figure", "Liberty (ps)", "other edge (ps)", "separate run (ps)", "Result"],
+    lines += section(number, "Checks of each kind of figure")
+    lines += ["One delay, one switching energy and one leakage each of our iso0_1 and the hd",
+              "lpflow_inputiso0p_1, and one delay of th22s_1, are compared below with separate ngspice",
+              "runs of a deck of this script's own on the same extracted netlists. The deck drives a",
+              "straight ramp whose 20 to 80 %% time is %g ns and takes 50 %% thresholds. Its energy is" % SLEW_NS,
+              "that which VPWR delivers over the edge, less the leakage at its end and half the load's",
+              "C V^2, and its leakage is the power of every source at an operating point. Our figures",
+              "stand against our Liberty and the hd cell's against the bench. A check fails beyond",
+              "%d %% or where the other edge's value lies nearer the separate run." % (100 * CHECK_BOUND), ""]
+    lines += list_table(["Figure", "Compared", "other edge", "separate run", "Result"],
                         checks, (40, 15, 15, 15, 15))
+    lines += ["Every cell's Liberty area is compared below with the width times the height of its LEF",
+              "macro. The check fails beyond %g %%." % (100 * AREA_BOUND), ""]
+    lines += list_table(["Cell", "LEF (um2)", "Liberty (um2)", "Result"], list(areas), (46, 18, 18, 18))
     number += 1
 
-    lines += section(number, "Check of two energies")
-    lines += ["One energy each of iso0_1 and hd lpflow_inputiso0p_1 is compared below with the same",
-              "separate runs, on the extracted netlist and on the hd SPICE. The energy is that which VPWR",
-              "delivers over the edge, less the leakage at its end and half the load's C V^2. The iso0_1",
-              "check fails beyond %d %% or where the other edge's value lies nearer the separate run." % (
-                  100 * CHECK_BOUND),
-              "The hd check tests only the form of the kit's figures, because the hd SPICE holds no",
-              "parasitics. It fails unless the separate run lies nearer the Liberty figure than the",
-              "same run would with the whole of C V^2 taken off the rise and none off the fall.", ""]
-    lines += list_table(["Figure", "Liberty (fJ)", "other edge (fJ)", "separate run (fJ)", "Result"],
-                        list(energy_checks), (40, 15, 15, 15, 15))
+    lines += section(number, "The bench against the kit's Liberty")
+    lines += ["The kit's own Liberty was characterised by the kit from its own extraction. Its delays",
+              "are compared below with the bench's, at every corner where the kit has a Liberty and",
+              "times the cell at our supplies (not the hd level shifter, whose Liberty holds LOWLVPWR",
+              "at VPWR). A delay fails beyond %d %%, which also catches a swapped edge wherever the" % (
+                  100 * LIBERTY_BOUND),
+              "two edges differ by more than that. Energy and capacitance are listed with their ratio",
+              "and carry no bound. Where a cell's Liberty gives one timing group for every side state,",
+              "a pin that the comparison ties (C of maj3_1) is driven on a run of its own for this",
+              "check, and the bench takes the slowest side state, as in every other arc. The hs",
+              "maj3_1 has a timing group for each side state, and the one with C at 0 is read.", ""]
+    lines += list_table(["Cell", "Corner", "Figure", "Liberty", "bench", "ratio", "Result"],
+                        list(references), (30, 14, 24, 8, 8, 8, 8))
     number += 1
 
     lines += section(number, "Notes")
@@ -811,17 +901,25 @@ def show_text(value):
 
 
 # ---------------------------------------------------------------- main
-def read_libraries(figures, failures):
-    """Liberty figures of every cell at every corner. Returns the rows of the files read."""
+def unique_cells(family=None):
+    """(pair, cell) of each cell once, in the order of PAIRS."""
+    found, listed = [], set()
+    for pair in PAIRS:
+        for cell in pair.cells():
+            if cell.name not in listed and family in (None, cell.family):
+                listed.add(cell.name)
+                found.append((pair, cell))
+    return found
+
+
+def read_libraries(figures, reference, failures):
+    """Our Liberty figures, and the kit cells' area, function and Liberty timing. Returns the files read."""
     read = []
     for corner in CORNERS:
         for family in ("ours", "hd", "hs"):
-            cells = [(pair, cell) for pair in PAIRS for cell in pair.cells() if cell.family == family]
-            present = [(pair, cell) for pair, cell in cells if corner in cell.corners]
-            for pair, cell in cells:
-                if corner not in cell.corners:
-                    figures[(corner, cell.name)] = Figures(Gap("no %s Liberty at %s" % (family, corner), False))
-            if not present:
+            cells = [(pair, cell) for pair in PAIRS for cell in pair.cells()
+                     if cell.family == family and corner in cell.corners]
+            if not cells:
                 continue
             path = liberty_path(family, corner)
             label = os.path.relpath(path, ROOT) if family == "ours" else os.path.basename(path)
@@ -833,156 +931,290 @@ def read_libraries(figures, failures):
             except (OSError, StudyError) as error:
                 reason = "%s: %s" % (label, error.strerror if isinstance(error, OSError) else error)
                 failures.append(reason)
-                for pair, cell in present:
-                    figures[(corner, cell.name)].gap = Gap(reason)
+                for pair, cell in cells:
+                    target = figures if family == "ours" else reference
+                    target[(corner, cell.name)].gap = Gap(reason)
                 continue
             read.append([label, "``%s``" % library.first_line, hashlib.sha256(text.encode()).hexdigest()[:12]])
-            for pair, cell in present:
+            for pair, cell in cells:
                 try:
-                    figures[(corner, cell.name)].update(liberty_figures(library, cell, pair, corner))
+                    found = liberty_figures(library, cell, pair, corner)
                 except StudyError as error:
                     failures.append(str(error))
-                    figures[(corner, cell.name)].gap = Gap(str(error))
+                    found = {}
+                    (figures if family == "ours" else reference)[(corner, cell.name)].gap = Gap(str(error))
+                if family == "ours":
+                    figures[(corner, cell.name)].update(found)
+                    continue
+                reference[(corner, cell.name)].update(found)
+                for key in ("area", "function"):
+                    if key in found:
+                        figures[(corner, cell.name)][key] = found[key]
+
+    # Area and function do not move with the corner, so an hs cell takes them from its one Liberty.
+    for pair, cell in unique_cells():
+        if cell.family == "ours":
+            continue
+        for corner in CORNERS:
+            for key in ("area", "function"):
+                if key not in figures[(corner, cell.name)]:
+                    figures[(corner, cell.name)][key] = figures[(cell.corners[0], cell.name)][key]
     return read
 
 
-def kit_netlists(failures):
-    """The netlist of every kit cell, or a Gap with the reason that it has none."""
+def checked_netlist(path, name, source):
+    """path, once it holds name's subcircuit with at least one capacitor."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise StudyError("%s wrote no netlist of %s (%s)" % (source, name, error.strerror))
+    if not re.search(r"^\.subckt %s\b" % re.escape(name), text, re.M | re.I):
+        raise StudyError("%s's netlist of %s holds no subcircuit of that name" % (source, name))
+    if not re.search(r"^C\S*\s", text, re.M | re.I):
+        raise StudyError("%s's netlist of %s holds no capacitance" % (source, name))
+    return path
+
+
+def extract_hd(cells, jobs):
+    """Netlists of the hd cells that signoff extract writes from the kit's GDS, matched to the hd SPICE."""
+    folder = os.path.join(FOLDER, "extracted")
+    os.makedirs(folder, exist_ok=True)
+    for cell in cells:
+        path = os.path.join(folder, cell.name + ".spice")
+        if os.path.exists(path):
+            os.remove(path)
+    command = ["signoff", "extract", "signoff/paddock.toml", *[cell.name for cell in cells], "-j", str(max(1, jobs)),
+               "--to", folder, "--out", os.path.join(FOLDER, "signoff")]
+    try:
+        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
+        raise StudyError("signoff can't be started: %s" % error)
+    with open(os.path.join(folder, "extract.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise StudyError("signoff extract exited with %d on the hd cells, see %s"
+                         % (done.returncode, os.path.relpath(folder, ROOT)))
+    return {cell.name: checked_netlist(os.path.join(folder, cell.name + ".spice"), cell.name, "signoff extract")
+            for cell in cells}
+
+
+def kit_netlists(failures, jobs):
+    """The extracted netlist of every kit cell, or a Gap with the reason that it has none."""
     found = {}
-    for pair in PAIRS:
-        found[pair.hd.name] = hd_netlist()
-        if not pair.hs:
-            continue
+    hd = [cell for _, cell in unique_cells("hd")]
+    try:
+        found.update(extract_hd(hd, jobs))
+    except StudyError as error:
+        failures.append(str(error))
+        found.update({cell.name: Gap(str(error)) for cell in hd})
+    for _, cell in unique_cells("hs"):
         try:
-            found[pair.hs.name] = extract(pair.hs)
+            found[cell.name] = checked_netlist(extract(cell), cell.name, "magic")
         except StudyError as error:
             failures.append(str(error))
-            found[pair.hs.name] = Gap(str(error))
+            found[cell.name] = Gap(str(error))
     return found
 
 
-def simulate(figures, failures, netlists, jobs):
-    """Kit leakage and the separate runs, side by side. Returns the separate runs' delays (ps) and energies (fJ)."""
+def check_netlist(check, netlists):
+    if check["cell"] in netlists:
+        return netlists[check["cell"]]
+    return os.path.join(EXTRACTED, check["cell"] + ".spice")
+
+
+def kit_keys(pair, cell):
+    """(key of the figure, key of the run) of every simulated figure, in our pins."""
+    keys = [(key, key) for key in timing_keys(cell)]
+    for state in pair.leakage_states():
+        keys.append((leak_key(state), leak_key({pin: value for pin, value in state.items() if pin in cell.pins})))
+    return keys
+
+
+def simulate(figures, reference, free, failures, netlists, jobs):
+    """The kit cells on the bench and the separate runs, side by side. Returns the separate runs' figures.
+
+    Runs with the tied pins driven go into free."""
     corners = char.corners()
-    runs = []
-    for corner in CORNERS:
-        for pair in PAIRS:
-            for cell in pair.cells()[1:]:
-                netlist = netlists[cell.name]
-
-                # An hs cell has no Liberty at ss, so its energy there is simulated.
-                energy_only = corner not in cell.corners
-                if energy_only and cell.family != "hs":
-                    continue
-                if isinstance(netlist, Gap):
-                    for key in energy_keys(cell) if energy_only else map(leak_key, pair.leakage_states()):
-                        figures[(corner, cell.name)][key] = netlist
-                    continue
-                runs.append((corner, pair, cell, netlist, energy_only))
-
+    frees = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        checks = [pool.submit(separate_delay, os.path.join(FOLDER, "check", check["cell"]), check)
-                  for check in CHECKS]
-        energies = [pool.submit(separate_energy, os.path.join(FOLDER, "energy", check["cell"]), check)
-                    for check in ENERGY_CHECKS]
-        futures = [(pair, cell, figures[(corner, cell.name)], energy_only,
-                    pool.submit(kit_figures, cell, pair, corners[corner], netlist,
-                                os.path.join(FOLDER, corner, cell.name), energy_only))
-                   for corner, pair, cell, netlist, energy_only in runs]
-        for pair, cell, found, energy_only, future in futures:
+        separate = [pool.submit(separate_run, os.path.join(FOLDER, "check", "%d_%s" % (index, check["cell"])), check,
+                                check_netlist(check, netlists))
+                    for index, check in enumerate(CHECKS)]
+        futures = []
+        for corner in CORNERS:
+            for pair, cell in unique_cells():
+                if cell.family == "ours":
+                    continue
+                netlist = netlists[cell.name]
+                if isinstance(netlist, Gap):
+                    future = None
+                else:
+                    future = pool.submit(kit_figures, cell, pair, corners[corner], netlist,
+                                         os.path.join(FOLDER, corner, cell.name))
+                futures.append((corner, pair, cell, netlist, future))
+                if free_run(cell, reference, corner) and not isinstance(netlist, Gap):
+                    frees.append((corner, cell, pool.submit(kit_figures, cell, pair, corners[corner], netlist,
+                                                            os.path.join(FOLDER, corner, cell.name + "_free"),
+                                                            True)))
+
+        for corner, pair, cell, netlist, future in futures:
+            result = {}
+            if future is not None:
+                try:
+                    result = future.result()
+                except StudyError as error:
+                    failures.append(str(error))
+            found = figures[(corner, cell.name)]
+            for pair_item in PAIRS:
+                if cell not in pair_item.cells():
+                    continue
+                for key, run_key in kit_keys(pair_item, cell):
+                    found[key] = result.get(run_key, netlist if isinstance(netlist, Gap)
+                                            else Gap("no simulated %s" % (run_key,)))
+            for pin in cell.held:
+                absent_pin = Gap("%s has no pin for %s" % (cell.short, pin), False)
+                found[("capacitance", pin)] = absent_pin
+                for kind, edge in itertools.product(("delay", "transition", "energy"), ("rise", "fall")):
+                    found[(kind, pin, edge)] = absent_pin
+
+        for corner, cell, future in frees:
             try:
-                result = future.result()
+                free[(corner, cell.name)] = Figures()
+                free[(corner, cell.name)].update(future.result())
             except StudyError as error:
                 failures.append(str(error))
-                result = {}
-            if energy_only:
-                for key in energy_keys(cell):
-                    found[key] = result.get(key, Gap("no simulated %s" % (key,)))
-                continue
-            for state in pair.leakage_states():
-                key = leak_key({pin: value for pin, value in state.items() if pin in cell.pins})
-                found[leak_key(state)] = result.get(key, Gap("no leakage of %s" % state))
-            if cell.simulated:
-                for key in timing_keys(cell):
-                    found[key] = result.get(key, Gap("no simulated %s" % (key,)))
-        simulated = ([], [])
-        for futures, found in ((checks, simulated[0]), (energies, simulated[1])):
-            for future in futures:
-                try:
-                    found.append(future.result())
-                except (StudyError, char.CharError) as error:
-                    failures.append("separate run: %s" % error)
-                    found.append(Gap(str(error)))
-        return simulated
+                free[(corner, cell.name)].gap = Gap(str(error))
+
+        found = []
+        for future in separate:
+            try:
+                found.append(future.result())
+            except (StudyError, char.CharError) as error:
+                failures.append("separate run: %s" % error)
+                found.append(Gap(str(error)))
+        return found
 
 
-def check_row(figures, simulated, failures, check, kind="delay"):
+def check_row(figures, simulated, failures, check):
     ours = figures[(check["corner"], check["cell"])]
-    other = "fall" if check["edge"] == "rise" else "rise"
-    edge_value, other_value = ours[(kind, check["pin"], check["edge"])], ours[(kind, check["pin"], other)]
-    label = "%s %s to X %s %s at %s" % (check["cell"].split("__")[-1], check["pin"], check["edge"], kind,
-                                        check["corner"])
-    unit = "ps" if kind == "delay" else "fJ"
+    kind = check["kind"]
+    name = check["cell"].split("__")[-1]
+    if kind == "leakage":
+        edge_value, other_value = ours[leak_key(check["state"])], math.inf
+        label = "%s leakage at %s, %s" % (name, state_text(check["state"]), check["corner"])
+    else:
+        other = "fall" if check["edge"] == "rise" else "rise"
+        edge_value, other_value = ours[(kind, check["pin"], check["edge"])], ours[(kind, check["pin"], other)]
+        label = "%s %s to X %s %s at %s" % (name, check["pin"], check["edge"], kind, check["corner"])
+    unit = {"delay": "ps", "energy": "fJ", "leakage": "pW"}[kind]
     if any(isinstance(value, Gap) for value in (simulated, edge_value, other_value)):
         result = "undecided"
-    elif check.get("family") == "hd":
-        vdd = CONDITIONS[check["corner"]][0]
-        result = "pass" if check_form(simulated, edge_value, check["edge"], vdd) else "fail"
     else:
         result = "pass" if check_delay(simulated, edge_value, other_value) else "fail"
-    shown = [show(value, 2) for value in (edge_value, other_value, simulated)]
-    print("%s: Liberty %s %s (other edge %s %s), separate run %s %s, %s"
-          % (label, shown[0], unit, shown[1], unit, shown[2], unit, result))
+    shown = [show(value, 2) for value in (edge_value, simulated)]
+    shown.insert(1, "none" if other_value == math.inf else show(other_value, 2))
+    print("%s: %s %s %s (other edge %s), separate run %s %s, %s"
+          % (label, "Liberty" if check["cell"] in [cell.name for _, cell in unique_cells("ours")] else "bench",
+             shown[0], unit, shown[1], shown[2], unit, result))
     if result != "pass":
         failures.append("separate run: %s is %s" % (label, result))
-    return [label, *shown, result]
+    return ["%s (%s)" % (label, unit), *shown, result]
+
+
+def area_rows(figures, failures):
+    """LEF area against Liberty area of every cell."""
+    found, texts = [], {}
+    for pair, cell in unique_cells():
+        liberty = figures[(TYPICAL, cell.name)]["area"]
+        path = lef_path(cell.family, cell.name)
+        try:
+            if path not in texts:
+                with open(path) as handle:
+                    texts[path] = handle.read()
+            lef = lef_area(texts[path], cell.name, os.path.basename(path))
+        except OSError as error:
+            lef = Gap("%s: %s" % (path, error.strerror))
+        except StudyError as error:
+            lef = Gap(str(error))
+        if isinstance(lef, Gap) or isinstance(liberty, Gap):
+            result = "undecided"
+        else:
+            result = "pass" if check_area(lef, liberty) else "fail"
+        if result != "pass":
+            failures.append("area of %s is %s" % (cell.name, result))
+        found.append([cell.name, show(lef, 3), show(liberty, 3), result])
+    return found
+
+
+def reference_rows(figures, reference, free, failures):
+    """The bench against the kit's Liberty, for every kit cell that the Liberty times at our supplies."""
+    found = []
+    for pair, cell in unique_cells():
+        if cell.family == "ours" or not cell.liberty_timing:
+            continue
+        for corner in cell.corners:
+            liberty = reference[(corner, cell.name)]
+            bench = free[(corner, cell.name)] if free_run(cell, reference, corner) else figures[(corner, cell.name)]
+            name = "%s %s" % (cell.family, cell.short)
+            if free_run(cell, reference, corner):
+                name += ", %s driven" % " and ".join(cell.tied)
+            for key in timing_keys(cell):
+                if key[0] == "transition":
+                    continue
+                label = ("%s capacitance (fF)" % cell.pins[key[1]] if key[0] == "capacitance"
+                         else "%s to X %s %s (%s)" % (cell.pins[key[1]], key[2], key[0],
+                                                      "ps" if key[0] == "delay" else "fJ"))
+                values = (liberty[key], bench[key])
+                if any(isinstance(value, Gap) for value in values):
+                    result, shown = "undecided", "none"
+                    failures.append("%s %s at %s has no figure" % (name, label, corner))
+                else:
+                    shown = "%.2f" % (values[1] / values[0]) if values[0] else "none"
+                    result = ""
+                    if key[0] == "delay":
+                        passed = check_liberty(values[1], values[0])
+                        result = "pass" if passed else "fail"
+                        if not passed:
+                            failures.append("bench against Liberty: %s %s at %s is %s"
+                                            % (name, label, corner, result))
+                found.append([name, corner, label, show(values[0], 1), show(values[1], 1), shown, result])
+    return found
 
 
 def notes(netlists):
     point = (SLEW_NS, LOAD_PF * 1e3)
     found = [
-        "Our figures are read from views/lib, which paddock.char wrote from the extracted netlists. Our "
-        "tables hold the point of %g ns and %g fF exactly. Each of our delays is that of the slowest side "
-        "state." % point,
-        "Delays, transitions, pin capacitance and area of the kit cells are read from the kit's Liberty, the "
-        "hd files of the PDK and the tt file of the sky130hs platform. The kit's tables have no point at %g ns "
-        "and %g fF, so each figure is interpolated bilinearly in slew and load between the four nearest "
-        "points." % point,
-        "Leakage of the kit cells is simulated by paddock.char (gmin 1e-15 S, every source counted) on the "
-        "kit's own netlists, the hd SPICE of the PDK for the hd cells and the netlists that signoff extract "
-        "writes from the platform GDS for the hs cells. It is not read from the kit's Liberty, which differs "
-        "from such runs by large factors (paddock-sleep architecture, Section 6).",
-        "The platform ships no hs Liberty at %s, so the hs cells are compared at %s only and their figures "
-        "at %s are none, except switching energy." % (SLOW, TYPICAL, SLOW),
+        "Our figures are read from views/lib, which paddock.char wrote from the netlists that signoff extract "
+        "writes from our layouts. The figures of the kit cells come from the same paddock.char deck, run here "
+        "on the netlists extracted from the kit's layouts, at the same grid, side states, supplies and "
+        "leakage settings (gmin 1e-15 S, every source counted). Each delay is that of the slowest side "
+        "state, and every figure is taken at the grid point of %g ns and %g fF." % point,
+        "The hd cells are extracted by signoff extract, which matches each against the hd SPICE of the PDK. "
+        "The hs cells are extracted by Magic from the platform's GDS with the commands that signoff extract "
+        "uses, capacitance kept and resistance left out. signoff extract can't do this itself, because the "
+        "machine holds no hs SPICE to match.",
+        "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
+        "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
         "target. The same holds for lsh_1.",
-        "th22s_1 is compared with two hd cells. and3b_1 takes SLEEP on its inverted input A_N, A on B and B "
-        "on C, which gives our function exactly. No pin match makes maj3_1 a gate with sleep, so its C is "
-        "held at 0, which leaves X = A&B, and it is compared on the A and B arcs with SLEEP at 0. Its leakage "
-        "in each state of A and B, with C at 0, stands against our slept leakage in the same state.",
-        "lpflow_lsbuf_lh_isowell_tap_1 takes its low supply on LOWLVPWR, which the kit's Liberty holds at VPWR. "
-        "Its delays, transitions, switching energy and input capacitance are therefore simulated by "
-        "paddock.char with LOWLVPWR and its input at VDDL of the corner (1.2 V at tt, 1.08 V at ss), on "
-        "the same bench as lsh_1, and only its area comes from the Liberty.",
+        "th22s_1 is compared with and3b_1 and maj3_1 of both libraries. and3b_1 takes SLEEP on its inverted "
+        "input A_N, A on B and B on C, which gives our function exactly. No pin match makes maj3_1 a gate with "
+        "sleep, so its C is held at 0 as a supply of the bench, which leaves X = A&B, and it is compared on "
+        "the A and B arcs with SLEEP at 0. Its leakage in each state of A and B stands against our slept "
+        "leakage in the same state.",
+        "lpflow_lsbuf_lh_isowell_tap_1 takes its low supply on LOWLVPWR, which is held at VDDL of the corner "
+        "(1.2 V at tt, 1.08 V at ss), as our VDDL is, and its input swings to VDDL. Its Liberty times it with "
+        "LOWLVPWR at VPWR, so it is left out of the check against the kit's Liberty.",
         "Switching energy is the internal energy of one output rise and one output fall at %g ns and %g fF, "
-        "read from the internal_power tables of both Liberty files in pJ (voltage_unit squared times "
-        "capacitive_load_unit). The kit's tables take half the load's C V^2 off each edge, so their fall "
-        "energies can lie below zero, while paddock.char takes all of it off the rise. Our figures and "
-        "those simulated by paddock.char are therefore moved by half of it (%g fJ at tt, %g fJ at ss) to "
-        "the kit's form. The load's energy is then the same on both sides and left out." % (
+        "in the kit's form, with half the load's C V^2 taken off each edge, so fall energies can lie below "
+        "zero. paddock.char takes all of it off the rise, so every bench figure is moved by half of it "
+        "(%g fJ at tt, %g fJ at ss). The load's energy is then the same on both sides and left out." % (
             point + tuple(0.5 * LOAD_PF * 1e3 * CONDITIONS[corner][0] ** 2 for corner in CORNERS)),
-        "The energy of the hs cells at %s, where the platform has no Liberty, is simulated by paddock.char "
-        "on the netlists that Magic extracts, on the same bench as their leakage.",
-        "The hd SPICE and the hs netlists hold no parasitic capacitance, unlike our extracted netlists, so "
-        "every simulated kit energy (the hd level shifter and the hs cells at %s) runs low by the share "
-        "that wiring takes. The hd energy check lies under the hd Liberty for this reason." % SLOW,
-        "The machine holds no hs netlist of and3b_1, maj3_1 or any level shifter (the hs netlists under "
-        "tests/fixtures/kit are of and2_1, and4_1 and or2_1 only), so th22s_1 and lsh_1 are compared with "
-        "the hd cells alone.",
     ]
     for name, netlist in netlists.items():
         if isinstance(netlist, Gap):
-            found.append("The leakage of %s is none, because %s." % (name, netlist.reason))
+            found.append("%s has no figures from the bench, because %s." % (name, netlist.reason))
     return found
 
 
@@ -993,20 +1225,23 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     failures = []
-    figures = {(corner, cell.name): Figures() for corner in CORNERS for pair in PAIRS for cell in pair.cells()}
-    libraries = read_libraries(figures, failures)
+    names = [(corner, cell.name) for corner in CORNERS for _, cell in unique_cells()]
+    figures = {key: Figures() for key in names}
+    reference = {key: Figures() for key in names}
+    free = {key: Figures(Gap("not run")) for key in names}
+    libraries = read_libraries(figures, reference, failures)
     try:
-        netlists = kit_netlists(failures)
-        simulated = simulate(figures, failures, netlists, args.jobs)
+        netlists = kit_netlists(failures, args.jobs)
+        simulated = simulate(figures, reference, free, failures, netlists, args.jobs)
     except (StudyError, char.CharError) as error:
         print("kit_comparison: %s" % error, file=sys.stderr)
         return 1
-    checks = [check_row(figures, value, failures, check) for value, check in zip(simulated[0], CHECKS)]
-    energy_checks = [check_row(figures, value, failures, check, "energy")
-                     for value, check in zip(simulated[1], ENERGY_CHECKS)]
+    checks = [check_row(figures, value, failures, check) for value, check in zip(simulated, CHECKS)]
+    areas = area_rows(figures, failures)
+    references = reference_rows(figures, reference, free, failures)
 
     with open(args.out, "w") as handle:
-        handle.write(document(figures, notes(netlists), libraries, checks, energy_checks))
+        handle.write(document(figures, notes(netlists), libraries, checks, areas, references))
     print("wrote %s" % os.path.relpath(args.out, ROOT))
     for item in targets(figures):
         print("  %-58s %-13s %-10s %s" % item)
