@@ -161,9 +161,8 @@ match them against. Only area comes from the Liberty of each side. The hd
 level shifter takes its low supply and A at VDDL, as lsh_1 does. The
 figures below are summarised from the tables of
 doc/studies/kit_comparison.rst, which ``build/venv/bin/python
-doc/studies/kit_comparison.py`` wrote in the commit that added this
-paragraph. A ratio is ours over the kit cell's, and the worst arc is the
-one with the largest ratio.
+doc/studies/kit_comparison.py`` wrote at commit 988d683. A ratio is ours
+over the kit cell's, and the worst arc is the one with the largest ratio.
 
 .. list-table::
    :header-rows: 1

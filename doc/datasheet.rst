@@ -757,12 +757,12 @@ and lies above the small-signal value at either rail.
 ==========================
 
 Every release-1 cell was compared with the kit's nearest cells at 0.1 ns
-and 10 fF by ``build/venv/bin/python doc/studies/kit_comparison.py``, which
-writes the full tables to doc/studies/kit_comparison.rst. Both sides are
-characterised by paddock.char on netlists extracted with their capacitance
-from the layouts, the hd cells by signoff extract and the hs cells by Magic
-from the platform's GDS. The targets and their results at tt and ss are
-listed below, from the run of the commit that added this section. The
+and 10 fF by ``build/venv/bin/python doc/studies/kit_comparison.py``,
+which writes the full tables to doc/studies/kit_comparison.rst. Both sides
+are characterised by paddock.char on netlists extracted with their
+capacitance from the layouts, the hd cells by signoff extract and the hs
+cells by Magic from the platform's GDS. The targets and their results at
+tt and ss are listed below, from its run at commit 988d683. The
 side-by-side figures and their summary are in the companion document
 paddock-sleep comparison, release 1, Section 2.
 

@@ -953,3 +953,59 @@ def test_an_extracted_netlist_must_hold_its_cell_and_capacitance(tmp_path):
         study.checked_netlist(str(path), "made_iso_1", "magic")
     with pytest.raises(StudyError, match="wrote no netlist"):
         study.checked_netlist(str(tmp_path / "none.spice"), "made_iso_1", "magic")
+
+
+# ---------------------------------------------------------------- tied pins driven for the Liberty check
+def test_a_free_run_drives_the_tied_pin_with_the_cell_function():
+    cell = study.kit_class(MAJ3.hd, MAJ3, free=True)
+    assert cell.PINS == {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT"}
+    assert cell.FUNCTIONS == {"X": "(A&B)|(A&C)|(B&C)"}
+    plan = char.plan(cell, ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"])
+    assert [(arc.pin, arc.states) for arc in plan.arcs][0] == ("A", [{"B": 0, "C": 1}, {"B": 1, "C": 0}])
+
+
+def reference_with(cell, corner, conditional):
+    found = {(corner, cell.name): study.Figures()}
+    for pin in conditional:
+        found[(corner, cell.name)][("conditional", pin)] = True
+    return found
+
+
+def test_a_free_run_stands_only_where_the_liberty_takes_every_side_state():
+    tt, ss = study.TYPICAL, study.SLOW
+    assert study.free_run(MAJ3.hd, reference_with(MAJ3.hd, tt, []), tt)
+    assert study.free_run(MAJ3.hd, reference_with(MAJ3.hd, ss, ["A"]), ss)
+    assert not study.free_run(MAJ3.hs, reference_with(MAJ3.hs, tt, ["A", "B"]), tt)
+    assert not study.free_run(MAJ3.hs, reference_with(MAJ3.hs, ss, []), ss)
+    assert not study.free_run(AND3B.hd, reference_with(AND3B.hd, tt, []), tt)
+    assert not study.free_run(LSBUF.hd, reference_with(LSBUF.hd, tt, []), tt)
+
+
+def bench_tables(liberty_fall, bench_fall, free_fall):
+    names = [(corner, cell.name) for corner in study.CORNERS for _, cell in study.unique_cells()]
+    figures, reference, free = ({key: study.Figures() for key in names} for _ in range(3))
+    for key in names:
+        for table, value in ((reference, 100.0), (figures, 100.0), (free, 100.0)):
+            for timing in study.timing_keys(MAJ3.hd):
+                table[key][timing] = value
+    key = (study.TYPICAL, MAJ3.hd.name)
+    reference[key][("delay", "B", "fall")] = liberty_fall
+    figures[key][("delay", "B", "fall")] = bench_fall
+    free[key][("delay", "B", "fall")] = free_fall
+    return figures, reference, free
+
+
+def maj3_fall_row(rows):
+    return [row for row in rows if row[0] == "hd maj3_1, C driven" and row[1] == study.TYPICAL
+            and row[2] == "B to X fall delay (ps)"][0]
+
+
+@pytest.mark.parametrize("free_fall, result", [(124.9, "pass"), (75.1, "pass"), (125.1, "fail"), (200.0, "fail")])
+def test_the_liberty_check_of_maj3_reads_the_run_with_c_driven(free_fall, result):
+    failures = []
+    rows = study.reference_rows(*bench_tables(100.0, 100.0, free_fall), failures)
+    assert maj3_fall_row(rows)[-1] == result
+    assert any("maj3_1, C driven B to X fall" in item for item in failures) == (result == "fail")
+    failures = []
+    rows = study.reference_rows(*bench_tables(100.0, free_fall, 100.0), failures)
+    assert maj3_fall_row(rows)[-1] == "pass"

@@ -128,9 +128,12 @@ models keep the delays of tt.
 controller uses (sky130_fd_sc_hs__and2_1 and sky130_fd_sc_hs__or2_1) at the
 three corners, on the kit netlists in tests/fixtures/kit/, into
 build/lib/platform_CORNER.lib. These files are not committed. The
-platform ships a Liberty at tt only, and the hs layouts can't be extracted
-here, so the runs use the schematic netlists without parasitics. The gates'
-descriptions are in paddock/platform_cells.py. After the build,
+platform ships a Liberty at tt only, and `signoff extract` can't extract
+the hs layouts, because the machine has no hs SPICE to match them against,
+so the runs use the schematic netlists without parasitics. The kit
+comparison's own Magic extraction of hs cells (doc/studies/kit_comparison.py)
+is not used for these gates. The gates' descriptions are in
+paddock/platform_cells.py. After the build,
 `python -m paddock.libcompare` compares our tt delays and output slews of
 both gates with the platform's tt Liberty at slew 0.1 ns and 10 fF, for
 every arc and output edge, and fails `make models` where one differs by
@@ -149,6 +152,14 @@ Our runs are faster because the schematic netlists carry neither wiring
 nor junction areas. The output slews lie 1 to 20 % under the platform's.
 They are compared because and2_1's rise and fall delays are too close for
 swapped edges to show in the delays alone.
+
+`build/venv/bin/python doc/studies/kit_comparison.py` compares the four
+cells with the kit's nearest hd and hs cells and writes
+doc/studies/kit_comparison.rst. It needs `make models` first, for the
+extracted netlists of our cells, and runs `signoff extract` on the hd cells,
+Magic on the hs cells and paddock.char on both at tt and ss. It is not part
+of CI. At commit 988d683 it took 167 seconds with `--jobs 6` on 8 cores,
+and wrote the committed document again unchanged.
 
 `python -m paddock.paths` sums a path's delays over one or more Liberty
 files (`--lib` given once for each), so a path can run through our cells
