@@ -42,9 +42,14 @@ build/lef/%.lef: build/gds/%.gds $(SOURCES) $(STAMP)
 	@mkdir -p $(dir $@)
 	$(PY) -m paddock.lef $* $< -o $@
 
-views: $(GDS) $(LEF)
+# Each check writes a stamp, so that `make signoff` after the separate
+# steps of CI does not run it again.
+build/views.checked: $(GDS) $(LEF) $(SOURCES)
 	$(PY) -m paddock.readback $(GDS)
 	$(PY) -m paddock.pin_access $(GDS)
+	touch $@
+
+views: build/views.checked
 
 pin-access: $(GDS)
 	$(PY) -m paddock.pin_access $(GDS)
@@ -77,8 +82,11 @@ build/lib/platform_%.lib: $$(foreach gate,$$(GATES),build/char/platform/$$*/$$(g
 	@mkdir -p $(dir $@)
 	$(PY) -m paddock.liberty $* $(filter %.json,$^) --prefix platform -o $@
 
-models: $(LIB) $(VERILOG) $(GATE_LIB)
+build/models.checked: $(LIB) $(VERILOG) $(GATE_LIB) $(SOURCES)
 	$(PY) -m paddock.libcompare build/lib/platform_$(TYPICAL).lib $(PLATFORM_LIB) $(GATES)
+	touch $@
+
+models: build/models.checked
 
 update-views: views models
 	cp $(LEF) views/lef/
@@ -105,8 +113,11 @@ $(call BLOCK_DIR,results,testbed)/6_final.odb: build/testbed/testbed.v $(PLATFOR
 	rm -rf $(foreach kind,logs objects reports results,$(call BLOCK_DIR,$(kind),testbed))
 	$(FLOW) DESIGN_CONFIG=block/testbed/config.mk
 
-testbed: $(call BLOCK_DIR,results,testbed)/6_final.odb
+build/testbed/checked: $(call BLOCK_DIR,results,testbed)/6_final.odb block/flow/checks.py
 	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),testbed))
+	touch $@
+
+testbed: build/testbed/checked
 
 build/ss_ctrl/ss_ctrl.v: block/ss_ctrl/ss_ctrl.v block/flow/flatten.py $(TYPICAL_LIB) $(STAMP)
 	@mkdir -p $(dir $@)
@@ -124,10 +135,15 @@ build/ss_ctrl/ss_ctrl.spice: $(call BLOCK_DIR,results,ss_ctrl)/6_final.odb block
 		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(wildcard tests/fixtures/kit/*.spice)
 	$(PY) block/flow/schematic.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v --top ss_ctrl -o $@
 
-controller: build/ss_ctrl/ss_ctrl.gds build/ss_ctrl/ss_ctrl.spice
+build/ss_ctrl/checked: build/ss_ctrl/ss_ctrl.gds build/ss_ctrl/ss_ctrl.spice block/flow/checks.py \
+		$(wildcard block/ss_ctrl/*.py) block/ss_ctrl/platform_cells.v $(wildcard tests/ss_ctrl_*.py) \
+		$(wildcard views/verilog/*.v)
 	$(PY) block/flow/checks.py $(foreach kind,results reports logs,$(call BLOCK_DIR,$(kind),ss_ctrl))
 	$(PY) block/ss_ctrl/routed_test.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v
 	$(PY) block/ss_ctrl/routed_sequences.py $(call BLOCK_DIR,results,ss_ctrl)/6_final.v
+	touch $@
+
+controller: build/ss_ctrl/checked
 
 # ---------------------------------------------------------------- checks
 signoff: views models testbed controller
@@ -140,4 +156,5 @@ test: $(STAMP)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/signoff \
+	       build/views.checked build/models.checked build/ss_ctrl \
 	       build/platform build/testbed build/flow

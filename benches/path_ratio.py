@@ -11,10 +11,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from paddock.libread import LibertyError      # noqa: E402
+from paddock.libread import NUMBER, LibertyError      # noqa: E402
 from paddock.paths import Stage, path, read, total, capacitance   # noqa: E402
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(%s)(?:\s|$)" % NUMBER, re.IGNORECASE)
 PROBLEM = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.IGNORECASE)
 
@@ -75,8 +74,11 @@ def wire_pf(text, net):
 
 # ---------------------------------------------------------------- paths
 def sleep_paths(libraries, netlist):
-    """slp_in to slp(i) through slpgen_1."""
-    return {"slp%d" % index: ([Stage("slpgen_1", "A", extra_pf=wire_pf(netlist, "slp[%d]" % index))], SLP_LOAD)
+    """slp_in to slp(i) through slpgen_1, which also drives the SLEEP pins of the pipeline's true and false
+    rail iso0_1."""
+    clamps = 2 * capacitance(libraries, "iso0_1", "SLEEP")
+    return {"slp%d" % index: ([Stage("slpgen_1", "A", extra_pf=clamps + wire_pf(netlist, "slp[%d]" % index))],
+                              SLP_LOAD)
             for index in range(2)}
 
 

@@ -1016,11 +1016,12 @@ The Liberty path sums are computed after each run by
 of our Liberty and of the platform gates' Liberty of the same corner along
 the path, at the input slew the bench measured, and adds to each stage's
 load the extracted capacitance of the net it drives, coupling counted as
-to ground. The sleep path is slpgen_1 from A. The Ko path is lsh_1,
+to ground. The sleep path is slpgen_1 from A, loaded by the 50 fF of the
+bench and the SLEEP pins of the pipeline's two iso0_1. The Ko path is lsh_1,
 th22s_1 from B, the or2_1 of the TH22 sum and the or2_1 that drives
 ko_comb. The tests of the script check the slpgen_1 sum against a bilinear
-interpolation of the tt tables written out in the test (0.490 ns rising
-and 0.540 ns falling at 0.03 ns and 55 fF).
+interpolation of the tt tables written out in the test (0.524 ns rising
+and 0.576 ns falling at 0.03 ns and 59.88 fF).
 
 The results below were printed by the spec check of ``signoff run
 signoff/ss_ctrl.toml`` on the routed controller at commit cbe8b0f, and a
@@ -1051,10 +1052,10 @@ run at commit 7a88bf7 printed the same figures.
      - 0.070
      - at most 0.1
    * - sleep_fanout, delay / sum
-     - 1.039
-     - 1.039
-     - 1.042
-     - at most 1.2
+     - 0.975
+     - 0.975
+     - none
+     - at most 1.2, not taken at ff
    * - ko_path, delay / sum
      - 1.175
      - 1.172
@@ -1072,5 +1073,14 @@ ko_l(0)), which weighs most at ff, where the path is shortest. Part of the
 gap is in the platform gates, whose Liberty here comes from their schematic
 netlists without wiring. At tt those netlists give delays 11 to 19 % under
 the platform's own Liberty. The miss is listed in signoff/pending.
+
+The sleep path's sum can't be taken at ff. There slp(i) carries 60.03 fF,
+the bench's 50 fF with the two iso0_1 SLEEP pins and the wire, which
+passes slpgen_1's max_capacitance and the edge of its tables at 60 fF, so
+slpgen_1 alone can't drive the stated fan-out at that corner. The
+sleep_fanout row above was printed by ``signoff run signoff/ss_ctrl.toml
+--only spec`` on the tree of the commit that counts the iso0_1 SLEEP pins.
+Before that commit the sums left those pins out and read 1.039 to 1.042.
+The miss is listed in signoff/pending.
 Slept leakage is drawn almost wholly from VPWR (26.5 nA of the 47.7 nW at
 tt), while VDDL gives 0.03 nA.

@@ -29,12 +29,17 @@ def read(path):
     return layout
 
 
-def flat_top(layout):
-    """The one top cell of a flat layout in nm units."""
+def one_top(layout):
+    """The one top cell of a layout."""
     tops = layout.top_cells()
     if len(tops) != 1:
         raise GdsError("GDS holds %d top cells, not one" % len(tops))
-    top = tops[0]
+    return tops[0]
+
+
+def flat_top(layout):
+    """The one top cell of a flat layout in nm units."""
+    top = one_top(layout)
     if abs(layout.dbu - DBU) > 1e-9:
         raise GdsError("database unit %g um, not %g um" % (layout.dbu, DBU))
     if not top.is_leaf():

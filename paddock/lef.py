@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 
 import klayout.db as db
@@ -19,6 +20,31 @@ METALS = (("li1", "li1.drawing", "li1.label"),
 
 class LefError(Exception):
     pass
+
+
+def macro_text(text, name, label):
+    """The body of one MACRO in LEF text."""
+    blocks = re.findall(r"^MACRO\s+%s\s*$(.*?)^END\s+%s\s*$" % (re.escape(name), re.escape(name)), text, re.M | re.S)
+    if len(blocks) != 1:
+        raise LefError("%s holds %d macros %s, not one" % (label, len(blocks), name))
+    return blocks[0]
+
+
+def macro_size(text, name, label):
+    """Width and height in um of a MACRO's SIZE in LEF text."""
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro_text(text, name, label), re.M)
+    if len(sizes) != 1:
+        raise LefError("%s macro %s has %d SIZE lines, not one" % (label, name, len(sizes)))
+    try:
+        return tuple(float(value) for value in sizes[0])
+    except ValueError:
+        raise LefError("%s macro %s has a SIZE that is not a number: %s BY %s" % (label, name, *sizes[0]))
+
+
+def macro_area(text, name, label):
+    """um2 of a MACRO's SIZE in LEF text."""
+    width, height = macro_size(text, name, label)
+    return width * height
 
 
 def _layer(layout, name):

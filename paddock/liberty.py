@@ -8,6 +8,7 @@ import os
 import sys
 
 from paddock import char, platform_cells, template
+from paddock.lef import LefError
 
 TEMPLATE = "table_5x5"
 INPUT_TEMPLATE = "energy_5"
@@ -210,10 +211,13 @@ def write(corner_name, paths, out, prefix="paddock"):
     for result in sorted(results, key=lambda item: item["cell"]):
         cell_class_ = char.describe(result["cell"])
 
-        # Platform gates have no GDS of ours, so their area comes with
-        # their description.
+        # Platform gates have no GDS of ours, so their area comes from the
+        # platform's LEF.
         if issubclass(cell_class_, platform_cells.PlatformCell):
-            area = cell_class_.AREA
+            try:
+                area = cell_class_.area()
+            except LefError as error:
+                raise LibertyError(str(error))
         else:
             gds = os.path.join(char.ROOT, "build", "gds", result["cell"] + ".gds")
             area = width_sites(gds) * template.SITE_WIDTH * template.ROW_HEIGHT

@@ -164,9 +164,17 @@ class Library:
         self.header = Group("library", parser.args(), where=label)
         parser.take("{")
         parser.body(self.header, closed=first is None)
-        self.templates = {group.args[0]: group for group in self.header.children("lu_table_template")
-                          if len(group.args) == 1}
+        self.templates = self.named("lu_table_template")
+        self.power_templates = self.named("power_lut_template")
         self.first_line = text.split("\n", 1)[0].strip()
+
+    def named(self, kind):
+        """Template groups of one kind by name, each name with every group that bears it."""
+        found = {}
+        for group in self.header.children(kind):
+            if len(group.args) == 1:
+                found.setdefault(group.args[0], []).append(group)
+        return found
 
     def cell(self, name):
         found = list(re.finditer(r'\bcell\s*\(\s*"?%s"?\s*\)' % re.escape(name), self.text))
@@ -199,11 +207,17 @@ class Table:
         return bilinear(self.slews, self.loads, self.rows, slew, load)
 
 
-def table(library, group, where):
-    """A delay or transition table, with the index of its template where it gives none."""
-    template = library.templates.get(group.args[0] if group.args else "")
-    if template is None:
+def table(library, group, where, power=False):
+    """A delay or transition table, or with power an energy table, with the index of its template where it
+    gives none."""
+    name = group.args[0] if group.args else ""
+    templates = (library.power_templates if power else library.templates).get(name, [])
+    if not templates:
         raise LibertyError("%s names no template of its library" % where)
+    if len(templates) > 1:
+        raise LibertyError("%s names %d templates %s, not one" % (where, len(templates), name))
+    template = templates[0]
+    slew = "input_transition_time" if power else "input_net_transition"
     variables = (template.simple("variable_1"), template.simple("variable_2"))
     indexes = []
     for name in ("index_1", "index_2"):
@@ -215,9 +229,9 @@ def table(library, group, where):
     rows = [numbers(text, "%s values" % where) for text in group.complex("values")]
     if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
         raise LibertyError("%s values are not %d x %d" % (where, len(indexes[0]), len(indexes[1])))
-    if variables == ("input_net_transition", "total_output_net_capacitance"):
+    if variables == (slew, "total_output_net_capacitance"):
         return Table(indexes[0], indexes[1], rows)
-    if variables == ("total_output_net_capacitance", "input_net_transition"):
+    if variables == ("total_output_net_capacitance", slew):
         return Table(indexes[1], indexes[0], [list(column) for column in zip(*rows)])
     raise LibertyError("%s has variables %s and %s" % (where, *variables))
 

@@ -3,9 +3,12 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import itertools
+import re
 import sys
 from dataclasses import dataclass
 
+from paddock import char
 from paddock.libread import Library, LibertyError, check_units, table
 
 SENSES = {"positive_unate", "negative_unate"}
@@ -30,7 +33,8 @@ class Step:
     out_slew_ns: float
 
 
-def read(paths):
+def read(paths, kinds=("time", "capacitance")):
+    """Libraries of the files, each refused unless its units of the given kinds are ours."""
     libraries = []
     for path in paths:
         try:
@@ -38,7 +42,7 @@ def read(paths):
                 library = Library(handle.read(), path)
         except OSError as error:
             raise LibertyError("%s can't be read (%s)" % (path, error.strerror))
-        check_units(library, ("time", "capacitance"))
+        check_units(library, kinds)
         libraries.append(library)
     return libraries
 
@@ -68,16 +72,38 @@ def capacitance(libraries, cell, pin):
     return max(values)
 
 
+def may_hold(when, tied, where):
+    """Whether a timing group's when can hold with the tied pins at their levels."""
+    names = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", when)) - set(tied))
+    try:
+        return any(char.evaluate(when, dict(tied, **dict(zip(names, values))))
+                   for values in itertools.product((0, 1), repeat=len(names)))
+    except (char.CharError, SyntaxError) as error:
+        raise LibertyError("%s can't evaluate when %s (%s)" % (where, when, error))
+
+
+def timing_group(output, pin, where, tied=None):
+    """The one timing group of an output pin from pin, and whether a when picked it.
+
+    Where every group from pin holds a when, as for a cell with a group per
+    side state, the one that can hold with the tied pins at their levels is
+    taken."""
+    timings = [timing for timing in output.children("timing") if timing.simple("related_pin") == pin]
+    conditional = len(timings) > 1 and all(timing.values("when") for timing in timings)
+    if conditional:
+        timings = [timing for timing in timings if may_hold(timing.simple("when"), tied or {}, where)]
+    if len(timings) != 1:
+        raise LibertyError("%s has %d arcs from %s to %s, not one" % (where, len(timings), pin, output.args[0]))
+    return timings[0], conditional
+
+
 def arc(libraries, cell, pin, output):
     """Sense and delay and transition tables of one arc."""
     library, group = find(libraries, cell)
     outputs = group.children("pin", output)
     if len(outputs) != 1:
         raise LibertyError("cell %s has no output pin %s" % (cell, output))
-    timings = [timing for timing in outputs[0].children("timing") if timing.simple("related_pin") == pin]
-    if len(timings) != 1:
-        raise LibertyError("cell %s has %d arcs from %s to %s, not one" % (cell, len(timings), pin, output))
-    timing = timings[0]
+    timing, _ = timing_group(outputs[0], pin, "cell %s" % cell)
     sense = timing.simple("timing_sense")
     if sense not in SENSES:
         raise LibertyError("cell %s arc %s to %s has sense %s" % (cell, pin, output, sense))

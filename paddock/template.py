@@ -5,6 +5,8 @@
 # Values in um. They match the sky130hs platform cells, so that the
 # library's cells abut the platform's in one row.
 
+import re
+
 # ---------------------------------------------------------------- row
 ROW_HEIGHT = 3.33
 SITE_NAME = "unit"
@@ -34,6 +36,7 @@ VDDL_PIN_LAYER = "met2"
 
 # ---------------------------------------------------------------- taps
 TAP_CELL = "sky130_fd_sc_hs__tapvpwrvgnd_1"
+PHYSICAL_CELL = re.compile(r"^(%s|sky130_fd_sc_hs__fill_\d+)$" % re.escape(TAP_CELL))   # no devices, no function
 TAP_SPACING_MAX = 14.0
 
 

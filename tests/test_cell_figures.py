@@ -44,7 +44,7 @@ def run(folder, tmp_path):
 
 # ---------------------------------------------------------------- figures
 def test_typical_iso0_1_arc_reads_the_table_point():
-    library = cell_figures.Library(typical_text(), "tt")
+    library = cell_figures.paths.Library(typical_text(), "tt")
     rows = cell_figures.cell_rows(library, "iso0_1")
     assert rows[0][:2] == ["iso0_1", "A to X"]
     # the kit comparison study reads 333.8 ps rising and 205.3 ps falling from the same Liberty

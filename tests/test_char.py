@@ -754,7 +754,7 @@ def test_signoff_corners_match_the_limits():
     ("sky130_fd_sc_hs__or2_1", "positive_unate", [[{"B": 0}], [{"A": 0}]]),
 ])
 def test_platform_gate_plan(name, sense, states):
-    netlist = os.path.join(ROOT, "tests", "fixtures", "kit", name + ".spice")
+    netlist = char.describe(name).netlist()
     cell = char.plan(char.describe(name), char.netlist_ports(netlist, name))
     assert cell.inputs == ["A", "B"] and cell.outputs == ["X"]
     assert cell.supplies == ["VGND", "VNB", "VPB", "VPWR"]

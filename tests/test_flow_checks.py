@@ -68,6 +68,12 @@ def test_buffer_is_refused(block):
     assert checks.masters(text) == ["d_or is a sky130_fd_sc_hs__buf_1, which is not on the allowed list"]
 
 
+def test_a_platform_gate_without_a_kit_netlist_is_refused(block):
+    # and4_1 has no description in paddock.platform_cells, so no Liberty of ours times it
+    text = block.replace("sky130_fd_sc_hs__or2_1", "sky130_fd_sc_hs__and4_1")
+    assert checks.masters(text) == ["d_or is a sky130_fd_sc_hs__and4_1, which is not on the allowed list"]
+
+
 def test_wrong_component_count_refused(block):
     with pytest.raises(checks.CheckError, match="announces 7 components and holds 6"):
         checks.masters(block.replace("COMPONENTS 6 ;", "COMPONENTS 7 ;"))
@@ -188,5 +194,21 @@ def test_routing_missing_from_the_top_cell(tmp_path):
 def test_routed_gds_garbled(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a stream")
-    with pytest.raises(checks.CheckError, match="can't be read"):
+    with pytest.raises(checks.CheckError, match="not a GDS stream"):
         checks.routed_layers(str(path))
+
+
+def test_routed_gds_missing(tmp_path):
+    with pytest.raises(checks.CheckError, match="can't be opened"):
+        checks.routed_layers(str(tmp_path / "6_final.gds"))
+
+
+def test_lef_pin_of_a_macro_without_size_fails(tmp_path):
+    path = tmp_path / "lsh_1.lef"
+    path.write_text("MACRO lsh_1\n  PIN VDDL\n    PORT\n      RECT 1.04 0.0 1.36 3.33 ;\nEND lsh_1\n")
+    with pytest.raises(checks.CheckError, match="0 SIZE lines"):
+        checks.lef_pin(str(path), "lsh_1", "VDDL")
+
+
+def test_lef_pin_of_the_committed_shifter_view():
+    assert checks.lef_pin(os.path.join(ROOT, "views", "lef", "lsh_1.lef"), "lsh_1", "VDDL") == PIN

@@ -347,7 +347,7 @@ def test_units_and_conditions_are_checked():
     ('"0.15, 0.25", "0.35, 0.45"', '"0.15, 0.25", \\ "0.35, 0.45"', "unparsed Liberty text"),
     ('cell_rise ("grid_2x2") {\n          values ("0.15', 'cell_rise ("grid_3x3") {\n          values ("0.15',
      "names no template"),
-    ('related_pin : "SLEEP";', 'related_pin : "A";', "2 timing groups from A"),
+    ('related_pin : "SLEEP";', 'related_pin : "A";', "2 arcs from A to X"),
     ('      value : 7.25;\n', '      value : 7.25;\n    }\n    leakage_power () {\n      when : "A&SLEEP";\n'
                                '      value : 8;\n', "2 leakage values"),
     ('      when : "A&SLEEP";\n      value : 7.25;', '      when : "A&!SLEEP";\n      value : 7.25;',
@@ -745,7 +745,9 @@ def test_half_the_load_moves_each_edge_its_own_way():
     ('"0.0125, 0.02"', '"0.0125, 0.0x2"', "not a number"),
     ('"0.0125, 0.02"', '"0.0125"', "values are not 2 x 2"),
     ('rise_power ("grid_2x2") {\n          values ("0.0125', 'rise_power ("grid_3x3") {\n          values ("0.0125',
-     "0 power templates grid_3x3"),
+     "A to X rise_power names no template of its library"),
+    (POWER_GRID, POWER_GRID + '\n    index_2 ("0.01, 0.03");\n  }\n  power_lut_template ("grid_2x2") {',
+     "names 2 templates grid_2x2, not one"),
     (POWER_GRID, POWER_GRID.replace("total_output_net_capacitance", "output_net_transition"), "has variables"),
     (POWER_GRID, POWER_GRID.replace('"0.1, 0.3"', '"0.05, 0.3"'), "rise_power has no grid point"),
 ])
@@ -862,31 +864,6 @@ def test_the_leakage_check_holds_within_ten_percent(separate, result):
     assert bool(failures) == (result != "pass")
 
 
-MADE_LEF = """MACRO made_iso_1
-  CLASS CORE ;
-  SIZE 2.880 BY 3.330 ;
-END made_iso_1
-MACRO made_iso_10
-  SIZE 9.000 BY 3.330 ;
-END made_iso_10
-"""
-
-
-def test_the_lef_area_is_width_times_height_of_that_macro():
-    assert study.lef_area(MADE_LEF, "made_iso_1", "made.lef") == pytest.approx(2.88 * 3.33)
-    assert study.lef_area(MADE_LEF, "made_iso_10", "made.lef") == pytest.approx(9.0 * 3.33)
-
-
-@pytest.mark.parametrize("text, message", [
-    (MADE_LEF.replace("made_iso_1\n", "made_iso_2\n", 1), "0 macros made_iso_1"),
-    (MADE_LEF.replace("  SIZE 2.880 BY 3.330 ;\n", ""), "0 SIZE lines"),
-    (MADE_LEF.replace("2.880", "2.8x0"), "not a number"),
-])
-def test_a_garbled_lef_fails(text, message):
-    with pytest.raises(StudyError, match=message):
-        study.lef_area(text, "made_iso_1", "made.lef")
-
-
 def test_the_area_check_holds_within_half_a_percent():
     assert study.check_area(9.5904, 9.5904)
     assert study.check_area(9.5904, 9.5904 * 1.0049)
@@ -912,7 +889,7 @@ def test_the_bench_stands_within_a_quarter_of_the_kit_liberty():
     ("C", False),
 ])
 def test_a_conditional_timing_group_is_kept_only_where_it_can_hold_with_c_at_0(when, result):
-    assert study.may_hold(when, {"C": 0}, "maj3_1") is result
+    assert study.paths.may_hold(when, {"C": 0}, "maj3_1") is result
 
 
 @pytest.mark.parametrize("first, second, rise", [
@@ -929,7 +906,7 @@ def test_of_two_conditional_groups_the_one_that_holds_with_the_tie_is_read(first
     found = study.liberty_figures(library(text), cell, pair, study.TYPICAL)
     assert found[("delay", "A", "rise")] == pytest.approx(rise)
     both = text.replace('when : "(A_N)";', 'when : "(!A_N)";')
-    with pytest.raises(StudyError, match="2 timing groups from B"):
+    with pytest.raises(StudyError, match="2 arcs from B to X"):
         study.liberty_figures(library(both), cell, pair, study.TYPICAL)
 
 
@@ -1009,3 +986,19 @@ def test_the_liberty_check_of_maj3_reads_the_run_with_c_driven(free_fall, result
     failures = []
     rows = study.reference_rows(*bench_tables(100.0, free_fall, 100.0), failures)
     assert maj3_fall_row(rows)[-1] == "pass"
+
+
+def test_an_energy_table_is_read_against_its_power_template_not_a_timing_one():
+    # grid_2x2 names a timing and a power template; the power one is turned here
+    turned = POWER_GRID.replace("variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;",
+                                "variable_1 : total_output_net_capacitance;\n    variable_2 : input_transition_time;")
+    assert turned != POWER_GRID
+    made = library(LIBERTY.replace(POWER_GRID, turned, 1))
+    power = [item for item in made.cell("made_and2b_1").child("pin", "X").children("internal_power")
+             if item.simple("related_pin") == "B"][0].child("rise_power")
+    assert study.table(made, power, "made", power=True).slews == [0.005, 0.02]
+    assert study.table(made, power, "made").slews == [0.05, 0.2]
+    sleep = [item for item in made.cell("made_and2b_1").child("pin", "X").children("internal_power")
+             if item.simple("related_pin") == "A_N"][0].child("rise_power")
+    with pytest.raises(StudyError, match="names no template"):
+        study.table(made, sleep, "made")

@@ -222,3 +222,29 @@ def test_garbled_gds_fails(tmp_path):
 def test_edited_gds_fails(lef_gds, tmp_path, case):
     change, reason = EDITS[case]
     refused(edited(lef_gds["iso0_1"], tmp_path, change), tmp_path, reason)
+
+
+# ---------------------------------------------------------------- macro area
+MADE_LEF = """MACRO made_iso_1
+  CLASS CORE ;
+  SIZE 2.880 BY 3.330 ;
+END made_iso_1
+MACRO made_iso_10
+  SIZE 9.000 BY 3.330 ;
+END made_iso_10
+"""
+
+
+def test_the_lef_area_is_width_times_height_of_that_macro():
+    assert lef.macro_area(MADE_LEF, "made_iso_1", "made.lef") == pytest.approx(2.88 * 3.33)
+    assert lef.macro_area(MADE_LEF, "made_iso_10", "made.lef") == pytest.approx(9.0 * 3.33)
+
+
+@pytest.mark.parametrize("text, message", [
+    (MADE_LEF.replace("made_iso_1\n", "made_iso_2\n", 1), "0 macros made_iso_1"),
+    (MADE_LEF.replace("  SIZE 2.880 BY 3.330 ;\n", ""), "0 SIZE lines"),
+    (MADE_LEF.replace("2.880", "2.8x0"), "not a number"),
+])
+def test_a_garbled_lef_fails(text, message):
+    with pytest.raises(lef.LefError, match=message):
+        lef.macro_area(text, "made_iso_1", "made.lef")

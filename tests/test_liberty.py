@@ -218,6 +218,24 @@ def test_platform_gates_need_no_gds(tmp_path, monkeypatch):
         assert 'function : "%s";' % function in cell
 
 
+def test_platform_gate_area_is_read_from_the_platform_lef():
+    # and2_1 and or2_1 are 5 sites of 0.48 um in a 3.33 um row
+    for cell in platform_cells.CELLS.values():
+        assert cell.area() == pytest.approx(5 * 0.48 * 3.33)
+
+
+def test_platform_gates_without_flow_home_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "ROOT", str(tmp_path))
+    source = tmp_path / "sky130_fd_sc_hs__and2_1.json"
+    source.write_text(json.dumps(result("sky130_fd_sc_hs__and2_1", FF)))
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(liberty.LibertyError, match="FLOW_HOME is not set"):
+        liberty.write("ff_n40C_1v95", [str(source)], str(tmp_path / "out.lib"), prefix="platform")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(liberty.LibertyError, match="sky130_fd_sc_hs_merged.lef can't be read"):
+        liberty.write("ff_n40C_1v95", [str(source)], str(tmp_path / "out.lib"), prefix="platform")
+
+
 @pytest.mark.parametrize("corner, content, words", [
     ("ss_100C_1v60", None, "holds corner tt_025C_1v80"),
     ("nokit", None, "no corner nokit"),

@@ -55,13 +55,14 @@ def test_garbled_capacitor_fails():
 
 # ---------------------------------------------------------------- hand sum
 def test_sleep_sum_matches_hand_interpolation():
-    # slpgen_1 A to X in the tt Liberty, slew 0.03 ns, load 0.050 pF + 5 fF of wire.
-    # Slew weight (0.03 - 0.01) / 0.03 = 2/3, load weight (0.055 - 0.025) / 0.035 = 6/7.
-    # cell_rise rows 0.01 and 0.04 ns at 0.055 pF: 0.484169 and 0.492984, so 0.490046 ns.
-    # cell_fall rows at 0.055 pF: 0.535593 and 0.542505, so 0.540201 ns.
+    # slpgen_1 A to X in the tt Liberty, slew 0.03 ns, load 0.050 pF + 5 fF of wire + two iso0_1 SLEEP
+    # pins of 2.43932 fF, 0.0598786 pF in all.
+    # Slew weight (0.03 - 0.01) / 0.03 = 2/3, load weight (0.0598786 - 0.025) / 0.035 = 0.996533.
+    # cell_rise rows 0.01 and 0.04 ns at that load: 0.517941 and 0.526754, so 0.523816 ns.
+    # cell_fall rows: 0.571201 and 0.578126, so 0.575818 ns.
     sums, _ = sleep_ratios(sleep_log())
-    assert sums["slp0_rise_sum_ns"] == pytest.approx(0.490046, abs=0.001)
-    assert sums["slp0_fall_sum_ns"] == pytest.approx(0.540201, abs=0.001)
+    assert sums["slp0_rise_sum_ns"] == pytest.approx(0.523816, abs=0.001)
+    assert sums["slp0_fall_sum_ns"] == pytest.approx(0.575818, abs=0.001)
 
 
 # ---------------------------------------------------------------- worst ratio
@@ -141,6 +142,6 @@ def test_command_prints_sums_and_ratio(tmp_path, capsys):
     log.write_text(sleep_log((0.49, 0.54), (0.49, 0.54)))
     assert path_ratio.main(["sleep_fanout", "--log", str(log), "--netlist", NETLIST, "--lib", TYPICAL]) == 0
     out = capsys.readouterr().out
-    assert "slp0_rise_sum_ns = 0.490" in out
+    assert "slp0_rise_sum_ns = 0.5238" in out
     ratio = float(out.split("sleep_fanout_ratio = ")[1])
-    assert ratio == pytest.approx(0.49 / 0.490046, abs=1e-4)
+    assert ratio == pytest.approx(0.54 / 0.575818, abs=1e-4)

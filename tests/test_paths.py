@@ -136,3 +136,8 @@ def test_other_units_fail(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(LibertyError, match=re.escape(message)):
         paths.read([str(path)])
+
+
+def test_a_when_that_can_not_be_read_fails():
+    with pytest.raises(paths.LibertyError, match="can't evaluate when"):
+        paths.may_hold("(B&!C", {"C": 0}, "cell maj3_1")

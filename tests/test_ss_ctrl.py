@@ -2,9 +2,7 @@
 # test_ss_ctrl.py   SS controller model and block model test
 # ---------------------------------------------------------------------------
 
-import glob
 import importlib.util
-import json
 import os
 import subprocess
 import sys
@@ -12,24 +10,9 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TESTS = os.path.join(ROOT, "tests")
 BLOCK = os.path.join(ROOT, "block", "ss_ctrl")
 CASES = os.path.join(ROOT, "tests", "cases", "ss_ctrl")
 SIM = os.path.join(ROOT, "build", "sim", "ss_ctrl")
-SOURCES = [os.path.join(BLOCK, "ss_ctrl.v"), os.path.join(BLOCK, "platform_cells.v")] \
-    + sorted(glob.glob(os.path.join(ROOT, "views", "verilog", "*.v")))
-
-AWAKE_CASES = 2 ** 5
-RESET_CASES = 2 ** 5
-RAILS = ["q_f[0]", "q_f[1]", "q_t[0]", "q_t[1]"]
-RELEASE_1 = {
-    "lsh_1":                   8,
-    "iso0_1":                  4,
-    "slpgen_1":                2,
-    "th22s_1":                 2,
-    "sky130_fd_sc_hs__and2_1": 1,
-    "sky130_fd_sc_hs__or2_1":  2,
-}
 
 _spec = importlib.util.spec_from_file_location("ss_ctrl_model", os.path.join(BLOCK, "model.py"))
 model = importlib.util.module_from_spec(_spec)
@@ -101,6 +84,8 @@ _spec = importlib.util.spec_from_file_location("ss_ctrl_routed_test", os.path.jo
 routed = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(routed)
 instances = routed.instances
+RELEASE_1 = routed.RELEASE_1
+SOURCES = [os.path.join(BLOCK, "ss_ctrl.v")] + routed.MODELS
 
 
 def icarus():
@@ -122,31 +107,12 @@ def build(folder, sources=SOURCES, parameters=None):
     return runner
 
 
-def test_block_matches_model(monkeypatch):
-    monkeypatch.syspath_prepend(TESTS)
-    runner = build(SIM)
-    assert instances(SIM) == RELEASE_1
-
-    record = os.path.join(SIM, "record.json")
-    log = os.path.join(SIM, "test.log")
-    failure = None
+def test_block_matches_model():
     try:
-        runner.test(test_module="ss_ctrl_cocotb", hdl_toplevel="ss_ctrl", build_dir=SIM, test_dir=SIM, seed=1,
-                    extra_env={"SS_CTRL_RECORD": record}, log_file=log)
-    except (RuntimeError, SystemExit) as error:
-        failure = error
-    text = open(log).read() if os.path.exists(log) else ""
-    assert os.path.exists(record), "the simulation ended without a record (%s)\n%s" % (failure, text[-4000:])
-
-    with open(record) as handle:
-        result = json.load(handle)
-    mismatches = result["mismatches"]
-    assert not mismatches, "%d mismatches\n%s" % (len(mismatches), "\n".join(mismatches[:12]))
-    assert result["applied"] == AWAKE_CASES + RESET_CASES
-    assert result["matched"] == AWAKE_CASES + RESET_CASES
-    assert result["awake_high"] == RAILS
-    assert result["slept_driven"] == RAILS
-    assert failure is None, "the simulation failed (%s)\n%s" % (failure, text[-4000:])
+        result = routed.simulate(SOURCES[0], SIM)
+    except routed.RoutedTestError as error:
+        pytest.fail(str(error))
+    assert routed.problems(result) == [], "\n".join(result["mismatches"][:12])
 
 
 # ---------------------------------------------------------------- failures

@@ -7,12 +7,15 @@ import os
 import re
 import sys
 
+from paddock import gds, platform_cells
+from paddock.lef import LefError, macro_size, macro_text
+from paddock.template import TAP_CELL
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 LIBRARY = ("iso0_1", "slpgen_1", "th22s_1", "lsh_1")
-PLATFORM = ("sky130_fd_sc_hs__and2_1", "sky130_fd_sc_hs__or2_1", "sky130_fd_sc_hs__and4_1",
-            "sky130_fd_sc_hs__tapvpwrvgnd_1", "sky130_fd_sc_hs__fill_1", "sky130_fd_sc_hs__fill_2",
-            "sky130_fd_sc_hs__fill_4", "sky130_fd_sc_hs__fill_8")
+PLATFORM = tuple(platform_cells.CELLS) + (TAP_CELL, "sky130_fd_sc_hs__fill_1", "sky130_fd_sc_hs__fill_2",
+                                          "sky130_fd_sc_hs__fill_4", "sky130_fd_sc_hs__fill_8")
 ALLOWED = LIBRARY + PLATFORM
 SHIFTER = "lsh_1"
 SUPPLIES = ("VPWR", "VGND")
@@ -89,14 +92,15 @@ def special_rects(text, net, layer):
 def lef_pin(path, macro, pin):
     """x span of a macro pin's first rectangle, in LEF microns."""
     text = read(path, "LEF")
-    block = re.search(r"MACRO %s\b(.*?)END %s" % (macro, macro), text, re.S)
-    if not block:
-        raise CheckError("%s has no macro %s" % (path, macro))
-    port = re.search(r"PIN %s\b.*?RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)" % pin, block.group(1), re.S)
+    try:
+        block = macro_text(text, macro, path)
+        width, _ = macro_size(text, macro, path)
+    except LefError as error:
+        raise CheckError(str(error))
+    port = re.search(r"PIN %s\b.*?RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)" % re.escape(pin), block, re.S)
     if not port:
         raise CheckError("%s has no pin %s with a rectangle" % (macro, pin))
-    size = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", block.group(1))
-    return float(port.group(1)), float(port.group(3)), float(size.group(1))
+    return float(port.group(1)), float(port.group(3)), width
 
 
 # ---------------------------------------------------------------- checks
@@ -162,20 +166,15 @@ OUTLINE = {(235, 0), (235, 4)}
 
 def routed_layers(path):
     """Findings where the routed GDS's own shapes lie off the kit's routing layers."""
-    import klayout.db as db
-
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError("routed GDS %s can't be read (%s)" % (path, str(error).split(" in Layout.read")[0]))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError("routed GDS %s holds %d top cells, not one" % (path, len(tops)))
+        layout = gds.read(path)
+        top = gds.one_top(layout)
+    except gds.GdsError as error:
+        raise CheckError("routed GDS %s: %s" % (path, error))
     findings, drawn = [], set()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if tops[0].shapes(index).is_empty():
+        if top.shapes(index).is_empty():
             continue
         drawn.add((info.layer, info.datatype))
         if (info.layer, info.datatype) not in ROUTING | OUTLINE:

@@ -16,8 +16,12 @@ import sys
 ESCAPED = re.compile(r"\\(\S+)\s")
 
 
+def plain_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+
+
 def plain(match):
-    return re.sub(r"[^A-Za-z0-9_]", "_", match.group(1)).strip("_") + " "
+    return plain_name(match.group(1)) + " "
 
 
 def flatten(top, sources, libraries, out):
@@ -29,7 +33,7 @@ def flatten(top, sources, libraries, out):
         raise SystemExit("flatten: yosys failed:\n%s%s" % (done.stdout, done.stderr))
     with open(out) as handle:
         text = handle.read()
-    names = set(re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") for name in ESCAPED.findall(text))
+    names = set(plain_name(name) for name in ESCAPED.findall(text))
     if len(names) != len(set(ESCAPED.findall(text))):
         raise SystemExit("flatten: two escaped names of %s map to one plain name" % top)
     text = ESCAPED.sub(plain, text)

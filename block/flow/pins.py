@@ -11,20 +11,18 @@ import sys
 
 import klayout.db as db
 
+from paddock import gds
+
 METALS = range(68, 73)
 PIN, DRAWING = 16, 20
 
 
 def copy_pins(source, out):
-    layout = db.Layout()
     try:
-        layout.read(source)
-    except RuntimeError as error:
-        raise SystemExit("pins: %s can't be read (%s)" % (source, str(error).split(" in Layout.read")[0]))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SystemExit("pins: %s holds %d top cells, not one" % (source, len(tops)))
-    top = tops[0]
+        layout = gds.read(source)
+        top = gds.one_top(layout)
+    except gds.GdsError as error:
+        raise SystemExit("pins: %s: %s" % (source, error))
     copied = 0
     for number in METALS:
         index = layout.find_layer(number, PIN)

@@ -7,6 +7,8 @@ import os
 import re
 import sys
 
+from paddock.template import PHYSICAL_CELL
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CELLS = os.path.join(ROOT, "cells")
 KIT = os.path.join(ROOT, "tests", "fixtures", "kit")
@@ -23,7 +25,7 @@ BLOCK_SUPPLIES = ("VPWR", "VGND", "VDDL")
 
 # Taps and fill cells hold no devices. The tap's ties are wires to LVS, so
 # both are left out of the schematic.
-NO_DEVICES = re.compile(r"^sky130_fd_sc_hs__(tapvpwrvgnd_1|fill_\d+)$")
+NO_DEVICES = PHYSICAL_CELL
 
 TOKEN = re.compile(r"""
     (?P<space>\s+)

@@ -11,7 +11,6 @@ from pathlib import Path
 
 BLOCK = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(BLOCK))
-TESTS = os.path.join(ROOT, "tests")
 BUILD = os.path.join(ROOT, "build", "sim", "ss_ctrl_sequences")
 
 _spec = importlib.util.spec_from_file_location("ss_ctrl_routed_test", os.path.join(BLOCK, "routed_test.py"))
@@ -29,36 +28,13 @@ LOOP_NAMES   = {"loop_slp_in": "stage slept by slp_in", "loop_slp": "stage slept
 
 def simulate(netlist, folder, specify=True):
     """The record of the sequence testbench and cocotb's (tests, failures)."""
-    if not os.path.isfile(netlist):
-        raise RoutedTestError("netlist %s does not exist" % netlist)
-    runner = routed_test.icarus()
-
-    # compile, with the specify delays unless told otherwise
-    log = os.path.join(folder, "build.log")
-    try:
-        runner.build(sources=[netlist] + routed_test.MODELS, hdl_toplevel="ss_ctrl", build_dir=folder, clean=True,
-                     always=True, timescale=("1ns", "1ps"), build_args=["-gspecify"] if specify else [],
-                     log_file=log)
-    except (RuntimeError, SystemExit) as error:
-        raise RoutedTestError("iverilog did not compile %s (%s)\n%s" % (netlist, error, routed_test.tail(log)))
-    counts = {cell: count for cell, count in routed_test.instances(folder).items()
-              if not routed_test.PHYSICAL.match(cell)}
-    if counts != routed_test.RELEASE_1:
-        raise RoutedTestError("%s holds %s, not the release-1 cells %s" % (netlist, counts, routed_test.RELEASE_1))
-
-    # simulate
-    record = os.path.join(folder, "record.json")
+    runner = routed_test.compile_netlist(netlist, folder, ["-gspecify"] if specify else [])
     results = os.path.join(folder, "results.xml")
-    log = os.path.join(folder, "test.log")
-    if TESTS not in sys.path:
-        sys.path.insert(0, TESTS)
-    try:
-        runner.test(test_module="ss_ctrl_sequences", hdl_toplevel="ss_ctrl", build_dir=folder, test_dir=folder,
-                    seed=1, extra_env={"SS_CTRL_SEQUENCES_RECORD": record}, results_xml=results, log_file=log)
-    except (RuntimeError, SystemExit):
-        pass
-    if not os.path.exists(record) or not os.path.exists(results):
-        raise RoutedTestError("the simulation ended without a record\n%s" % routed_test.tail(log))
+    record, _ = routed_test.run_bench(runner, folder, "ss_ctrl_sequences", "SS_CTRL_SEQUENCES_RECORD",
+                                      results_xml=results)
+    if not os.path.exists(results):
+        raise RoutedTestError("the simulation ended without cocotb's results\n%s"
+                              % routed_test.tail(os.path.join(folder, "test.log")))
     from cocotb_tools.check_results import get_results
     try:
         tests, failed = get_results(Path(results))

@@ -10,6 +10,8 @@ import re
 import shutil
 import sys
 
+from paddock.template import PHYSICAL_CELL
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TESTS = os.path.join(ROOT, "tests")
 MODELS = [os.path.join(ROOT, "block", "ss_ctrl", "platform_cells.v")] \
@@ -26,7 +28,7 @@ RELEASE_1 = {
     "sky130_fd_sc_hs__and2_1": 1,
     "sky130_fd_sc_hs__or2_1":  2,
 }
-PHYSICAL = re.compile(r"^sky130_fd_sc_hs__(tapvpwrvgnd_1|fill_\d+)$")
+PHYSICAL = PHYSICAL_CELL
 
 
 class RoutedTestError(Exception):
@@ -62,37 +64,64 @@ def instances(folder):
     return counts
 
 
-def simulate(netlist, folder):
-    """The record that the cocotb testbench leaves."""
+def compile_netlist(netlist, folder, build_args=()):
+    """An Icarus runner with the netlist and the cell models built, once the netlist holds the release-1 cells."""
     if not os.path.isfile(netlist):
         raise RoutedTestError("netlist %s does not exist" % netlist)
     runner = icarus()
-
-    # compile
     log = os.path.join(folder, "build.log")
     try:
         runner.build(sources=[netlist] + MODELS, hdl_toplevel="ss_ctrl", build_dir=folder, clean=True,
-                     always=True, timescale=("1ns", "1ps"), log_file=log)
+                     always=True, timescale=("1ns", "1ps"), build_args=list(build_args), log_file=log)
     except (RuntimeError, SystemExit) as error:
         raise RoutedTestError("iverilog did not compile %s (%s)\n%s" % (netlist, error, tail(log)))
     counts = {cell: count for cell, count in instances(folder).items() if not PHYSICAL.match(cell)}
     if counts != RELEASE_1:
         raise RoutedTestError("%s holds %s, not the release-1 cells %s" % (netlist, counts, RELEASE_1))
+    return runner
 
-    # simulate
+
+def run_bench(runner, folder, module, variable, **options):
+    """Path of the record that a cocotb module leaves, and the runner's failure or None."""
     record = os.path.join(folder, "record.json")
     log = os.path.join(folder, "test.log")
     if TESTS not in sys.path:
         sys.path.insert(0, TESTS)
+    failure = None
     try:
-        runner.test(test_module="ss_ctrl_cocotb", hdl_toplevel="ss_ctrl", build_dir=folder, test_dir=folder, seed=1,
-                    extra_env={"SS_CTRL_RECORD": record}, log_file=log)
-    except (RuntimeError, SystemExit):
-        pass
+        runner.test(test_module=module, hdl_toplevel="ss_ctrl", build_dir=folder, test_dir=folder, seed=1,
+                    extra_env={variable: record}, log_file=log, **options)
+    except (RuntimeError, SystemExit) as error:
+        failure = "the simulation failed (%s)\n%s" % (error, tail(log))
     if not os.path.exists(record):
         raise RoutedTestError("the simulation ended without a record\n%s" % tail(log))
+    return record, failure
+
+
+def simulate(netlist, folder):
+    """The record that the cocotb testbench leaves, with the runner's failure under failure."""
+    runner = compile_netlist(netlist, folder)
+    record, failure = run_bench(runner, folder, "ss_ctrl_cocotb", "SS_CTRL_RECORD")
     with open(record) as handle:
-        return json.load(handle)
+        result = json.load(handle)
+    result["failure"] = failure
+    return result
+
+
+def problems(result):
+    """What keeps a record from passing."""
+    found = []
+    applied, matched = result["applied"], result["matched"]
+    if applied != CASES:
+        found.append("%d cases applied instead of %d" % (applied, CASES))
+    if result["mismatches"] or matched != applied:
+        found.append("%d cases differ from the model" % (applied - matched))
+    for name in ("awake_high", "slept_driven"):
+        if result[name] != RAILS:
+            found.append("%s covers %s, not every rail" % (name, result[name]))
+    if result.get("failure"):
+        found.append(result["failure"])
+    return found
 
 
 def main(argv=None):
@@ -113,16 +142,9 @@ def main(argv=None):
         print("  " + line)
 
     # verdict
-    problems = []
-    if applied != CASES:
-        problems.append("%d cases applied instead of %d" % (applied, CASES))
-    if mismatches or matched != applied:
-        problems.append("%d cases differ from the model" % (applied - matched))
-    for name in ("awake_high", "slept_driven"):
-        if result[name] != RAILS:
-            problems.append("%s covers %s, not every rail" % (name, result[name]))
-    if problems:
-        print("routed_test: FAIL, %s" % ", ".join(problems))
+    found = problems(result)
+    if found:
+        print("routed_test: FAIL, %s" % ", ".join(found))
         return 1
     print("routed_test: PASS, all %d cases match the model" % CASES)
     return 0

@@ -18,7 +18,9 @@ import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from paddock import char
+from paddock import char, paths
+from paddock.rst import list_table
+from paddock.lef import LefError, macro_area
 from paddock.libread import check_units as libread_check_units
 from paddock.libread import (NUMBER, Group, LibertyError, Library, Parser, Table, bilinear,  # noqa: F401
                              bracket, numbers, table, to_number, tokens)
@@ -195,30 +197,6 @@ def on_grid(item):
     return SLEW_NS in item.slews and LOAD_PF in item.loads
 
 
-def power_table(library, group, where):
-    """An internal energy table, read against the power template that it names."""
-    name = group.args[0] if group.args else ""
-    templates = [item for item in library.header.children("power_lut_template") if item.args == [name]]
-    if len(templates) != 1:
-        raise StudyError("%s names %d power templates %s, not one" % (where, len(templates), name))
-    variables = (templates[0].simple("variable_1"), templates[0].simple("variable_2"))
-    indexes = []
-    for index in ("index_1", "index_2"):
-        source = group if group.values(index) else templates[0]
-        args = source.complex(index)
-        if len(args) != 1:
-            raise StudyError("%s %s has %d strings, not one" % (where, index, len(args)))
-        indexes.append(numbers(args[0], "%s %s" % (where, index)))
-    rows = [numbers(text, "%s values" % where) for text in group.complex("values")]
-    if len(rows) != len(indexes[0]) or any(len(row) != len(indexes[1]) for row in rows):
-        raise StudyError("%s values are not %d x %d" % (where, len(indexes[0]), len(indexes[1])))
-    if variables == ("input_transition_time", "total_output_net_capacitance"):
-        return Table(indexes[0], indexes[1], rows)
-    if variables == ("total_output_net_capacitance", "input_transition_time"):
-        return Table(indexes[1], indexes[0], [list(column) for column in zip(*rows)])
-    raise StudyError("%s has variables %s and %s" % (where, *variables))
-
-
 def half_load(energy, edge, vdd):
     """fJ of a paddock.char energy with half the load's C V^2 taken off each edge, as the kit's Liberty has it.
 
@@ -239,7 +217,7 @@ def liberty_energy(library, output, theirs, where):
         name = "%s_power" % edge
         if not groups[0].children(name):
             raise StudyError("%s %s to X has no %s table" % (where, theirs, name))
-        found[edge] = power_table(library, groups[0].child(name), "%s %s to X %s" % (where, theirs, name))
+        found[edge] = table(library, groups[0].child(name), "%s %s to X %s" % (where, theirs, name), power=True)
     return found
 
 
@@ -278,13 +256,6 @@ def function_check(function, ours, pins, where, tied=None, held=None):
             raise StudyError("%s function %s differs from %s at %s" % (where, function, ours, state))
 
 
-def may_hold(when, tied, where):
-    """Whether a timing group's when can hold with the tied pins at their levels."""
-    names = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", when)) - set(tied))
-    return any(evaluate(when, dict(tied, **dict(zip(names, values))), where)
-               for values in itertools.product((0, 1), repeat=len(names)))
-
-
 def leakage_when(group, state, pins, where):
     """nW of the leakage_power group whose when holds in state alone."""
     inputs = list(state)
@@ -310,15 +281,12 @@ def liberty_figures(library, cell, pair, corner):
     function_check(function, pair.function, cell.pins, where, cell.tied, cell.held)
     figures["function"] = function
     for pin, theirs in cell.pins.items():
-        timing = [item for item in output.children("timing") if item.simple("related_pin") == theirs]
-        if len(timing) > 1 and all(item.values("when") for item in timing):
-            timing = [item for item in timing if may_hold(item.simple("when"), cell.tied, where)]
+        timing, conditional = paths.timing_group(output, theirs, where, cell.tied)
+        if conditional:
             figures[("conditional", pin)] = True
-        if len(timing) != 1:
-            raise StudyError("%s has %d timing groups from %s, not one" % (where, len(timing), theirs))
         for edge in ("rise", "fall"):
             for kind, name in (("delay", "cell_%s" % edge), ("transition", "%s_transition" % edge)):
-                item = table(library, timing[0].child(name), "%s %s to X %s" % (where, theirs, name))
+                item = table(library, timing.child(name), "%s %s to X %s" % (where, theirs, name))
                 if cell.family == "ours" and not on_grid(item):
                     raise StudyError("%s %s to X %s has no grid point at %g ns and %g pF"
                                      % (where, theirs, name, SLEW_NS, LOAD_PF))
@@ -646,18 +614,6 @@ def check_delay(simulated, edge_value, other_value, bound=CHECK_BOUND):
     return close and not swapped
 
 
-def lef_area(text, name, label):
-    """um2 of a MACRO's SIZE in LEF text."""
-    blocks = re.findall(r"^MACRO\s+%s\s*$(.*?)^END\s+%s\s*$" % (re.escape(name), re.escape(name)), text, re.M | re.S)
-    if len(blocks) != 1:
-        raise StudyError("%s holds %d macros %s, not one" % (label, len(blocks), name))
-    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", blocks[0], re.M)
-    if len(sizes) != 1:
-        raise StudyError("%s macro %s has %d SIZE lines, not one" % (label, name, len(sizes)))
-    width, height = (to_number(value, "%s %s SIZE" % (label, name)) for value in sizes[0])
-    return width * height
-
-
 def check_area(lef_area, liberty_area, bound=AREA_BOUND):
     """Whether a Liberty area matches the LEF's width times height within bound."""
     if lef_area <= 0:
@@ -733,14 +689,6 @@ def mark(rule, ours, theirs):
     if result in ("met", "not met"):
         return "%s (%s)" % (result, ratio(ours, theirs))
     return result
-
-
-def list_table(header, body, widths):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: %s" % " ".join(str(w) for w in widths), ""]
-    for row in [header] + body:
-        lines.append("   * - %s" % row[0])
-        lines += [("     - %s" % cell).rstrip() for cell in row[1:]]
-    return lines + [""]
 
 
 def section(number, title):
@@ -1132,10 +1080,10 @@ def area_rows(figures, failures):
             if path not in texts:
                 with open(path) as handle:
                     texts[path] = handle.read()
-            lef = lef_area(texts[path], cell.name, os.path.basename(path))
+            lef = macro_area(texts[path], cell.name, os.path.basename(path))
         except OSError as error:
             lef = Gap("%s: %s" % (path, error.strerror))
-        except StudyError as error:
+        except LefError as error:
             lef = Gap(str(error))
         if isinstance(lef, Gap) or isinstance(liberty, Gap):
             result = "undecided"

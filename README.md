@@ -49,7 +49,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums and the platform comparison |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison and the list tables of the generated documents |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | views/lib/ | committed Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, written by paddock.liberty |
@@ -231,8 +231,9 @@ ff, and plants the fault one_rail_unclamped, which rebuilds the block with
 one false rail unclamped and must fail null_path. benches/path_ratio.py
 gives sleep_fanout and ko_path their bound, the Liberty path sum with the
 extracted wiring of each net. The results per corner are in Section 8.4 of
-the datasheet. ko_path misses its bound at ff and vddl_first shows
-back-powering, both listed in signoff/pending.
+the datasheet. ko_path misses its bound at ff, sleep_fanout's sum can't
+be taken at ff, where slp(i) carries more than slpgen_1's 60 fF, and
+vddl_first shows back-powering, all listed in signoff/pending.
 
 block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
