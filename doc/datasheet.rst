@@ -1079,8 +1079,9 @@ the bench's 50 fF with the two iso0_1 SLEEP pins and the wire, which
 passes slpgen_1's max_capacitance and the edge of its tables at 60 fF, so
 slpgen_1 alone can't drive the stated fan-out at that corner. The
 sleep_fanout row above was printed by ``signoff run signoff/ss_ctrl.toml
---only spec`` on the tree of the commit that counts the iso0_1 SLEEP pins.
+--only spec`` at commit dc37d09, which counts the iso0_1 SLEEP pins.
 Before that commit the sums left those pins out and read 1.039 to 1.042.
 The miss is listed in signoff/pending.
+
 Slept leakage is drawn almost wholly from VPWR (26.5 nA of the 47.7 nW at
 tt), while VDDL gives 0.03 nA.
