@@ -152,7 +152,7 @@ signoff: views models testbed controller
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 test: $(STAMP)
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rx
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/char build/lib build/verilog build/signoff \

@@ -13,7 +13,6 @@ import sys
 # ---------------------------------------------------------------- settings
 BOTTOM_MV   = 300
 GRID_MV     = 10
-CONFIRM_MV  = 20
 LOAD        = "10f"
 RISE_NS     = 1.0
 EDGE_NS     = 0.1
@@ -90,17 +89,18 @@ def setting(environ):
     return {"dir": folder, "header": header, "netlist": netlist, "vdd": vdd, "top_mv": top_mv}
 
 
-# ---------------------------------------------------------------- bisection plan
-def midpoint(low, high):
-    middle = GRID_MV * math.floor((low + high) / (2 * GRID_MV))
-    return middle if middle > low else low + GRID_MV
+# ---------------------------------------------------------------- sweep plan
+def below(mv):
+    return GRID_MV * (math.ceil(mv / GRID_MV) - 1)
 
 
-def steps_needed(low, high):
-    if high - low <= GRID_MV:
-        return 0
-    middle = midpoint(low, high)
-    return 1 + max(steps_needed(low, middle), steps_needed(middle, high))
+# A corner's VDDL off the 10 mV grid is simulated as given, and the steps
+# under it are taken on the grid.
+def levels(top_mv):
+    sweep = [top_mv]
+    while sweep[-1] > BOTTOM_MV:
+        sweep.append(below(sweep[-1]))
+    return sweep
 
 
 # ---------------------------------------------------------------- deck
@@ -125,8 +125,6 @@ def deck(bench, control):
         ".control",
         "set num_threads=1",
         "save v(x) v(a) v(vddl)",
-        "let low = %d" % BOTTOM_MV,
-        "let high = %d" % bench["top_mv"],
     ]
     return "\n".join(lines + control + ["quit", ".endc", ".end", ""])
 
@@ -163,44 +161,32 @@ def point(bench, indent):
     return [indent + line if line else "" for line in body]
 
 
-def search_control(bench):
-    steps = steps_needed(BOTTOM_MV, bench["top_mv"])
+# The sweep stops at the first failing step, because near the floor the
+# response is not monotonic and a passing step under a failing one is no floor.
+def sweep_control(bench):
     control = ["let mv = %d" % bench["top_mv"]]
     control += point(bench, "")
-    control += ["let top_ok = passed", "", "let mv = %d" % BOTTOM_MV]
-    control += point(bench, "")
     control += [
-        "let bottom_ok = passed",
+        "let steps = 1",
+        "let lowest = passed * mv",
+        "let going = passed",
         "",
-        "let search = top_ok * (1 - bottom_ok)",
-        "if search",
-        "  repeat %d" % steps,
-        "    if high - low gt %d" % GRID_MV,
-        "      let mv = %d * floor((low + high) / %d)" % (GRID_MV, 2 * GRID_MV),
-        "      if mv le low",
-        "        let mv = low + %d" % GRID_MV,
-        "      end",
+        "repeat %d" % (len(levels(bench["top_mv"])) - 1),
+        "  if going",
+        "    let mv = %d * (ceil(mv / %d) - 1)" % (GRID_MV, GRID_MV),
     ]
-    control += point(bench, "      ")
+    control += point(bench, "    ")
     control += [
-        "      if passed",
-        "        let high = mv",
-        "      else",
-        "        let low = mv",
-        "      end",
+        "    let steps = steps + 1",
+        "    if passed",
+        "      let lowest = mv",
+        "    else",
+        "      let going = 0",
         "    end",
         "  end",
         "end",
-        'echo "%s done $&top_ok $&bottom_ok $&low $&high"' % TAG,
+        'echo "%s done $&steps $&lowest $&mv $&passed"' % TAG,
     ]
-    return control
-
-
-def confirm_control(bench, levels):
-    control = []
-    for mv in levels:
-        control += ["let mv = %d" % mv] + point(bench, "")
-    control.append('echo "%s done"' % TAG)
     return control
 
 
@@ -240,7 +226,7 @@ def parse(stdout, stderr):
         matched = POINT.match(line)
         if matched:
             if done is not None:
-                raise BenchError("a point follows the end of the search: %s" % line)
+                raise BenchError("a point follows the end of the sweep: %s" % line)
             values = [float(text) for text in matched.group(1).split()]
             points.append(dict(zip(("mv", "vddl", "a_high", "start", "rise", "fall", "end", "ok"), values)))
             continue
@@ -251,7 +237,7 @@ def parse(stdout, stderr):
         raise BenchError("unreadable ngspice line: %s" % line)
 
     if done is None:
-        raise BenchError("ngspice never reached the end of the search")
+        raise BenchError("ngspice never reached the end of the sweep")
     return points, done
 
 
@@ -274,80 +260,40 @@ def judge(bench, sample, mv):
 
 
 def replay(bench, points, done):
-    """Retraces the search from the printed points and returns the floor in mV."""
+    """Retraces the sweep from the printed points and returns the floor in mV."""
     queue = list(points)
-
-    def take(mv):
+    lowest = 0
+    steps = 0
+    for mv in levels(bench["top_mv"]):
         if not queue:
             raise BenchError("the point at %d mV is missing" % mv)
-        return judge(bench, queue.pop(0), mv)
-
-    top_ok = take(bench["top_mv"])
-    bottom_ok = take(BOTTOM_MV)
-    low, high = BOTTOM_MV, bench["top_mv"]
-    if top_ok and not bottom_ok:
-        for _ in range(steps_needed(BOTTOM_MV, bench["top_mv"])):
-            if high - low <= GRID_MV:
-                break
-            middle = midpoint(low, high)
-            if take(middle):
-                high = middle
-            else:
-                low = middle
+        passed = judge(bench, queue.pop(0), mv)
+        steps += 1
+        if not passed:
+            break
+        lowest = mv
 
     if queue:
-        raise BenchError("ngspice printed %d points more than the search made" % len(queue))
-    if done != [float(top_ok), float(bottom_ok), float(low), float(high)]:
-        raise BenchError("ngspice ended on %s, the replay on %s" % (done, [top_ok, bottom_ok, low, high]))
-    if not top_ok:
+        raise BenchError("ngspice printed %d points more than the sweep made" % len(queue))
+    ended = [float(steps), float(lowest), float(mv), float(passed)]
+    if done != ended:
+        raise BenchError("ngspice ended on %s, the replay on %s" % (done, ended))
+    if not lowest:
         raise BenchError("lsh_1 does not switch both ways at the top of the range, VDDL = %.3f V" % (bench["top_mv"] / 1000))
-    if bottom_ok:
+    if passed:
         raise BenchError("lsh_1 still switches at VDDL = %.2f V, so no floor lies in the range" % (BOTTOM_MV / 1000))
-    if high - low > GRID_MV:
-        raise BenchError("the search ended %d mV wide" % (high - low))
-    return GRID_MV * math.ceil(high / GRID_MV)
-
-
-# ---------------------------------------------------------------- confirmation
-def confirm(bench, floor_mv):
-    levels = (floor_mv + CONFIRM_MV, floor_mv - CONFIRM_MV)
-    points, done = parse(*simulate(bench, "lsh_floor_confirm", confirm_control(bench, levels)))
-    if len(points) != 2 or done:
-        raise BenchError("the confirmation printed %d points, not 2" % len(points))
-
-    failures = []
-    for sample, mv, wanted in zip(points, levels, (True, False)):
-        passed = judge(bench, sample, mv)
-        verdict = "switches both ways" if passed else "does not switch both ways"
-        print("confirm at %.2f V: %s (X %.3f V before, %.3f V after the rise, %.3f V after the fall): %s" % (
-            mv / 1000, verdict, sample["start"], sample["rise"], sample["fall"], "pass" if passed == wanted else "FAIL"))
-        if passed != wanted:
-            failures.append("%.2f V" % (mv / 1000))
-    if failures:
-        raise BenchError("the confirmation of %.2f V fails at %s" % (floor_mv / 1000, " and ".join(failures)))
+    return GRID_MV * math.ceil(lowest / GRID_MV)
 
 
 # ---------------------------------------------------------------- main
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(prog="lsh_floor.py")
-    parser.add_argument("--confirm", nargs="?", const="found", metavar="FLOOR_V",
-                        help="check 20 mV above and below the floor found, or the floor given")
-    options = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     try:
         bench = setting(os.environ if environ is None else environ)
-        if options.confirm not in (None, "found"):
-            try:
-                given = float(options.confirm)
-            except ValueError:
-                raise BenchError("--confirm takes a floor in V, not %r" % options.confirm)
-            confirm(bench, int(round(1000 * given)))
-            return 0
-
-        points, done = parse(*simulate(bench, "lsh_floor", search_control(bench)))
+        points, done = parse(*simulate(bench, "lsh_floor", sweep_control(bench)))
         floor_mv = replay(bench, points, done)
-        if options.confirm == "found":
-            confirm(bench, floor_mv)
         print("vddl_min_v = %.2f" % (floor_mv / 1000))
         return 0
     except BenchError as error:

@@ -468,12 +468,17 @@ at tt.
 
 The floor is the lowest VDDL at which lsh_1 still switches both ways: X
 within 10 % of its rails 5 ns after A moves, with 10 fF on X and VPWR at
-the corner's supply. ``benches/lsh_floor.py`` finds it by bisection to
-10 mV between the corner's VDDL and 0.30 V, in one ngspice run, and
-signoff runs it as the bench lsh_floor. The floors below were printed by
-the spec check of ``signoff run signoff/paddock.toml`` on the extracted
-layout at commit 7a88bf7. The schematic column was printed by ``signoff
-sim signoff/paddock.toml lsh_floor --schematic`` at the same commit.
+the corner's supply. ``benches/lsh_floor.py`` steps VDDL down from the
+corner's value in 10 mV steps, in one ngspice run, and stops at the first
+step that fails. The floor is the last step that passed. Near the floor
+the response is not monotonic in VDDL, so a step that passes below a
+failing one is not taken as the floor. signoff runs the bench as
+lsh_floor. The floors below were printed by the spec check of ``signoff
+run signoff/paddock.toml`` on the extracted layout at commit 7a88bf7,
+when the bench still bisected, and the sweep printed the same three
+floors in ``signoff sim signoff/paddock.toml lsh_floor`` on the tree that
+replaced the bisection. The schematic column was printed by ``signoff sim
+signoff/paddock.toml lsh_floor --schematic`` at commit 7a88bf7.
 
 .. list-table::
    :header-rows: 1
@@ -500,8 +505,8 @@ sim signoff/paddock.toml lsh_floor --schematic`` at the same commit.
      - 0.69
      - 0.90
 
-Each extracted floor was checked by a second simulation, ``python3
-benches/lsh_floor.py --confirm`` at commit 7a88bf7 with the header and
+Each extracted floor was checked by a second simulation at commit
+7a88bf7, with the bench's former ``--confirm`` option and the header and
 netlist of signoff's run for each corner. lsh_1 switched both ways 20 mV
 above every floor (0.75, 0.89 and 0.76 V) and failed to bring X down after
 the fall 20 mV below it (0.71, 0.85 and 0.72 V). The slow cold corner sets

@@ -34,7 +34,9 @@ The parts of the library built so far are listed below.
    * - row template
      - built, with the template readback test
    * - device-stack PCells
-     - built
+     - built, folding a device wider than the cell's plan takes into
+       fingers, with each stack's device order checked against the
+       schematic's nets
    * - iso0_1, slpgen_1
      - built, 6 sites (2.88 um) as read back by ``python -m
        paddock.readback``, 9.59 um2 as the area figure of ``signoff run
@@ -48,13 +50,15 @@ The parts of the library built so far are listed below.
    * - lsh_1
      - built, 12 sites (5.76 um) as counted, 19.18 um2. The drawn checks
        pass, and its VDDL floor is 0.73 V at tt and 0.87 V at ss, under the
-       0.80 V and 0.90 V limits.
+       0.80 V and 0.90 V limits. The faults "lsh pull-up too strong" at tt
+       and ss are caught, with the pull-ups widened to 0.84 um in two
+       fingers.
    * - characteriser, Liberty
-     - not built yet
+     - built, at tt, ss and ff
    * - SS controller, testbed, place-and-route flow
-     - not built yet
+     - built for release 1 (N = 2)
    * - block benches, faults
-     - not built yet
+     - built for release 1, with the misses listed in signoff/pending
 
 2. Findings of the plan's review
 ================================
@@ -210,9 +214,10 @@ covers it. The last column states whether that test or run is built.
 ------------------
 
 Findings 12 and 13 come from the second review of the port behaviour, made
-after the first two cells were drawn, and findings 14 to 18 from the review
-of the plan's changes after the first cells, both in the design review of the
-plan. They are listed below in the same form. Section numbers in the Fix
+after the first two cells were drawn, findings 14 to 18 from the review of
+the plan's changes after the first cells, and findings 19 to 21 from the
+review of the release-2 plan, all in the design review of the plan. They
+are listed below in the same form. Section numbers in the Fix
 column are those of the plan, paddock-sleep architecture.
 
 .. list-table::
@@ -345,6 +350,51 @@ column are those of the plan, paddock-sleep architecture.
        the lsh_1 fall of 1.708 ns at tt and 2.771 ns at ss the selecting
        stage must be faster than t(slp to ko_l) by 1.008 ns at tt and
        1.802 ns at ss.
+   * - 19
+     - The characteriser's load axis stops at 60 fF for every cell, and the
+       Liberty writes max_capacitance 0.06 pF from it. Release 1 measured
+       60.03 fF on slp(i) at ff with 50 fF from the SDC, so the 150 fF of
+       release 2 gives about 160 fF on aobuf_4's output, 2.7 times its
+       max_capacitance. No driver then meets the rule of Section 1.4, and
+       the sleep_fanout path sum can't be taken at any corner.
+     - high
+     - Each cell's load axis scales with its drive (60 fF for a _1 output,
+       120 fF for a _2 and 300 fF for aobuf_4), and max_capacitance is the
+       top of the cell's own axis (Section 6).
+     - test that holds each cell's Liberty max_capacitance to the top of
+       its own load axis and aobuf_4's to at least 160 fF at tt, ss and ff,
+       and the sleep_fanout bench at tt, ss and ff
+     - Not built yet. The release-2 drive cells are not built, and the
+       load axis of paddock/char.py still ends at 60 fF for every cell.
+   * - 20
+     - A pull-up with a series pfet gated by the opposite input sees gate
+       levels from the VDDL domain only. At the tt floor row (VDDL 0.80 V,
+       VPWR 1.80 V) the pfet that should be off has 1.0 V of source-gate
+       voltage, above the hvt threshold, so it stays on and the candidate
+       is only a weaker pull-up. It would cut contention only above about
+       1.1 V of VDDL.
+     - medium
+     - The second lsh_2 candidate takes its cut from the VPWR domain, for
+       example a current-mirror shifter or pull-ups disabled by feedback
+       from the output. Section 4.2 states why the input-gated series pfet
+       does not serve.
+     - lsh_2 candidate study, with each candidate's floor at tt and ss
+     - Not built yet.
+   * - 21
+     - With the 2-core times per ngspice run measured at commit b934f6a
+       (iso0_1 27 s, slpgen_1 28 s, th22s_1 67 s, lsh_1 21 s), ten cells
+       take about 400 s per corner, 10 minutes for three corners on 2
+       cores. The controller's platform gates add 3 minutes and the
+       reference block's hs gates 4 more, against a 12-minute line in a
+       60-minute total with no margin.
+     - medium
+     - The reference block's gates are characterised under its own make
+       target, release 1 is measured on 2 cores before release 2 adds to
+       it, and the release-2 lines are set again from that run (Section 8).
+     - 2-core CI times recorded in the README for the last release-1
+       commit and for each release-2 step
+     - Not yet measured on 2 cores at the current commit. Section 7 of the
+       README holds 2-core times for commit b934f6a only.
 
 3. Cases of the second review
 =============================

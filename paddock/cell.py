@@ -9,17 +9,39 @@ import klayout.db as db
 
 from paddock import rules, schematic, template
 from paddock.layers import layer
-from paddock.stack import StackGeometry, nm, strip_box
+from paddock.stack import StackGeometry, fold, nm, strip_box
 
 LIBRARY = "paddock"
+RAIL_NETS = {"nfet": "VGND", "pfet": "VPWR"}
+
+
+class MissingDevice(Exception):
+    pass
+
+
+class Devices(dict):
+    """Schematic devices by name. A name that the schematic lacks stops the
+    build with the device and the schematic named."""
+
+    def __init__(self, path, devices):
+        super().__init__(devices)
+        self.path = path
+
+    def __missing__(self, name):
+        raise MissingDevice("the layout draws %s, which %s does not hold" % (name, self.path))
 
 
 class PlacedStack:
-    """A stack's geometry moved to its place in the cell."""
+    """A stack's geometry moved to its place in the cell.
 
-    def __init__(self, geometry, x, y, li_ends=None):
+    nets gives the schematic net of each diffusion node and fingers the
+    device under each gate, so that the cell can wire by name."""
+
+    def __init__(self, geometry, x, y, li_ends=None, nets=None, fingers=None):
         self.geometry = geometry
         self.li_ends = li_ends or [0] * len(geometry.nodes)
+        self.nets = nets or [None] * len(geometry.nodes)
+        self.fingers = fingers or [None] * len(geometry.gates)
         self.x = x
         self.y = y
         self.nodes = [round(x + node, 4) for node in geometry.nodes]
@@ -35,6 +57,21 @@ class PlacedStack:
     def strip(self, node):
         """Box (x1, y1, x2, y2) of the li1 strip over a contact column."""
         return strip_box(self.nodes[node], self.contact_bottom, self.contact_top, self.li_ends[node])
+
+    def nodes_of(self, net):
+        """Indices of the nodes on a net, left to right."""
+        return [index for index, name in enumerate(self.nets) if name == net]
+
+    def node(self, net):
+        """Index of the one node on a net."""
+        found = self.nodes_of(net)
+        if len(found) != 1:
+            raise ValueError("the stack has %d nodes on %s, not one" % (len(found), net))
+        return found[0]
+
+    def gates_of(self, device):
+        """(left, right) of each finger of a device, left to right."""
+        return [gate for gate, name in zip(self.gates, self.fingers) if name == device]
 
 
 class RowCell(db.PCellDeclarationHelper):
@@ -64,37 +101,149 @@ class RowCell(db.PCellDeclarationHelper):
     def text(self, name, label, x, y):
         self.cell.shapes(layer(self.layout, name)).insert(db.Text(label, db.Trans(nm(x), nm(y))))
 
-    def stack(self, kind, devices, contacts, x, y, gaps=None, li_ends=None):
+    def stack(self, kind, devices, contacts, x, y, gaps=None, li_ends=None, widest=None, first=None):
         """Places one stack of the named schematic devices, left to right.
 
         Each device's model sets the threshold layer over its gate. kind
-        is the side of the row that the stack is drawn on."""
+        is the side of the row that the stack is drawn on. contacts, gaps
+        and li_ends are given per node of the devices as named; a device
+        wider than widest is folded into fingers, whose inner nodes are
+        contacted. first names the net of the leftmost node where the
+        devices leave it open."""
         sizes = [self.devices[name] for name in devices]
         models = [schematic.model(device) for device in sizes]
         for device, model in zip(sizes, models):
             if model.kind != kind:
                 raise ValueError("%s: %s is a %s, drawn on the %s side" % (self.NAME, device.name, device.model, kind))
-        widths = {device.w for device in sizes}
+        if len(contacts) != len(devices) + 1:
+            raise ValueError("%s: a stack of %d devices needs %d contact flags" % (self.NAME, len(devices), len(devices) + 1))
+
+        # ---------------------------------------------------------- fingers
+        counts, widths = [], set()
+        for device, model in zip(sizes, models):
+            try:
+                count, width = fold(device.w, widest, model.least_w)
+            except ValueError as error:
+                raise ValueError("%s: %s %s" % (self.NAME, device.name, error))
+            counts.append(count)
+            widths.add(width)
         if len(widths) != 1:
-            raise ValueError("%s: devices %s of one stack differ in width" % (self.NAME, ", ".join(devices)))
-        lengths = [device.l for device in sizes]
-        thresholds = [model.threshold or "" for model in models]
+            raise ValueError("%s: devices %s of one stack differ in finger width" % (self.NAME, ", ".join(devices)))
+        w = widths.pop()
+
+        ends = list(li_ends) if li_ends else [0] * len(contacts)
+        names, lengths, thresholds = [], [], []
+        node_contacts, node_ends, node_gaps = [contacts[0]], [ends[0]], []
+        for index, (device, model, count) in enumerate(zip(sizes, models, counts)):
+            for finger in range(count):
+                names.append(device.name)
+                lengths.append(device.l)
+                thresholds.append(model.threshold or "")
+                if finger < count - 1:
+                    node_contacts.append(1)
+                    node_ends.append(1)
+                    node_gaps.append(None)
+                    continue
+                node_contacts.append(contacts[index + 1])
+                node_ends.append(ends[index + 1])
+                if index < len(sizes) - 1:
+                    node_gaps.append(gaps[index] if gaps else None)
+        nets = self.chain(sizes, counts, first)
+        self.check_uncontacted(nets, names, node_contacts)
+
+        # ---------------------------------------------------------- room on the row
         low, high = rules.VT_TO_CELL_EDGE, template.ROW_HEIGHT - rules.VT_TO_CELL_EDGE
         for name in sorted({name for name in thresholds if name}):
-            if y - rules.VT_AROUND_GATE < low - 1e-9 or y + sizes[0].w + rules.VT_AROUND_GATE > high + 1e-9:
+            if y - rules.VT_AROUND_GATE < low - 1e-9 or y + w + rules.VT_AROUND_GATE > high + 1e-9:
                 raise ValueError("%s: %ss %.3f um wide push %s past y %.3f..%.3f"
-                                 % (self.NAME, kind, sizes[0].w, name.split(".")[0], low, high))
-        geometry = StackGeometry(lengths, contacts, sizes[0].w, gaps, thresholds)
+                                 % (self.NAME, kind, w, name.split(".")[0], low, high))
+        geometry = StackGeometry(lengths, node_contacts, w, node_gaps, thresholds)
+        placed = PlacedStack(geometry, x, y, node_ends, nets, names)
+        self.check_room(kind, placed)
+
         params = {
-            "kind": kind, "thresholds": thresholds, "w": sizes[0].w,
+            "kind": kind, "thresholds": thresholds, "w": w,
             "lengths": ["%g" % value for value in lengths],
-            "contacts": ["%d" % flag for flag in contacts],
-            "gaps": ["%g" % (value or 0) for value in gaps] if gaps else [],
-            "li_ends": ["%d" % flag for flag in li_ends] if li_ends else [],
+            "contacts": ["%d" % flag for flag in node_contacts],
+            "gaps": ["%g" % (value or 0) for value in node_gaps] if any(node_gaps) else [],
+            "li_ends": ["%d" % flag for flag in node_ends],
         }
         variant = self.layout.create_cell("mos_stack", LIBRARY, params)
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(nm(x), nm(y))))
-        return PlacedStack(geometry, x, y, li_ends)
+        return placed
+
+    def chain(self, devices, counts, first):
+        """Net of each node along a stack, from the schematic.
+
+        Two neighbours must share a net for their gates to share diffusion.
+        A device of an even finger count starts and ends on the same net."""
+        terminals = [(device.drain, device.source) for device in devices]
+        if first is None:
+            left = devices[0].drain
+            if len(devices) > 1:
+                shared = set(terminals[0]) & set(terminals[1])
+                if not shared:
+                    raise ValueError("%s: %s and %s share no net, so they can't abut in one stack"
+                                     % (self.NAME, devices[0].name, devices[1].name))
+                if len(shared) == 1:
+                    joint = shared.pop()
+                    other = [net for net in terminals[0] if net != joint][0]
+                    left = joint if counts[0] % 2 == 0 else other
+        elif first not in terminals[0]:
+            raise ValueError("%s: %s does not reach %s, the net asked for at the stack's left end"
+                             % (self.NAME, devices[0].name, first))
+        else:
+            left = first
+
+        nets = [left]
+        for device, pair, count in zip(devices, terminals, counts):
+            if pair[0] == pair[1]:
+                raise ValueError("%s: %s has its drain and source on one net" % (self.NAME, device.name))
+            if nets[-1] not in pair:
+                raise ValueError("%s: %s does not reach %s, the net of the node on its left"
+                                 % (self.NAME, device.name, nets[-1]))
+            for _ in range(count):
+                nets.append(pair[1] if nets[-1] == pair[0] else pair[0])
+        return nets
+
+    def check_uncontacted(self, nets, fingers, contacts):
+        """An uncontacted node joins only the two gates beside it, so its net
+        may reach no other device and no port."""
+        for index, (net, contacted) in enumerate(zip(nets, contacts)):
+            if contacted:
+                continue
+            if index in (0, len(nets) - 1):
+                raise ValueError("%s: the stack's end node on %s has no contact" % (self.NAME, net))
+            beside = {fingers[index - 1], fingers[index]}
+            others = sorted(device.name for device in self.devices.values()
+                            if device.name not in beside and net in (device.drain, device.gate, device.source))
+            if others or net in self.ports:
+                raise ValueError("%s: the node on %s between %s has no contact, but %s also reaches %s"
+                                 % (self.NAME, net, " and ".join(sorted(beside)), net,
+                                    ", ".join(others) or "a port"))
+
+    def check_room(self, kind, stack):
+        """The stack's diffusion keeps to its side of the row, and its strips off
+        the rail's net keep li.3 from the rail's li1."""
+        if kind == "nfet":
+            bottom, top = template.NSDM_Y[0] + rules.IMPLANT_AROUND_DIFF, template.NWELL_Y[0] - rules.NDIFF_TO_NWELL
+        else:
+            bottom = template.NWELL_Y[0] + rules.NWELL_AROUND_PDIFF
+            top = min(template.NWELL_Y[1] - rules.NWELL_AROUND_PDIFF, template.PSDM_Y[1] - rules.IMPLANT_AROUND_DIFF)
+        if stack.bottom < bottom - 1e-9 or stack.top > top + 1e-9:
+            raise ValueError("%s: %ss at y %.3f..%.3f leave y %.3f..%.3f of their side of the row"
+                             % (self.NAME, kind, stack.bottom, stack.top, bottom, top))
+
+        rail = template.VGND_RAIL if kind == "nfet" else template.VPWR_RAIL
+        middle = sum(rail) / 2
+        li_low, li_high = middle - rules.LI_WIDTH / 2 - rules.LI_SPACE, middle + rules.LI_WIDTH / 2 + rules.LI_SPACE
+        for index, net in enumerate(stack.nets):
+            if net == RAIL_NETS[kind] or not stack.geometry.contacts[index]:
+                continue
+            x1, y1, x2, y2 = stack.strip(index)
+            if y1 < li_high - 1e-9 and y2 > li_low + 1e-9:
+                raise ValueError("%s: the %s strip of %s at y %.3f..%.3f comes within li.3 of the %s rail"
+                                 % (self.NAME, kind, net, y1, y2, RAIL_NETS[kind]))
 
     def pin(self, name, x1, y1, x2, y2):
         """A signal pin on li1, labelled at its centre."""
@@ -143,12 +292,17 @@ class RowCell(db.PCellDeclarationHelper):
         # instead, in one line.
         try:
             path = self.schematic or default_schematic(self.NAME)
-            self.devices = schematic.read(path).devices
+            read = schematic.read(path)
+            self.devices = Devices(os.path.relpath(path), read.devices)
+            self.ports = read.ports
             for device in self.devices.values():
                 schematic.model(device)
             self.draw()
         except Exception as error:
-            RowCell.FAILURES.append("%s: %s" % (self.NAME, error))
+            message = str(error)
+            if not message.startswith(self.NAME + ": "):
+                message = "%s: %s" % (self.NAME, message)
+            RowCell.FAILURES.append(message)
 
     def draw(self):
         raise NotImplementedError

@@ -228,25 +228,74 @@ def vddl_pins(shapes, width):
     return findings
 
 
-def contacts(shapes, width):
-    """Licons in each diffusion contact column and mcons on each rail, against the count that fits."""
-    findings = []
-    diff = shapes.region("diff.drawing").merged()
-    licons = shapes.region("licon1.drawing").merged()
-    columns = {}
-    for polygon in licons.inside(diff).each():
-        box = polygon.bbox()
-        # the column's diffusion is the strip of diff under the licon's x span
-        strip = [piece.bbox() for piece in (diff & db.Region(db.Box(box.left, -10 * nm(template.ROW_HEIGHT), box.right,
-                                                                  10 * nm(template.ROW_HEIGHT)))).each()
-                 if piece.bbox().contains(box.p1) and piece.bbox().contains(box.p2)]
-        columns.setdefault((box.center().x, strip[0].bottom, strip[0].top), []).append(box)
-    for (x, bottom, top), boxes in sorted(columns.items()):
-        want = licons_across((top - bottom) / 1000)
-        if len(boxes) != want:
-            findings.append("contact column at x %s, y %s..%s holds %d licons, %d fit"
-                            % (um(x), um(bottom), um(top), len(boxes), want))
+def plural(count, noun):
+    return "%d %s%s" % (count, noun, "" if count == 1 else "s")
 
+
+def column_x(node, beside):
+    """x of the column that a node without licons should hold, where the generator puts it."""
+    if len(beside) != 1:
+        return node.center().x
+    if beside[0].center().x > node.center().x:
+        return node.left + nm(rules.LICON_IN_DIFF + rules.LICON / 2)
+    return node.right - nm(rules.LICON_IN_DIFF + rules.LICON / 2)
+
+
+def diffusion_contacts(shapes):
+    """Licons in each diffusion node that needs a contact column, against the count that fits.
+
+    The gate poly splits each diffusion strip into nodes. A node at either
+    end of a strip, and a node holding any licon, must hold one full column.
+    An inner node may be left bare as an uncontacted series node."""
+    diff = shapes.region("diff.drawing").merged()
+    if diff.is_empty():
+        return ["no diff.drawing, so no contact column can be counted"]
+    poly = shapes.region("poly.drawing").merged()
+    licons = shapes.region("licon1.drawing").merged()
+    gates = list((diff & poly).merged().each())
+    nodes = sorted((diff - poly).merged().each(), key=lambda node: (node.bbox().bottom, node.bbox().left))
+    half = nm(rules.LICON) // 2
+    findings = []
+
+    # licons that no one node holds
+    held = db.Region()
+    for node in nodes:
+        held += licons.inside(db.Region(node))
+    for licon in (licons.interacting(diff) - held).each():
+        findings.append("licon at %s is not inside one diffusion node" % span(licon.bbox()))
+
+    # one full column per end node and per node with a licon
+    for node in nodes:
+        region = db.Region(node)
+        box = node.bbox()
+        beside = [gate.bbox() for gate in gates if not region.interacting(db.Region(gate).sized(1)).is_empty()]
+        inside = [licon.bbox() for licon in licons.inside(region).each()]
+        if not inside and len(beside) > 1:
+            continue
+
+        columns = sorted({licon.center().x for licon in inside})
+        if len(columns) > 1:
+            findings.append("diffusion node at %s holds licons in %d columns, at x %s"
+                            % (span(box), len(columns), ", ".join(um(x) for x in columns)))
+            continue
+        x = columns[0] if columns else column_x(box, beside)
+
+        under = (region & db.Region(db.Box(x - half, box.bottom, x + half, box.top))).merged()
+        if under.count() != 1 or not under.is_box():
+            findings.append("diffusion under the contact column at x %s is not one rectangle" % um(x))
+            continue
+        strip = under.bbox()
+        want = licons_across((strip.top - strip.bottom) / 1000)
+        if len(inside) != want:
+            found = plural(len(inside), "licon") if inside else "no licon"
+            findings.append("contact column at x %s, y %s..%s holds %s, %d fit"
+                            % (um(x), um(strip.bottom), um(strip.top), found, want))
+    return findings
+
+
+def rail_mcons(shapes, width):
+    """One mcon per site on each rail, on the li1 tracks."""
+    findings = []
     mcons = shapes.region("mcon.drawing").merged()
     sites = width // nm(template.SITE_WIDTH)
     half = nm(rules.MCON) // 2
@@ -264,6 +313,10 @@ def contacts(shapes, width):
             if box.bottom < middle < box.top and (box.width(), box.height()) != (2 * half, 2 * half):
                 findings.append("%s rail mcon at %s is not %s um square" % (net, span(box), um(2 * half)))
     return findings
+
+
+def contacts(shapes, width):
+    return diffusion_contacts(shapes) + rail_mcons(shapes, width)
 
 
 def taps(shapes):

@@ -7,6 +7,9 @@
 
 DIFF_SPACE = 0.27                   # difftap.3
 DIFF_TO_CELL_EDGE = DIFF_SPACE / 2  # every flip abuts
+NWELL_AROUND_PDIFF = 0.18           # difftap.8
+NDIFF_TO_NWELL = 0.34               # difftap.9
+IMPLANT_AROUND_DIFF = 0.125         # nsd.5a, psd.5a
 POLY_WIDTH = 0.15                   # poly.1a
 POLY_SPACE = 0.21                   # poly.2
 POLY_TO_DIFF = 0.075                # poly.4

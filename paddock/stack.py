@@ -25,6 +25,24 @@ def licons_across(w):
     return max(1, int(math.floor((room - rules.LICON) / (rules.LICON + rules.LICON_SPACE) + 1e-9)) + 1)
 
 
+def fold(w, widest, least):
+    """Finger count and finger width of a device w um wide.
+
+    The count is the least whose fingers are no wider than widest. A finger
+    off the manufacturing grid or under the model's least width is refused."""
+    if widest is None or w <= widest + 1e-9:
+        return 1, w
+    count = int(math.ceil(w / widest - 1e-9))
+    finger = w / count
+    if abs(round(finger / GRID) * GRID - finger) > 1e-9:
+        raise ValueError("w = %g um in %d fingers of at most %g um gives %.4f um, off the %g um grid"
+                         % (w, count, widest, finger, GRID))
+    if finger < least - 1e-9:
+        raise ValueError("w = %g um in %d fingers of at most %g um gives %.4f um, under the model's %g um least"
+                         % (w, count, widest, finger, least))
+    return count, round(finger, 4)
+
+
 def threshold_gap(left, right):
     """Least gate-to-gate space along a diffusion between two threshold layers ("" for none)."""
     if left == right:

@@ -27,8 +27,9 @@ def case(name):
     return os.path.join(CASES, name + ".spice")
 
 
-def environment(folder, stand_in, corner="tt_025C_1v80"):
-    vdd, vddl = CORNERS[corner]
+def environment(folder, stand_in, corner="tt_025C_1v80", vddl=None):
+    vdd, corner_vddl = CORNERS[corner]
+    vddl = vddl or corner_vddl
     return {
         "SIGNOFF_DIR":     str(folder),
         "SIGNOFF_HEADER":  case("header"),
@@ -59,9 +60,13 @@ def refused(code, out, err):
     return err
 
 
-def verdicts(folder):
+def simulated(folder):
     with open(os.path.join(folder, "lsh_floor.log")) as handle:
-        return [line.split()[-1] for line in handle if line.startswith("lsh_floor point ")]
+        return [(int(line.split()[2]), line.split()[-1]) for line in handle if line.startswith("lsh_floor point ")]
+
+
+def verdicts(folder):
+    return [verdict for _, verdict in simulated(folder)]
 
 
 # ---------------------------------------------------------------- floors found
@@ -83,6 +88,27 @@ def test_output_just_inside_rail_and_time_limits(tmp_path, capsys, stand_in):
     assert figure(*bench(capsys, environment(tmp_path, stand_in))) == 0.71
 
 
+# The old bisection's first midpoint at tt was 0.75 V, inside the window, so
+# it closed in on 0.75 V. At ss its first midpoint was 0.69 V and it found
+# 0.81 V, so only tt shows the difference.
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("stand_in", ["window_0v75", "window_0v79"])
+def test_window_under_a_failing_step_is_no_floor(tmp_path, capsys, corner, stand_in):
+    assert figure(*bench(capsys, environment(tmp_path, stand_in, corner))) == 0.81
+    assert simulated(tmp_path)[-2:] == [(810, "1"), (800, "0")]
+    assert verdicts(tmp_path).count("0") == 1
+
+
+@pytest.mark.parametrize("stand_in, floor", [("threshold_0v305", 0.31), ("threshold_1v195", 1.20)])
+def test_floor_at_either_end_of_the_range(tmp_path, capsys, stand_in, floor):
+    assert figure(*bench(capsys, environment(tmp_path, stand_in))) == floor
+
+
+def test_vddl_off_the_grid_steps_onto_it(tmp_path, capsys):
+    assert figure(*bench(capsys, environment(tmp_path, "threshold_0v805", vddl="1.085"))) == 0.81
+    assert [mv for mv, _ in simulated(tmp_path)[:3]] == [1085, 1080, 1070]
+
+
 def test_deck_is_one_run_of_header_and_netlist(tmp_path, capsys):
     figure(*bench(capsys, environment(tmp_path, "threshold_0v805")))
     with open(os.path.join(tmp_path, "lsh_floor.sp")) as handle:
@@ -91,6 +117,8 @@ def test_deck_is_one_run_of_header_and_netlist(tmp_path, capsys):
     assert deck.count('.include "%s"' % case("threshold_0v805")) == 1
     assert "set num_threads=1" in deck
     assert deck.count(".control") == 1
+    assert deck.count("tran 5p") == 2
+    assert re.search(r"^repeat 90$", deck, re.MULTILINE)
     assert re.search(r"^Vvpwr\s+vpwr\s+0\s+DC\s+1\.8$", deck, re.MULTILINE)
     assert re.search(r"^Xdut\s+a\s+vddl\s+0\s+0\s+vpwr\s+vpwr\s+x\s+lsh_1$", deck, re.MULTILINE)
     assert re.search(r"^Cload\s+x\s+0\s+10f$", deck, re.MULTILINE)
@@ -98,19 +126,21 @@ def test_deck_is_one_run_of_header_and_netlist(tmp_path, capsys):
 
 # ---------------------------------------------------------------- no floor
 @pytest.mark.parametrize("stand_in", [
-    "threshold_1v50", "rise_only", "fall_only", "starts_high",
+    "threshold_1v205", "threshold_1v50", "rise_only", "fall_only", "starts_high",
     "high_89pct", "low_11pct", "rises_in_5p3ns", "falls_in_5p3ns",
 ])
 def test_fails_at_every_vddl(tmp_path, capsys, stand_in):
     err = refused(*bench(capsys, environment(tmp_path, stand_in)))
     assert "top of the range" in err
-    assert verdicts(tmp_path) == ["0", "0"]
+    assert verdicts(tmp_path) == ["0"]
 
 
-def test_switching_down_to_the_bottom_gives_no_floor(tmp_path, capsys):
-    code, out, err = bench(capsys, environment(tmp_path, "threshold_0v25"))
+@pytest.mark.parametrize("stand_in", ["threshold_0v295", "threshold_0v25"])
+def test_switching_down_to_the_bottom_gives_no_floor(tmp_path, capsys, stand_in):
+    code, out, err = bench(capsys, environment(tmp_path, stand_in))
     assert "0.30 V" in refused(code, out, err)
     assert out == ""
+    assert verdicts(tmp_path) == ["1"] * 91
 
 
 # ---------------------------------------------------------------- broken runs
@@ -144,56 +174,74 @@ def test_garbled_variable_fails(tmp_path, capsys, name, value):
     refused(*bench(capsys, environ))
 
 
+def test_stray_option_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        lsh_floor.main(["--confirm"], {})
+    capsys.readouterr()
+
+
 # ---------------------------------------------------------------- parser
 BENCH = {"vdd": 1.8, "top_mv": 1200}
-SEARCH = [(1200, 1), (300, 0), (750, 0), (970, 1), (860, 1), (800, 0), (830, 1), (810, 1)]
+SWEEP = [(mv, 1) for mv in range(1200, 800, -10)] + [(800, 0)]
 
 
 def printed(mv, passed):
     return "lsh_floor point %d %g %g 0 %g 0 1.7E-08 %d" % (mv, mv / 1000, mv / 1000, 1.8 * passed, passed)
 
 
-GOOD = ["Circuit: * lsh_floor   VDDL floor of lsh_1"] + [printed(*step) for step in SEARCH] + ["lsh_floor done 1 0 800 810"]
+def output(sweep, done):
+    return "\n".join(["Circuit: * lsh_floor   VDDL floor of lsh_1"] + [printed(*step) for step in sweep] + [done])
 
 
-def test_parser_reads_a_clean_search():
-    assert lsh_floor.replay(BENCH, *lsh_floor.parse("\n".join(GOOD), "")) == 810
+GOOD = output(SWEEP, "lsh_floor done 41 810 800 0")
+
+
+def test_parser_reads_a_clean_sweep():
+    assert lsh_floor.replay(BENCH, *lsh_floor.parse(GOOD, "")) == 810
+
+
+def test_parser_rounds_a_floor_off_the_grid_up():
+    sweep = [(1085, 1), (1080, 0)]
+    bench = dict(BENCH, top_mv=1085)
+    assert lsh_floor.replay(bench, *lsh_floor.parse(output(sweep, "lsh_floor done 2 1085 1080 0"), "")) == 1090
 
 
 @pytest.mark.parametrize("stdout, stderr", [
+    # no figure
+    (output([(1200, 0)], "lsh_floor done 1 0 1200 0"), ""),
+    (output([(mv, 1) for mv in range(1200, 290, -10)], "lsh_floor done 91 300 300 1"), ""),
+
+    # sequence
     ("", ""),
-    ("\n".join(GOOD[:-1]), ""),
-    ("\n".join(GOOD).replace("830 0.83 0.83 0 1.8", "830 0.83 0.83 0 "), ""),
-    ("\n".join(GOOD).replace("830 0.83 0.83 0 1.8", "830 0.83 0.83 0 nan"), ""),
-    ("\n".join(GOOD), "Error: measure  x_rise  find(AT) : out of interval"),
-    ("\n".join(GOOD + ["doAnalyses: TRAN:  Timestep too small"]), ""),
-    ("\n".join(GOOD[:4] + GOOD[5:]), ""),
-    ("\n".join(GOOD[:-1] + [printed(820, 1), GOOD[-1]]), ""),
-    ("\n".join(GOOD).replace("830 0.83 0.83 0 1.8 0 1.7E-08 1", "830 0.83 0.83 0 1.61 0 1.7E-08 1"), ""),
-    ("\n".join(GOOD).replace("750 0.75 0.75", "750 1.2 0.75"), ""),
-    ("\n".join(GOOD).replace("970 0.97 0.97 0 1.8 0 1.7E-08", "970 0.97 0.97 0 1.8 0 9E-09"), ""),
-    ("\n".join(GOOD[:-1] + ["lsh_floor done 1 0 800 820"]), ""),
+    (GOOD.rsplit("\n", 1)[0], ""),
+    (output(SWEEP[:20] + SWEEP[21:], "lsh_floor done 40 810 800 0"), ""),
+    (output(SWEEP[:-1], "lsh_floor done 40 810 810 1"), ""),
+    (output(SWEEP + [(790, 0)], "lsh_floor done 42 810 790 0"), ""),
+    (output(SWEEP + [(790, 1)], "lsh_floor done 41 810 800 0"), ""),
+    (GOOD + "\n" + printed(790, 0), ""),
+    (output(SWEEP[:20] + [SWEEP[21], SWEEP[20]] + SWEEP[22:], "lsh_floor done 41 810 800 0"), ""),
+    (output(SWEEP[:20] + [SWEEP[20]] + SWEEP[20:], "lsh_floor done 42 810 800 0"), ""),
+
+    # closing line
+    (output(SWEEP, "lsh_floor done 41 800 800 0"), ""),
+    (output(SWEEP, "lsh_floor done 40 810 800 0"), ""),
+    (output(SWEEP, "lsh_floor done 41 810 800 1"), ""),
+    (output(SWEEP, "lsh_floor done 41 810 800"), ""),
+    (GOOD + "\nlsh_floor done 41 810 800 0", ""),
+
+    # numbers
+    (GOOD.replace("830 0.83 0.83 0 1.8", "830 0.83 0.83 0 "), ""),
+    (GOOD.replace("830 0.83 0.83 0 1.8", "830 0.83 0.83 0 nan"), ""),
+    (GOOD.replace("830 0.83 0.83 0 1.8", "830 0.83 0.83 0 1.8.0"), ""),
+    (GOOD.replace("830 0.83 0.83 0 1.8 0 1.7E-08 1", "830 0.83 0.83 0 1.61 0 1.7E-08 1"), ""),
+    (GOOD.replace("830 0.83 0.83 0 1.8 0 1.7E-08 1", "830 0.83 0.83 0 1.8 0 1.7E-08 0.5"), ""),
+    (GOOD.replace("900 0.9 0.9", "900 1.2 0.9"), ""),
+    (GOOD.replace("970 0.97 0.97 0 1.8 0 1.7E-08", "970 0.97 0.97 0 1.8 0 9E-09"), ""),
+
+    # ngspice
+    (GOOD, "Error: measure  x_rise  find(AT) : out of interval"),
+    (GOOD + "\ndoAnalyses: TRAN:  Timestep too small", ""),
 ])
 def test_garbled_output_fails(stdout, stderr):
     with pytest.raises(lsh_floor.BenchError):
         lsh_floor.replay(BENCH, *lsh_floor.parse(stdout, stderr))
-
-
-# ---------------------------------------------------------------- confirmation
-def test_confirm_passes_on_the_floor_found(tmp_path, capsys):
-    code, out, err = bench(capsys, environment(tmp_path, "threshold_0v805"), "--confirm")
-    assert figure(code, out, err) == 0.81
-    assert "confirm at 0.83 V: switches both ways" in out
-    assert "confirm at 0.79 V: does not switch both ways" in out
-    assert out.count(": pass") == 2
-
-
-@pytest.mark.parametrize("given, failing", [("0.85", "0.83 V"), ("0.78", "0.80 V")])
-def test_confirm_catches_a_wrong_floor(tmp_path, capsys, given, failing):
-    code, out, err = bench(capsys, environment(tmp_path, "threshold_0v805"), "--confirm", given)
-    assert failing in refused(code, out, err)
-    assert out.count(": FAIL") == 1
-
-
-def test_confirm_refuses_a_garbled_floor(tmp_path, capsys):
-    refused(*bench(capsys, environment(tmp_path, "threshold_0v805"), "--confirm", "0.8V"))

@@ -186,19 +186,160 @@ def drop(name, pick):
     return edit
 
 
+def move(name, box, dx):
+    def edit(layout, top):
+        for shape in shapes(layout, top, name).each():
+            if shape.is_box() and shape.box == box:
+                shape.box = box.moved(dx, 0)
+                return
+        raise AssertionError("no %s box at %s to move" % (name, box))
+    return edit
+
+
+def nodes(path):
+    """(node box, licon boxes inside it, gates beside it, its strip's box) of every diffusion node."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    region = lambda name: db.Region(shapes(layout, top, name)).merged()
+    diff, poly, licons = region("diff.drawing"), region("poly.drawing"), region("licon1.drawing")
+    found = []
+    for strip in diff.each():
+        for node in (db.Region(strip) - poly).merged().each():
+            inside = [licon.bbox() for licon in licons.inside(db.Region(node)).each()]
+            beside = (diff & poly).merged().interacting(db.Region(node).sized(1)).count()
+            found.append((node.bbox(), sorted(inside, key=lambda box: box.bottom), beside, strip.bbox()))
+    return found
+
+
+def output_pfet(path):
+    """Licon boxes of the output pfet's drain and source columns, and its diffusion.
+
+    The drain is the pfet column under the li1 that carries the X label."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    label = [shape.text_pos for shape in shapes(layout, top, "li1.label").each()
+             if shape.is_text() and shape.text_string == "X"]
+    li = db.Region(shapes(layout, top, "li1.drawing")).merged()
+    net = [polygon for polygon in li.each() if polygon.inside(label[0])][0]
+    middle = nm(template.ROW_HEIGHT) // 2
+    found = nodes(path)
+    drains = [(node, inside, strip) for node, inside, beside, strip in found
+              if node.bottom > middle and inside and all(net.inside(box.center()) for box in inside)]
+    assert len(drains) == 1, drains
+    node, drain, strip = drains[0]
+    others = [(other, inside) for other, inside, beside, holder in found if holder == strip and other != node]
+    assert len(others) == 1 and node.height() == others[0][0].height(), others
+    return {"drain": (node, drain), "source": others[0]}
+
+
+def strip_column(boxes, li):
+    """Edit that deletes a column's licons, and the li1 box over them unless li is kept."""
+    def edit(layout, top):
+        licons = shapes(layout, top, "licon1.drawing")
+        for shape in [shape for shape in licons.each() if shape.is_box() and shape.box in boxes]:
+            licons.erase(shape)
+        if li:
+            return
+        strips = shapes(layout, top, "li1.drawing")
+        over = [shape for shape in strips.each()
+                if shape.is_box() and all(shape.box.contains(box.p1) and shape.box.contains(box.p2) for box in boxes)]
+        assert len(over) == 1, over
+        strips.erase(over[0])
+    return edit
+
+
+def column_finding(boxes, node, held):
+    want = readback.licons_across(node.height() / 1000)
+    return "contact column at x %s, y %s..%s holds %s, %d fit" % (
+        readback.um(boxes[0].center().x), readback.um(node.bottom), readback.um(node.top), held, want)
+
+
+@pytest.mark.parametrize("li", (True, False), ids=("li1_kept", "li1_deleted"))
+@pytest.mark.parametrize("column", ("drain", "source"))
+@pytest.mark.parametrize("name", ("th22s_1", "lsh_1"))
+def test_output_column_dropped(built, tmp_path, name, column, li):
+    node, boxes = output_pfet(built[name])[column]
+    assert len(boxes) == 2
+    fails(edited(built[name], tmp_path / "x.gds", strip_column(boxes, li)), column_finding(boxes, node, "no licon"))
+
+
+@pytest.mark.parametrize("name", ("th22s_1", "lsh_1"))
+def test_output_column_short_of_one(built, tmp_path, name):
+    node, boxes = output_pfet(built[name])["drain"]
+    path = edited(built[name], tmp_path / "x.gds", drop("licon1.drawing", lambda box: box == boxes[0]))
+    fails(path, column_finding(boxes, node, "1 licon"))
+
+
+def test_output_column_one_over(built, tmp_path):
+    node, boxes = output_pfet(built["th22s_1"])["drain"]
+    extra = db.Box(boxes[0].left, node.bottom + STEP, boxes[0].right, node.bottom + STEP + boxes[0].height())
+    assert extra.top < boxes[0].bottom
+    path = edited(built["th22s_1"], tmp_path / "x.gds", add("licon1.drawing", extra))
+    fails(path, column_finding(boxes, node, "3 licons"))
+
+
+def test_inner_column_short_of_one(built, tmp_path):
+    inner = [(node, inside) for node, inside, beside, strip in nodes(built["th22s_1"]) if beside == 2 and inside]
+    node, boxes = min(inner, key=lambda item: (item[0].bottom, item[0].left))
+    path = edited(built["th22s_1"], tmp_path / "x.gds", drop("licon1.drawing", lambda box: box == boxes[0]))
+    fails(path, column_finding(boxes, node, "1 licon"))
+
+
+# Listed miss: an inner node of two gates that lost its whole column, li1
+# strip included, looks like an uncontacted series node, so the readback
+# passes it and only LVS finds the open.
+@pytest.mark.xfail(strict=True, reason="an inner contact column dropped whole reads as an uncontacted series node")
+def test_inner_column_dropped_whole(built, tmp_path):
+    inner = [(node, inside) for node, inside, beside, strip in nodes(built["th22s_1"]) if beside == 2 and inside]
+    node, boxes = min(inner, key=lambda item: (item[0].bottom, item[0].left))
+    path = edited(built["th22s_1"], tmp_path / "x.gds", strip_column(boxes, li=False))
+    fails(path, column_finding(boxes, node, "no licon"))
+
+
+@pytest.mark.parametrize("name, bare", (("iso0_1", 1), ("slpgen_1", 1), ("th22s_1", 2), ("lsh_1", 0)))
+def test_bare_inner_nodes_pass(built, name, bare):
+    assert sum(1 for node, inside, beside, strip in nodes(built[name]) if not inside and beside == 2) == bare
+    assert readback.check(built[name]) == []
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_licon_dropped_from_column(built, tmp_path, name):
     def edit(layout, top):
         diff = db.Region(shapes(layout, top, "diff.drawing"))
         drop("licon1.drawing", lambda box: (db.Region(box) - diff).is_empty())(layout, top)
-    fails(edited(built[name], tmp_path / "x.gds", edit), "holds 1 licons, 2 fit")
+    fails(edited(built[name], tmp_path / "x.gds", edit), "holds 1 licon, 2 fit")
 
 
+def test_licons_in_two_columns(built, tmp_path):
+    node, boxes = output_pfet(built["th22s_1"])["drain"]
+    path = edited(built["th22s_1"], tmp_path / "x.gds", move("licon1.drawing", boxes[0], STEP))
+    fails(path, "diffusion node at %s holds licons in 2 columns" % readback.span(node))
+
+
+def test_licon_across_gate(built, tmp_path):
+    node, boxes = output_pfet(built["th22s_1"])["drain"]
+    shift = node.right - boxes[0].right + STEP
+    path = edited(built["th22s_1"], tmp_path / "x.gds", move("licon1.drawing", boxes[0], shift))
+    fails(path, "licon at %s is not inside one diffusion node" % readback.span(boxes[0].moved(shift, 0)))
+    fails(path, column_finding(boxes[1:], node, "1 licon"))
+
+
+def test_no_diffusion(built, tmp_path):
+    path = edited(built["iso0_1"], tmp_path / "x.gds", lambda layout, top: shapes(layout, top, "diff.drawing").clear())
+    fails(path, "no diff.drawing")
+
+
+@pytest.mark.parametrize("site", (0, -1), ids=("first", "last"))
 @pytest.mark.parametrize("net", readback.SUPPLIES)
-def test_rail_mcon_dropped(built, tmp_path, net):
+def test_rail_mcon_dropped(built, tmp_path, net, site):
     middle = nm(sum(template.VGND_RAIL if net == "VGND" else template.VPWR_RAIL)) // 2
-    path = edited(built["iso0_1"], tmp_path / "x.gds", drop("mcon.drawing", lambda box: box.bottom < middle < box.top))
-    fails(path, net + " rail has no mcon at")
+    sites = readback.width_sites(built["th22s_1"])
+    x = nm(template.track(template.LI1_X, range(sites)[site]))
+    path = edited(built["th22s_1"], tmp_path / "x.gds",
+                  drop("mcon.drawing", lambda box: box.bottom < middle < box.top and box.center().x == x))
+    fails(path, "%s rail has no mcon at (%s, %s)" % (net, readback.um(x), readback.um(middle)))
 
 
 def test_rail_mcon_off_track(built, tmp_path):
@@ -280,5 +421,10 @@ def test_cli_fail(built, tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[1].startswith("fail iso0_1: ")
 
 
-def test_cli_unreadable(built, tmp_path):
-    assert readback.main([built["iso0_1"], str(tmp_path / "absent.gds")]) == 2
+@pytest.mark.parametrize("damage", ("absent", "garbled"))
+def test_cli_unreadable(built, tmp_path, capsys, damage):
+    path = tmp_path / "x.gds"
+    if damage == "garbled":
+        path.write_bytes(random.Random(2).randbytes(4096))
+    assert readback.main([built["iso0_1"], str(path)]) == 2
+    assert capsys.readouterr().out.splitlines()[1].startswith("fail %s: " % path)

@@ -12,11 +12,15 @@
 # the upper row to the poly of the NQ pull-up, which a poly bar joins to
 # the output column. Q steps across the lower row to its pull-up node and
 # reaches the other pull-up's gate on met1, above the pfets.
+#
+# Pull-ups wider than one finger fold into two fingers each, in the order
+# VPWR, NQ, VPWR, Q, VPWR. NQ then runs along the upper row to its node,
+# and the two Q-gated fingers share one poly bar above the pfets.
 
-from paddock import rules, template
+from paddock import rules, schematic, template
 from paddock.cell import RowCell, sites_for
 from paddock.gates import A_LICON_Y, AN_LICON_Y, N_TOP, NPC_Y, P_BOTTOM
-from paddock.stack import GRID, StackGeometry
+from paddock.stack import GRID, StackGeometry, fold
 
 HALF = rules.LI_WIDTH / 2
 OVER = rules.LI_AROUND_LICON
@@ -31,6 +35,11 @@ UPPER = (A_LICON_Y, A_LICON_Y + rules.LICON)
 PIN_BOTTOM = template.track(template.MET1_Y, 1) - rules.MCON / 2
 PIN_TOP = LOWER[1] + OVER
 TOP_ROW = template.track(template.MET1_Y, 7)
+
+# The met1 pad of Q's contact above the pull-ups keeps m1.2 from the VPWR
+# rail, which sets the widest pull-up finger.
+PULL_UP_WIDEST = round(template.VPWR_RAIL[0] - rules.MET1_SPACE - PAD - rules.LICON / 2
+                       - rules.POLY_LICON_TO_PDIFF - P_BOTTOM, 3)
 
 
 def snap(value):
@@ -52,6 +61,19 @@ class Lsh(RowCell):
     def draw(self):
         length = lambda name: self.devices[name].l
 
+        # ---------------------------------------------------------- pull-up fingers
+        folds = []
+        for name in self.PULL_UPS:
+            device = self.devices[name]
+            try:
+                folds.append(fold(device.w, PULL_UP_WIDEST, schematic.model(device).least_w))
+            except ValueError as error:
+                raise ValueError("%s: %s %s" % (self.NAME, name, error))
+        fingers = folds[0][0]
+        if folds[1][0] != fingers or fingers > 2:
+            raise ValueError("%s: the pull-ups fold into %d and %d fingers, and the layout draws both in one or both in two"
+                             % (self.NAME, folds[0][0], folds[1][0]))
+
         # ---------------------------------------------------------- column plan
         # The input gate is centred on the A pin's track. The pull-ups keep
         # lvtn.9 from the lvt pfets on either side, and the output column
@@ -70,14 +92,21 @@ class Lsh(RowCell):
         n_plan = StackGeometry(lengths, [1] * 7, self.devices["XMN0"].w, gaps)
         nq_node = x0 + n_plan.nodes[2]
 
-        # the NQ pull-up's drain sits over the NQ node of the nfets
-        pull_up_left = max(pull_up_left, snap(nq_node - rules.LICON_IN_DIFF - rules.LICON / 2))
+        if fingers == 1:
+            # the NQ pull-up's drain sits over the NQ node of the nfets
+            pull_up_left = max(pull_up_left, snap(nq_node - rules.LICON_IN_DIFF - rules.LICON / 2))
+            pull_lengths = [length(name) for name in self.PULL_UPS]
+            before = END + length("XMP1")
+        else:
+            pull_lengths = [length("XMP1")] * 2 + [length("XMP2")] * 2
+            before = END + 2 * length("XMP1") + CONTACTED
         # The NQ pull-up's poly comes down to the upper row, so it keeps
         # poly.2 from the AN contact's pad in the lower row.
         an_pad_right = x0 + n_plan.gates[2][1] + rules.POLY_SPACE + 2 * rules.POLY_AROUND_LICON + rules.LICON
-        first = pull_up_left + END + length("XMP1")
+        first = pull_up_left + before
         middle = max(CONTACTED, round(an_pad_right + rules.POLY_SPACE - first, 4))
-        pull_ups = StackGeometry([length(name) for name in self.PULL_UPS], [1, 1, 1], self.devices["XMP1"].w, [middle])
+        inner = [middle] if fingers == 1 else [None, middle, None]
+        pull_ups = StackGeometry(pull_lengths, [1] * (len(pull_lengths) + 1), folds[0][1], inner)
         output_x = snap(max(pull_up_left + pull_ups.width + rules.DIFF_SPACE,
                             pull_up_left + pull_ups.gates[-1][1] + rules.LVT_TO_HVT_GATE - END,
                             x0 + n_plan.gates[4][1] + CONTACTED - END))
@@ -90,10 +119,12 @@ class Lsh(RowCell):
                        li_ends=[1, 1, 0, 0, 0, 0, 1])
         p_in = self.stack("pfet", list(self.INPUT_P), [1, 1], x0, P_BOTTOM, li_ends=[1, 1])
         p_up = self.stack("pfet", list(self.PULL_UPS), [1, 1, 1], pull_up_left, P_BOTTOM, gaps=[middle],
-                          li_ends=[1, 1, 1])
-        if abs(p_up.nodes[0] - n.nodes[2]) > 1e-6:
+                          li_ends=[1, 1, 1], widest=PULL_UP_WIDEST)
+        nq, nq_up = n.nodes[n.node("NQ")], p_up.nodes[p_up.node("NQ")]
+        q, q_up = n.nodes[n.node("Q")], p_up.nodes[p_up.node("Q")]
+        if fingers == 1 and abs(nq_up - nq) > 1e-6:
             raise ValueError("%s: the NQ pull-up's drain is off the NQ node" % self.NAME)
-        p_out = self.stack("pfet", list(self.OUTPUT_P), [1, 1], output_x, P_BOTTOM, li_ends=[1, 1])
+        p_out = self.stack("pfet", list(self.OUTPUT_P), [1, 1], output_x, P_BOTTOM, li_ends=[1, 1], first="VPWR")
         if abs(p_out.gates[0][0] - n.gates[5][0]) > 1e-6:
             raise ValueError("%s: the output column is off its plan" % self.NAME)
         width = sites_for(max(n.right, p_out.right) + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
@@ -106,12 +137,13 @@ class Lsh(RowCell):
             self.box("poly.drawing", bottom[0], n.top, bottom[1], P_BOTTOM)
 
         # ---------------------------------------------------------- supplies
-        for node in (1, 3, 5):
+        for node in n.nodes_of("VGND"):
             x1, y1, x2, y2 = n.strip(node)
             self.box("li1.drawing", x1, 0, x2, y1)
-        for stack, node in ((p_up, 1), (p_out, 0)):
-            x1, y1, x2, y2 = stack.strip(node)
-            self.box("li1.drawing", x1, y2, x2, template.ROW_HEIGHT)
+        for stack in (p_up, p_out):
+            for node in stack.nodes_of("VPWR"):
+                x1, y1, x2, y2 = stack.strip(node)
+                self.box("li1.drawing", x1, y2, x2, template.ROW_HEIGHT)
 
         # ---------------------------------------------------------- A: poly bar in the lower zone, pin down
         self.box("poly.drawing", n.gates[0][0], BAR[0], n.gates[2][1], BAR[1])
@@ -139,34 +171,47 @@ class Lsh(RowCell):
         self.mcon((licon[0] + licon[1]) / 2, LOWER)
         self.box("met1.drawing", an - PAD, LOWER[0] - rules.MET1_AROUND_MCON,
                  (licon[0] + licon[1]) / 2 + PAD, LOWER[1] + rules.MET1_AROUND_MCON)
-        q = n.nodes[4]
         if q - HALF - (licon[1] + OVER) < rules.LI_SPACE - 1e-9:
             raise ValueError("%s: the AN contact crowds the Q riser" % self.NAME)
 
         # ---------------------------------------------------------- NQ: riser, upper row to the pull-up poly, bar to the output
-        nq = n.nodes[2]
-        self.box("li1.drawing", nq - HALF, n.strip(2)[3], nq + HALF, p_up.strip(0)[1])
-        gate = p_up.gates[1]
-        self.box("poly.drawing", gate[0], UPPER[0] - rules.POLY_AROUND_LICON_END, gate[1], P_BOTTOM)
+        node = p_up.node("NQ")
+        if fingers == 1:
+            self.box("li1.drawing", nq - HALF, n.strip(2)[3], nq + HALF, p_up.strip(node)[1])
+        else:
+            self.box("li1.drawing", nq - HALF, n.strip(2)[3], nq + HALF, UPPER[1])
+            self.box("li1.drawing", nq_up - HALF, UPPER[0], nq_up + HALF, p_up.strip(node)[1])
+        nq_gates = p_up.gates_of("XMP2")
+        for left, right in nq_gates:
+            self.box("poly.drawing", left, UPPER[0] - rules.POLY_AROUND_LICON_END, right, P_BOTTOM)
+        gate = nq_gates[0]
         self.box("poly.drawing", gate[1], UPPER[0] - rules.POLY_AROUND_LICON_END, output_gate,
                  UPPER[1] + rules.POLY_AROUND_LICON_END)
         licon = (gate[0] + rules.POLY_AROUND_LICON, gate[0] + rules.POLY_AROUND_LICON + rules.LICON)
         self.box("licon1.drawing", licon[0], UPPER[0], licon[1], UPPER[1])
-        self.box("li1.drawing", nq - HALF, UPPER[0], licon[1] + OVER, UPPER[1])
+        self.box("li1.drawing", min(nq, nq_up) - HALF, UPPER[0], licon[1] + OVER, UPPER[1])
 
         # ---------------------------------------------------------- Q: step across the lower row, met1 to the other gate
-        q_up = p_up.nodes[2]
         if q_up < q - 1e-6 or q_up - HALF - (licon[1] + OVER) < rules.LI_SPACE - 1e-9:
             raise ValueError("%s: the NQ pull-up is too short to keep NQ's row clear of the Q riser" % self.NAME)
         self.box("li1.drawing", q - HALF, n.strip(4)[3], q + HALF, LOWER[1])
         self.box("li1.drawing", q - HALF, LOWER[0], q_up + HALF, LOWER[1])
         self.box("li1.drawing", q_up - HALF, LOWER[0], q_up + HALF, TOP_ROW + rules.MCON / 2)
-        gate = p_up.gates[0]
+        q_gates = p_up.gates_of("XMP1")
         top = p_up.top + rules.POLY_LICON_TO_PDIFF
-        licon = (p_up.nodes[1] - HALF - rules.LI_SPACE - OVER - rules.LICON, p_up.nodes[1] - HALF - rules.LI_SPACE - OVER)
-        self.box("poly.drawing", gate[0], p_up.top, gate[1], top)
-        self.box("poly.drawing", min(gate[0], licon[0] - rules.POLY_AROUND_LICON), top - rules.POLY_AROUND_LICON_END,
-                 max(gate[1], licon[1] + rules.POLY_AROUND_LICON), top + rules.LICON + rules.POLY_AROUND_LICON_END)
+        if fingers == 1:
+            vpwr = p_up.nodes[p_up.node("VPWR")]
+            licon = (vpwr - HALF - rules.LI_SPACE - OVER - rules.LICON, vpwr - HALF - rules.LI_SPACE - OVER)
+        else:
+            licon = (nq_up - rules.LICON / 2, nq_up + rules.LICON / 2)
+            for index in (node - 1, node + 1):
+                riser = p_up.strip(index)
+                if max(riser[0] - licon[1], licon[0] - riser[2]) - OVER < rules.LI_SPACE - 1e-9:
+                    raise ValueError("%s: the Q contact over NQ crowds a VPWR riser, so XMP1 is too short" % self.NAME)
+        for left, right in q_gates:
+            self.box("poly.drawing", left, p_up.top, right, top)
+        self.box("poly.drawing", min(q_gates[0][0], licon[0] - rules.POLY_AROUND_LICON), top - rules.POLY_AROUND_LICON_END,
+                 max(q_gates[-1][1], licon[1] + rules.POLY_AROUND_LICON), top + rules.LICON + rules.POLY_AROUND_LICON_END)
         self.box("licon1.drawing", licon[0], top, licon[1], top + rules.LICON)
         self.box("li1.drawing", licon[0] - OVER, top, licon[1] + OVER, top + rules.LICON)
         self.box("npc.drawing", licon[0] - rules.NPC_AROUND_LICON, top - rules.NPC_AROUND_LICON,
@@ -178,7 +223,7 @@ class Lsh(RowCell):
         self.box("met1.drawing", (licon[0] + licon[1]) / 2 - PAD, middle - PAD, q_up + PAD, middle + PAD)
 
         # ---------------------------------------------------------- VDDL: input pfet source up to the met2 strap
-        vddl = p_in.nodes[1]
+        vddl = p_in.nodes[p_in.node("VDDL")]
         strap = template.track(template.MET2_X, self.VDDL_TRACK)
         y = template.track(template.MET1_Y, 6)
         self.mcon(vddl, (y - rules.MCON / 2, y + rules.MCON / 2))
@@ -191,9 +236,13 @@ class Lsh(RowCell):
         self.text("met2.label", "VDDL", strap, template.ROW_HEIGHT / 2)
 
         # ---------------------------------------------------------- X, right end
-        x = n.nodes[6]
+        x = n.nodes[n.node("X")]
         track = template.track(template.LI1_X, int((x - template.LI1_X[0]) / template.SITE_WIDTH + 0.5))
         self.box("li1.drawing", x - HALF, n.strip(6)[3], x + HALF, p_out.strip(1)[1])
+        if abs(x - track) > rules.LI_WIDTH - 1e-6:
+            # the riser misses the pin's track, so li1 fills the space between them
+            self.box("li1.drawing", min(x, track) - HALF, min(n.strip(6)[1], PIN_BOTTOM),
+                     max(x, track) + HALF, max(p_out.strip(1)[3], TOP_ROW + rules.MCON / 2))
         self.box("li1.drawing", track - HALF, PIN_BOTTOM, track + HALF, TOP_ROW + rules.MCON / 2)
         self.pin("X", track - HALF, PIN_BOTTOM, track + HALF, TOP_ROW + rules.MCON / 2)
 

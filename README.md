@@ -87,16 +87,30 @@ model's least size in libs.tech/combined, a threshold layer closer than
 one-line message and no GDS. Every contacted diffusion column holds as
 many licons as fit with licon.5c's enclosure at both ends, and each rail
 holds one mcon per site on the li1 tracks, as the platform's cells do. The
-readback counts both.
+readback counts both, and a diffusion node at the end of a strip, or one
+that holds any licon, must hold a full column.
+
+Each stack is checked against the schematic as it is placed. Neighbouring
+devices must share the net of the diffusion between them, an uncontacted
+node may join only the two gates beside it, and the li1 strips of every net
+but the rail's keep li.3 from the rail. A device wider than the cell's plan
+takes in one finger is folded into the least number of equal fingers, and
+a width whose fingers would fall off the 5 nm grid or under the model's
+least width is refused. lsh_1 takes pull-up fingers up to 0.465 um, where
+the met1 pad of Q's contact above them keeps m1.2 from the VPWR rail, and
+draws both pull-ups in one finger or both in two. A device that the layout
+draws and the schematic lacks stops the build with the cell and the device
+named.
 
 `make views` also runs `python -m paddock.pin_access`, which counts the
 on-grid met1 access points of every signal pin and fails a cell whose worst
 pin has fewer than two.
 
 `benches/lsh_floor.py` is the bench lsh_floor that the sign-off runs on the
-extracted lsh_1 at each corner. It finds the lowest VDDL at which lsh_1
-still switches both ways, which the locked rows lsh_floor_tt and
-lsh_floor_ss bound. VPWR must be up before VDDL rises and stay up until
+extracted lsh_1 at each corner. It steps VDDL down from the corner's value
+in 10 mV steps and stops at the first step at which lsh_1 no longer
+switches both ways. The last step that passed is the floor, which the
+locked rows lsh_floor_tt and lsh_floor_ss bound. VPWR must be up before VDDL rises and stay up until
 VDDL has fallen (doc/datasheet.rst, Section 3.3.1).
 
 The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
@@ -107,10 +121,10 @@ The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
 on the netlist that `signoff extract` writes (build/extracted/), in one
 ngspice process with one thread and its own run folder under build/char/.
 It uses libs.tech/combined, a straight input ramp, 50 % delay thresholds
-and 20 to 80 % slews. Each arc is probed at slew 0.12 ns and load 6 fF in
+and 20 to 80 % slews. Each arc is probed at slew 0.1 ns and load 10 fF in
 every side state that lets its pin move the output, and the slowest state
 of each output edge is swept over 5 x 5 points (slews 0.01 to 1 ns, loads
-0.5 to 50 fF). The same run gives pin capacitance from the charge over the
+0.5 to 60 fF). The same run gives pin capacitance from the charge over the
 swing, the energy of each edge less leakage and the load's CV2, the energy
 of input pulses that leave the outputs still, and the leakage of every
 input state at gmin 1e-15 S, counting every source. lsh_1 is run with VDDL
