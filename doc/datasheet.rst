@@ -476,8 +476,8 @@ failing one is not taken as the floor. signoff runs the bench as
 lsh_floor. The floors below were printed by the spec check of ``signoff
 run signoff/paddock.toml`` on the extracted layout at commit 7a88bf7,
 when the bench still bisected, and the sweep printed the same three
-floors in ``signoff sim signoff/paddock.toml lsh_floor`` on the tree that
-replaced the bisection. The schematic column was printed by ``signoff sim
+floors in the spec check of the same command in the CI run of commit
+2c2f50c. The schematic column was printed by ``signoff sim
 signoff/paddock.toml lsh_floor --schematic`` at commit 7a88bf7.
 
 .. list-table::

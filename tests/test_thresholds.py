@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from paddock import char, liberty, schematic
+from paddock import char, libread, liberty, schematic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIB_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
@@ -40,18 +40,12 @@ def lib_path(corner):
 
 def header_thresholds(text):
     """The eight threshold attributes of a library's header, as numbers."""
-    header = re.split(r'^\s*cell \(', text, maxsplit=1, flags=re.M)[0]
-    found = {}
-    for name in WANT:
-        values = re.findall(r"^\s*%s\s*:\s*([^;\n]*);\s*$" % name, header, re.M)
-        if len(values) != 1:
-            raise Unread("%s is set %d times in the header" % (name, len(values)))
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise Unread("%s is %r, not a number" % (name, values[0]))
-    stray = [line.strip() for line in header.splitlines() if "threshold_pct" in line
-             and line.split(":")[0].strip() not in WANT]
+    try:
+        header = libread.Library(text, "header").header
+        found = {name: header.number(name) for name in WANT}
+    except libread.LibertyError as error:
+        raise Unread(str(error))
+    stray = ["%s : %s" % (name, value) for name, value in header.attributes if "threshold_pct" in name and name not in WANT]
     if stray:
         raise Unread("unread threshold lines: %s" % "; ".join(stray))
     return found
@@ -140,7 +134,7 @@ def test_every_committed_liberty_is_checked():
 
 def test_written_header_thresholds():
     for corner in corners():
-        assert header_thresholds("\n".join(liberty.header(corner, ["VDDL"]))) == WANT
+        assert header_thresholds("\n".join(liberty.header(corner, ["VDDL"]) + ["}"])) == WANT
 
 
 # ---------------------------------------------------------------- characteriser
@@ -182,11 +176,11 @@ def test_missing_liberty_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", (
-    (lambda text: text.replace("  slew_upper_threshold_pct_fall : 80;\n", ""), "set 0 times"),
+    (lambda text: text.replace("  slew_upper_threshold_pct_fall : 80;\n", ""), "has 0 slew_upper_threshold_pct_fall"),
     (lambda text: text.replace("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 50;\n"
-                               "  input_threshold_pct_rise : 50;"), "set 2 times"),
+                               "  input_threshold_pct_rise : 50;"), "has 2 input_threshold_pct_rise"),
     (lambda text: text.replace("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 5O;"), "not a number"),
-    (lambda text: text.replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 50"), "set 0 times"),
+    (lambda text: text.replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 50"), "where ; was expected"),
     (lambda text: text.replace("nom_voltage", "  slew_threshold_pct_rise : 40;\n  nom_voltage"), "unread threshold"),
 ))
 def test_garbled_header_fails(change, words):
