@@ -38,16 +38,30 @@ def cell_class(name):
     return found[0]
 
 
+# KLayout crashed when a library was registered again under the same name
+# while layouts still held variants of the old one, so one library serves
+# the whole process and later builds only add their cells to it.
+LIBRARY_OBJECT = None
+DECLARED = set()
+BUILDS = 0
+
+
 def register(names):
-    """Registers the stack PCell and the named cells in one library."""
-    library = db.Library()
-    library.description = "paddock-sleep cells"
-    layout = library.layout()
-    layout.register_pcell("mos_stack", MosStack())
-    for name in names:
-        layout.register_pcell(name, cell_class(name)())
-    library.register(LIBRARY)
-    return library
+    """Registers the stack PCell and the named cells in the one library."""
+    global LIBRARY_OBJECT
+    classes = {name: cell_class(name) for name in names if name not in DECLARED}
+    if LIBRARY_OBJECT is None:
+        LIBRARY_OBJECT = db.Library()
+        LIBRARY_OBJECT.description = "paddock-sleep cells"
+        LIBRARY_OBJECT.layout().register_pcell("mos_stack", MosStack())
+        for name, declaration in classes.items():
+            LIBRARY_OBJECT.layout().register_pcell(name, declaration())
+        LIBRARY_OBJECT.register(LIBRARY)
+    else:
+        for name, declaration in classes.items():
+            LIBRARY_OBJECT.layout().register_pcell(name, declaration())
+    DECLARED.update(classes)
+    return LIBRARY_OBJECT
 
 
 def build(name, out, schematic=""):
@@ -55,7 +69,9 @@ def build(name, out, schematic=""):
     layout = db.Layout()
     layout.dbu = 0.001
     del RowCell.FAILURES[:]
-    variant = layout.create_cell(name, LIBRARY, {"schematic": schematic})
+    global BUILDS
+    BUILDS += 1
+    variant = layout.create_cell(name, LIBRARY, {"schematic": schematic, "build": BUILDS})
     if variant is None or RowCell.FAILURES:
         raise BuildError("PCell %s did not build: %s" % (name, "; ".join(RowCell.FAILURES) or "no cell"))
     top = layout.create_cell("flat")

@@ -92,6 +92,9 @@ class RowCell(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("schematic", self.TypeString, "schematic path", default="")
+        # The library keeps one variant for each set of values, so every
+        # build asks for its own and a schematic edited in place is read again.
+        self.param("build", self.TypeInt, "build number", default=0, hidden=True)
 
     # ------------------------------------------------------------ drawing
     def box(self, name, x1, y1, x2, y2):

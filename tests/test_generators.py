@@ -407,3 +407,20 @@ def test_nfet_strip_into_the_rail_refused(tmp_path):
 def test_nfet_strip_just_clear_of_the_rail_matches(tmp_path):
     source = variant(tmp_path, "iso0_1", ["XMN0", "XMN1", "XMN2"], model="sky130_fd_pr__nfet_01v8", w=0.965)
     built_and_matched(tmp_path, "iso0_1", source)
+
+
+# ---------------------------------------------------------------- one library per process
+def test_builds_share_one_library(tmp_path):
+    from paddock import build as builder
+    build("iso0_1", str(tmp_path / "iso0_1.gds"))
+    first = builder.LIBRARY_OBJECT
+    build("lsh_1", str(tmp_path / "lsh_1.gds"))
+    assert builder.LIBRARY_OBJECT is first
+    assert db.Library.library_by_name(builder.LIBRARY).id() == first.id()
+
+
+def test_schematic_edited_in_place_is_read_again(tmp_path):
+    source = variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=0.415)
+    refused(tmp_path, source, "under the 0.42 um least")
+    variant(tmp_path, "iso0_1", side("iso0_1", "nfet"), w=0.42)
+    build("iso0_1", str(tmp_path / "iso0_1.gds"), source)
