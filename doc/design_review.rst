@@ -393,8 +393,9 @@ column are those of the plan, paddock-sleep architecture.
        it, and the release-2 lines are set again from that run (Section 8).
      - 2-core CI times recorded in the README for the last release-1
        commit and for each release-2 step
-     - Not yet measured on 2 cores at the current commit. Section 7 of the
-       README holds 2-core times for commit b934f6a only.
+     - Release 1 measured on 2 cores at commit a01ec41: 1061 s in all,
+       with characterisation at 294 s, over its 4-minute line (listed in
+       signoff/pending). The release-2 lines are not set again yet.
 
 3. Cases of the second review
 =============================
