@@ -50,9 +50,9 @@ The parts of the library built so far are listed below.
    * - lsh_1
      - built, 12 sites (5.76 um) as counted, 19.18 um2. The drawn checks
        pass, and its VDDL floor is 0.73 V at tt and 0.87 V at ss, under the
-       0.80 V and 0.90 V limits. The faults "lsh pull-up too strong" at tt
-       and ss are caught, with the pull-ups widened to 0.84 um in two
-       fingers.
+       0.80 V and 0.90 V limits, in the CI run of commit 2c2f50c. In the same
+       run the faults "lsh pull-up too strong" at tt and ss were caught, with
+       the pull-ups widened to 0.84 um in two fingers.
    * - characteriser, Liberty
      - built, at tt, ss and ff
    * - SS controller, testbed, place-and-route flow

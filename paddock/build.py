@@ -42,25 +42,23 @@ def cell_class(name):
 # while layouts still held variants of the old one, so one library serves
 # the whole process and later builds only add their cells to it.
 LIBRARY_OBJECT = None
-DECLARED = set()
 BUILDS = 0
 
 
 def register(names):
     """Registers the stack PCell and the named cells in the one library."""
     global LIBRARY_OBJECT
-    classes = {name: cell_class(name) for name in names if name not in DECLARED}
-    if LIBRARY_OBJECT is None:
+    fresh = LIBRARY_OBJECT is None
+    if fresh:
         LIBRARY_OBJECT = db.Library()
         LIBRARY_OBJECT.description = "paddock-sleep cells"
         LIBRARY_OBJECT.layout().register_pcell("mos_stack", MosStack())
-        for name, declaration in classes.items():
-            LIBRARY_OBJECT.layout().register_pcell(name, declaration())
+    layout = LIBRARY_OBJECT.layout()
+    for name in names:
+        if layout.pcell_declaration(name) is None:
+            layout.register_pcell(name, cell_class(name)())
+    if fresh:
         LIBRARY_OBJECT.register(LIBRARY)
-    else:
-        for name, declaration in classes.items():
-            LIBRARY_OBJECT.layout().register_pcell(name, declaration())
-    DECLARED.update(classes)
     return LIBRARY_OBJECT
 
 

@@ -123,11 +123,8 @@ class RowCell(db.PCellDeclarationHelper):
 
         # ---------------------------------------------------------- fingers
         counts, widths = [], set()
-        for device, model in zip(sizes, models):
-            try:
-                count, width = fold(device.w, widest, model.least_w)
-            except ValueError as error:
-                raise ValueError("%s: %s %s" % (self.NAME, device.name, error))
+        for name in devices:
+            count, width = self.fingers(name, widest)
             counts.append(count)
             widths.add(width)
         if len(widths) != 1:
@@ -174,6 +171,14 @@ class RowCell(db.PCellDeclarationHelper):
         variant = self.layout.create_cell("mos_stack", LIBRARY, params)
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(nm(x), nm(y))))
         return placed
+
+    def fingers(self, name, widest):
+        """Finger count and finger width of a schematic device in fingers no wider than widest."""
+        device = self.devices[name]
+        try:
+            return fold(device.w, widest, schematic.model(device).least_w)
+        except ValueError as error:
+            raise ValueError("%s: %s %s" % (self.NAME, name, error))
 
     def chain(self, devices, counts, first):
         """Net of each node along a stack, from the schematic.

@@ -17,10 +17,10 @@
 # VPWR, NQ, VPWR, Q, VPWR. NQ then runs along the upper row to its node,
 # and the two Q-gated fingers share one poly bar above the pfets.
 
-from paddock import rules, schematic, template
+from paddock import rules, template
 from paddock.cell import RowCell, sites_for
 from paddock.gates import A_LICON_Y, AN_LICON_Y, N_TOP, NPC_Y, P_BOTTOM
-from paddock.stack import GRID, StackGeometry, fold
+from paddock.stack import GRID, StackGeometry
 
 HALF = rules.LI_WIDTH / 2
 OVER = rules.LI_AROUND_LICON
@@ -62,13 +62,7 @@ class Lsh(RowCell):
         length = lambda name: self.devices[name].l
 
         # ---------------------------------------------------------- pull-up fingers
-        folds = []
-        for name in self.PULL_UPS:
-            device = self.devices[name]
-            try:
-                folds.append(fold(device.w, PULL_UP_WIDEST, schematic.model(device).least_w))
-            except ValueError as error:
-                raise ValueError("%s: %s %s" % (self.NAME, name, error))
+        folds = [self.fingers(name, PULL_UP_WIDEST) for name in self.PULL_UPS]
         fingers = folds[0][0]
         if folds[1][0] != fingers or fingers > 2:
             raise ValueError("%s: the pull-ups fold into %d and %d fingers, and the layout draws both in one or both in two"
@@ -125,6 +119,7 @@ class Lsh(RowCell):
         if fingers == 1 and abs(nq_up - nq) > 1e-6:
             raise ValueError("%s: the NQ pull-up's drain is off the NQ node" % self.NAME)
         p_out = self.stack("pfet", list(self.OUTPUT_P), [1, 1], output_x, P_BOTTOM, li_ends=[1, 1], first="VPWR")
+        x_down, x_up = n.node("X"), p_out.node("X")
         if abs(p_out.gates[0][0] - n.gates[5][0]) > 1e-6:
             raise ValueError("%s: the output column is off its plan" % self.NAME)
         width = sites_for(max(n.right, p_out.right) + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
@@ -155,8 +150,9 @@ class Lsh(RowCell):
         self.pin("A", a_track - HALF, PIN_BOTTOM, a_track + HALF, PIN_TOP)
 
         # ---------------------------------------------------------- AN: riser, then met1 to its poly bar
-        an = n.nodes[0]
-        self.box("li1.drawing", an - HALF, n.strip(0)[3], an + HALF, p_in.strip(0)[1])
+        an_down, an_up = n.node("AN"), p_in.node("AN")
+        an = n.nodes[an_down]
+        self.box("li1.drawing", an - HALF, n.strip(an_down)[3], an + HALF, p_in.strip(an_up)[1])
         gates = n.gates[3:5]
         licon_left = n.gates[2][1] + rules.POLY_SPACE + rules.POLY_AROUND_LICON
         licon = (licon_left, licon_left + rules.LICON)
@@ -177,9 +173,9 @@ class Lsh(RowCell):
         # ---------------------------------------------------------- NQ: riser, upper row to the pull-up poly, bar to the output
         node = p_up.node("NQ")
         if fingers == 1:
-            self.box("li1.drawing", nq - HALF, n.strip(2)[3], nq + HALF, p_up.strip(node)[1])
+            self.box("li1.drawing", nq - HALF, n.strip(n.node("NQ"))[3], nq + HALF, p_up.strip(node)[1])
         else:
-            self.box("li1.drawing", nq - HALF, n.strip(2)[3], nq + HALF, UPPER[1])
+            self.box("li1.drawing", nq - HALF, n.strip(n.node("NQ"))[3], nq + HALF, UPPER[1])
             self.box("li1.drawing", nq_up - HALF, UPPER[0], nq_up + HALF, p_up.strip(node)[1])
         nq_gates = p_up.gates_of("XMP2")
         for left, right in nq_gates:
@@ -194,7 +190,7 @@ class Lsh(RowCell):
         # ---------------------------------------------------------- Q: step across the lower row, met1 to the other gate
         if q_up < q - 1e-6 or q_up - HALF - (licon[1] + OVER) < rules.LI_SPACE - 1e-9:
             raise ValueError("%s: the NQ pull-up is too short to keep NQ's row clear of the Q riser" % self.NAME)
-        self.box("li1.drawing", q - HALF, n.strip(4)[3], q + HALF, LOWER[1])
+        self.box("li1.drawing", q - HALF, n.strip(n.node("Q"))[3], q + HALF, LOWER[1])
         self.box("li1.drawing", q - HALF, LOWER[0], q_up + HALF, LOWER[1])
         self.box("li1.drawing", q_up - HALF, LOWER[0], q_up + HALF, TOP_ROW + rules.MCON / 2)
         q_gates = p_up.gates_of("XMP1")
@@ -236,13 +232,13 @@ class Lsh(RowCell):
         self.text("met2.label", "VDDL", strap, template.ROW_HEIGHT / 2)
 
         # ---------------------------------------------------------- X, right end
-        x = n.nodes[n.node("X")]
+        x = n.nodes[x_down]
         track = template.track(template.LI1_X, int((x - template.LI1_X[0]) / template.SITE_WIDTH + 0.5))
-        self.box("li1.drawing", x - HALF, n.strip(6)[3], x + HALF, p_out.strip(1)[1])
+        self.box("li1.drawing", x - HALF, n.strip(x_down)[3], x + HALF, p_out.strip(x_up)[1])
         if abs(x - track) > rules.LI_WIDTH - 1e-6:
             # the riser misses the pin's track, so li1 fills the space between them
-            self.box("li1.drawing", min(x, track) - HALF, min(n.strip(6)[1], PIN_BOTTOM),
-                     max(x, track) + HALF, max(p_out.strip(1)[3], TOP_ROW + rules.MCON / 2))
+            self.box("li1.drawing", min(x, track) - HALF, min(n.strip(x_down)[1], PIN_BOTTOM),
+                     max(x, track) + HALF, max(p_out.strip(x_up)[3], TOP_ROW + rules.MCON / 2))
         self.box("li1.drawing", track - HALF, PIN_BOTTOM, track + HALF, TOP_ROW + rules.MCON / 2)
         self.pin("X", track - HALF, PIN_BOTTOM, track + HALF, TOP_ROW + rules.MCON / 2)
 
