@@ -95,8 +95,11 @@ update-views: views models
 
 # ---------------------------------------------------------------- blocks
 # OpenROAD-flow-scripts on a copy of the sky130hs platform, from a flat
-# netlist that is elaborated but not synthesised.
-FLOW      = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=build/flow NUM_CORES=$(shell nproc)
+# netlist that is elaborated but not synthesised. The flow runs its stages
+# one at a time (-j1), because under -j its 2_floorplan.sdc is copied from
+# 2_1_floorplan.sdc, which no rule makes, before the floorplan step has
+# written it. Each stage uses every core through NUM_CORES.
+FLOW      = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=build/flow NUM_CORES=$(shell nproc)
 PLATFORM  := build/platform/sky130hs/config.mk
 TYPICAL_LIB := views/lib/paddock_$(TYPICAL).lib
 BLOCK_DIR = build/flow/$(1)/sky130hs/$(2)/base

@@ -22,7 +22,9 @@ dependencies into it.
 after a change to a layout or to the characteriser. The [[rebuilt]] checks
 of the sign-off fail while they differ. `make -j8 models` spreads the
 eighteen characterisation runs (four cells and two platform gates at three
-corners) over eight cores.
+corners) over eight cores. The flow targets (`make -j2 testbed controller`)
+take -j too, and CI runs them with -j2 from a clean tree. The flow's own
+stages still run one at a time, each on every core.
 
 ## 2. Tools
 
