@@ -112,7 +112,8 @@ def test_netgen_reads_bus_bits_as_pins(tmp_path):
 # ---------------------------------------------------------------- refusals
 def test_unknown_cell_refused(tmp_path):
     message = refused(case("unknown_cell.v"), tmp_path / "pair.spice")
-    assert "no subcircuit of cell sky130_fd_sc_hs__buf_1" in message
+    assert "sky130_fd_sc_hs__buf_1 has no schematic: neither cells/sky130_fd_sc_hs__buf_1/" \
+           "sky130_fd_sc_hs__buf_1.spice nor tests/fixtures/kit/sky130_fd_sc_hs__buf_1.spice exists" in message
 
 
 def test_pin_the_subckt_lacks_refused(tmp_path):

@@ -26,8 +26,10 @@ def lefdef(text, path):
 def copy(flow_home, out):
     source = os.path.join(flow_home, "platforms", "sky130hs")
     donor = os.path.join(flow_home, "platforms", "sky130hd", "sky130hd.lyt")
-    if not os.path.isdir(source) or not os.path.isfile(donor):
-        raise SystemExit("platform: no sky130hs platform or sky130hd .lyt under %s" % flow_home)
+    if not os.path.isdir(source):
+        raise SystemExit("platform: the sky130hs platform %s is missing" % source)
+    if not os.path.isfile(donor):
+        raise SystemExit("platform: the sky130hd layer map %s is missing" % donor)
     if os.path.exists(out):
         shutil.rmtree(out)
     shutil.copytree(source, out)

@@ -236,7 +236,9 @@ def subcircuit(master):
         if not match:
             raise SchematicError("%s holds no .subckt %s" % (path, master))
         return path, [word for word in match.group(1).split() if "=" not in word]
-    raise SchematicError("no subcircuit of cell %s under cells/ or tests/fixtures/kit/" % master)
+    raise SchematicError("cell %s has no schematic: neither %s nor %s exists"
+                         % (master, os.path.relpath(os.path.join(CELLS, master, master + ".spice"), ROOT),
+                            os.path.relpath(os.path.join(KIT, master + ".spice"), ROOT)))
 
 
 # ---------------------------------------------------------------- schematic
