@@ -989,12 +989,15 @@ are listed below.
      - Stimulus
      - Figure and bound
    * - null_path
-     - SEL = 11, slp_in high, low, high and low for 20 ns each, with the
-       pipeline rails at DATA0 for the first two phases and DATA1 (through
-       NULL, while slept) for the last two
-     - highest q rail while slept under 10 % of VPWR, and every q rail
-       within 10 % of its DATA value while awake, each 5 ns after slp_in
-       moves
+     - Six phases of 10 ns. Both pipelines are slept through slp_in, then
+       awake, then pipeline 0 alone is slept by sel_l[0] low, and the three
+       phases are repeated with pipeline 1 slept alone by sel_l[1] low. SEL
+       is 11 outside the lone phases. The rails of both pipelines are at
+       DATA0 for the first three phases and at DATA1 (through NULL, while
+       both are slept) for the last three
+     - every q rail of a slept pipeline under 10 % of VPWR, and every q
+       rail of an awake pipeline within 10 % of its DATA value, each 5 ns
+       after the last slp_in or sel_l edge
    * - power_up
      - VPWR ramped in 10 ns, then VDDL in 100 ns, with rst and slp_in
        following VPWR and every VDDL input following VDDL, so that the
@@ -1032,6 +1035,11 @@ The results below were printed by the spec check of ``signoff run
 signoff/ss_ctrl.toml`` on the routed controller at commit cbe8b0f, and a
 run at commit 7a88bf7 printed the same figures.
 
+The null_path rows were printed by the spec check of ``signoff run
+signoff/ss_ctrl.toml --only spec,faults`` at commit ad477e9, the first
+whose bench sleeps each pipeline alone. That run printed the power_up and
+slept_leakage rows unchanged.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 16 18 18 20
@@ -1043,12 +1051,12 @@ run at commit 7a88bf7 printed the same figures.
      - Bound
    * - null_path, slept q / VPWR
      - 0.0069
-     - 0.0079
+     - 0.0080
      - 0.0063
      - at most 0.1
    * - null_path, awake error / VPWR
      - 0.00003
-     - 0.00008
+     - 0.00014
      - 0.00002
      - at most 0.1
    * - power_up, highest q / VPWR

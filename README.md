@@ -241,8 +241,12 @@ controller` on the commit that added it are listed below.
 `signoff run signoff/ss_ctrl.toml` also runs the controller's benches
 (benches/null_path.sp, power_up.sp, sleep_fanout.sp, ko_path.sp,
 slept_leakage.sp and vddl_first.sp) on its extracted netlist at tt, ss and
-ff, and plants the fault one_rail_unclamped, which rebuilds the block with
-one false rail unclamped and must fail null_path. benches/path_ratio.py
+ff, and plants two faults, each of which must fail null_path. The fault
+one_rail_unclamped rebuilds the block with one false rail unclamped, and
+both_clamps_on_slp0 puts the clamps of both pipelines on slp[0], which the
+bench shows only in its phases with one pipeline slept alone. `make test`
+runs the bench on a behavioural stand-in of the block (tests/test_null_path.py).
+benches/path_ratio.py
 gives sleep_fanout and ko_path their bound, the Liberty path sum with the
 extracted wiring of each net. The results per corner are in Section 8.4 of
 the datasheet. ko_path misses its bound at ff, sleep_fanout's sum can't
