@@ -66,7 +66,44 @@ ORDER_CASES = [
     ("SEL bit by bit, late",           "wake",  0.5,    7.0,   "early RFN"),
 ]
 EDGES = {("null", None): "r", ("null", "false RFD"): "rfr", ("wake", None): "f", ("wake", "early RFN"): "frf"}
-ARCS = [("lsh_1", "A"), ("slpgen_1", "A"), ("slpgen_1", "B_N"), ("th22s_1", "A"), ("th22s_1", "B")]
+ARCS = [("lsh_1", "A"), ("slpgen_1", "A"), ("slpgen_1", "B_N"), ("th22s_1", "A"), ("th22s_1", "B"),
+        ("th22s_1", "SLEEP")]
+
+# ---------------------------------------------------------------- hazard cases
+# The ports are driven directly, without the stage and pipeline models,
+# because both hazards come from the order of input edges. Times are in ns.
+# The met cases keep 3.0 ns, more than the ss Liberty asks of rst (2.771 ns)
+# and of a Ko lead (2.465 ns), and move both Ko together for SEL 11, within
+# the 0.955 ns of lead that ff allows there.
+#
+# rst falls a given time after sel_l or ko_l of one pipeline falls, from
+# rst high, SEL 11 and that pipeline alone RFD.
+RST_CASES = [
+    # name                          port     after   edges  fault
+    ("rst after SEL fall, broken",  "sel_l",  0.5,   "rf",  "false RFD"),
+    ("rst after SEL fall, met",     "sel_l",  3.0,   "",    None),
+    ("rst after Ko fall, broken",   "ko_l",   0.5,   "rf",  "false RFD"),
+    ("rst after Ko fall, met",      "ko_l",   3.0,   "",    None),
+]
+
+# ko_l of one pipeline falls and the other's rises a lead later. SEL gives
+# the falling pipeline's bit first. The rising Ko passes lsh_1 about 1.5 ns
+# sooner, so together the shifted Ko read 11 for a while, and with a long
+# lead they read 00.
+STEP_CASES = [
+    # name                     rst   sel    lead   edges  fault
+    ("rst high",                1,   "11",  0.0,   "rf",  "false RFD"),
+    ("rst high",                1,   "11",  3.0,   "",    None),
+    ("none selected",           0,   "00",  0.0,   "rf",  "false RFD"),
+    ("none selected",           0,   "00",  3.0,   "",    None),
+    ("falling one selected",    0,   "10",  0.0,   "f",   None),
+    ("falling one selected",    0,   "10",  3.0,   "f",   None),
+    ("rising one selected",     0,   "01",  0.0,   "r",   None),
+    ("rising one selected",     0,   "01",  3.0,   "r",   None),
+    ("both selected",           0,   "11",  0.0,   "",    None),
+    ("both selected",           0,   "11",  3.0,   "fr",  "false RFN"),
+]
+PULSES = {("0", "rf"): "false RFD", ("1", "fr"): "false RFN"}
 
 
 # ---------------------------------------------------------------- cell delays
@@ -121,6 +158,65 @@ def path_sums(delays, phase, first_sel, other_sel, first_pipeline):
     margin = ko_fall - sel_rise
     width = other_sel + lsh_rise + th22_a_rise - ko_fall - th22_b_fall
     return margin, width, width > 0, slp_fall
+
+
+def high_edges(intervals):
+    """(ps, level) edges of the OR of signals each high over [start, end),
+    with None for a start before the case or an end after it, and the level
+    before the first edge."""
+    def level(time):
+        return any((start is None or start <= time) and (end is None or time < end) for start, end in intervals)
+
+    before = level(float("-inf"))
+    edges, previous = [], before
+    for time in sorted({time for interval in intervals for time in interval if time is not None}):
+        if level(time) != previous:
+            previous = level(time)
+            edges.append((time, "1" if previous else "0"))
+    return ("1" if before else "0"), edges
+
+
+def hazard_sums(delays, case):
+    """Margin of the case's timing requirement (positive when met, None
+    where none applies), ko_comb's level before the case and its edges from
+    the cell delays, times in ps from the first move."""
+    lsh_rise, lsh_fall = delays[("lsh_1", "A")]
+    th22_b_rise, th22_b_fall = delays[("th22s_1", "B")]
+    sleep_rise = delays[("th22s_1", "SLEEP")][0]
+
+    if case["kind"] == "rst":
+        pin = "A" if case["port"] == "sel_l" else "B"
+        after = case["time"]
+        margin = after - lsh_fall
+
+        # th22s_1 drops its pending rise when the shifted input falls first
+        if lsh_fall - after > sleep_rise:
+            return margin, "0", [(after + sleep_rise, "1"), (lsh_fall + delays[("th22s_1", pin)][1], "0")]
+        return margin, "0", []
+
+    falling_at, rising_at = lsh_fall, case["time"] + lsh_rise
+    high = []
+    if rising_at < falling_at:
+        high.append((rising_at, falling_at))
+    if not case["rst"] and case["sel"][0] == "1":
+        high.append((None, falling_at + th22_b_fall))
+    if not case["rst"] and case["sel"][1] == "1":
+        high.append((rising_at + th22_b_rise, None))
+
+    if case["rst"] or case["sel"] == "00":
+        margin = rising_at - falling_at
+    elif case["sel"] == "11":
+        margin = falling_at - rising_at
+    else:
+        margin = None
+    return (margin,) + high_edges(high)
+
+
+def pulse(before, edges):
+    """Name and width in ps of a single pulse among the edges, or (None, None)."""
+    pattern = "".join("r" if level == "1" else "f" for _, level in edges)
+    name = PULSES.get((before, pattern))
+    return (name, edges[1][0] - edges[0][0]) if name else (None, None)
 
 
 # ---------------------------------------------------------------- bit strings
@@ -417,5 +513,132 @@ async def sel_ko_order(dut):
         dut._log.info("%-50s edges %-3s %s%s", result["case"], result["edges"], result["fault"] or "",
                       " %.3f ns" % result["width_ns"] if result["width_ns"] is not None else "")
     merge_record("order", results)
+    failed = ["%s: %s" % (result["case"], "; ".join(result["problems"])) for result in results if result["problems"]]
+    assert not failed, "\n".join(failed)
+
+
+# ---------------------------------------------------------------- hazard test
+def hazard_cases():
+    for name, port, after, edges, fault in RST_CASES:
+        for pipeline in range(PIPELINES):
+            yield {"case": "%s, pipeline %d" % (name, pipeline), "kind": "rst", "port": port,
+                   "pipeline": pipeline, "time": ps(after), "rst": 1, "sel": "11", "edges": edges, "fault": fault}
+    for name, rst, sel, lead, edges, fault in STEP_CASES:
+        for falling in range(PIPELINES):
+            timing = "fall %.1f ns ahead" % lead if lead else "together"
+            yield {"case": "Ko step, %s, %s, pipeline %d falls" % (name, timing, falling), "kind": "step",
+                   "port": "ko_l", "pipeline": falling, "time": ps(lead), "rst": rst, "sel": sel,
+                   "edges": edges, "fault": fault}
+
+
+def hazard_stimulus(case):
+    """Start levels of the inputs as bit strings, pipeline 0 first, and the
+    moves as (ps, port, bit or None, level)."""
+    first = case["pipeline"]
+    other = 1 - first
+    ko = ["0"] * PIPELINES
+    ko[first] = "1"
+    if case["kind"] == "rst":
+        sel = case["sel"]
+        moves = [(0, case["port"], first, 0), (case["time"], "rst", None, 0)]
+    else:
+        sel = ["0"] * PIPELINES
+        sel[first], sel[other] = case["sel"][0], case["sel"][1]
+        sel = "".join(sel)
+        moves = [(0, "ko_l", first, 0), (case["time"], "ko_l", other, 1)]
+    start = {"rst": str(case["rst"]), "slp_in": "0", "sel_l": sel, "ko_l": "".join(ko),
+             "d_t_l": "00", "d_f_l": "00"}
+    return start, moves
+
+
+def hazard_result(recorder, delays, case, start, end):
+    levels, moves = hazard_stimulus(case)
+    margin, before, expected = hazard_sums(delays, case)
+    expected_edges = "".join("r" if level == "1" else "f" for _, level in expected)
+    expected_fault, expected_width = pulse(before, expected)
+
+    # ko_comb edges and the pulse among them
+    found = [(when - start, level) for when, level in recorder.edges("ko_comb", 0, start, end)]
+    edges = "".join("r" if level == "1" else "f" for _, level in found)
+    fault, width = pulse(recorder.value("ko_comb", start - 1), found)
+
+    # input edges as planned
+    applied = []
+    for name in ("rst", "sel_l", "ko_l"):
+        for index in range(len(levels[name])):
+            applied += [(when - start, name, None if name == "rst" else index, int(level))
+                        for when, level in recorder.edges(name, index, start, end)]
+    planned = sorted(moves, key=lambda move: (move[0], move[1], move[2] or 0))
+
+    # verdict
+    problems = []
+    for name, value in levels.items():
+        if recorder.value(name, start - 1) != value:
+            problems.append("starts with %s %s, not %s" % (name, recorder.value(name, start - 1), value))
+    if recorder.value("ko_comb", start - 1) != before:
+        problems.append("starts with ko_comb %s, the cell models give %s" % (recorder.value("ko_comb", start - 1),
+                                                                           before))
+    if sorted(applied, key=lambda move: (move[0], move[1], move[2] or 0)) != planned:
+        problems.append("input edges %s, not %s" % (applied, planned))
+    if (expected_edges, expected_fault) != (case["edges"], case["fault"]):
+        problems.append("the cell delays give edges %r (%s), the table says %r (%s)"
+                        % (expected_edges, expected_fault or "no fault", case["edges"], case["fault"] or "no fault"))
+    if margin is not None and (case["fault"] is None) != (margin > 0):
+        problems.append("the table's timing gives a margin of %.3f ns, which does not fit the case" % ns(margin))
+    if edges != case["edges"]:
+        problems.append("ko_comb edges %r, not %r" % (edges, case["edges"]))
+    if fault != case["fault"]:
+        problems.append("%s found, not %s" % (fault or "no fault", case["fault"] or "no fault"))
+    if [when for when, _ in found] != [when for when, _ in expected]:
+        problems.append("ko_comb edges at %s ns, the path sums give %s ns"
+                        % ([ns(when) for when, _ in found], [ns(when) for when, _ in expected]))
+
+    return {
+        "case":              case["case"],
+        "kind":              case["kind"],
+        "time_ns":           ns(case["time"]),
+        "margin_ns":         ns(margin),
+        "edges":             edges,
+        "expected_edges":    case["edges"],
+        "edge_ns":           [ns(when) for when, _ in found],
+        "expected_edge_ns":  [ns(when) for when, _ in expected],
+        "fault":             fault,
+        "expected_fault":    case["fault"],
+        "width_ns":          ns(width),
+        "expected_width_ns": ns(expected_width),
+        "problems":          problems,
+    }
+
+
+@cocotb.test()
+async def hazards(dut):
+    delays = cell_delays()
+    recorder = Recorder(dut)
+
+    results = []
+    for case in hazard_cases():
+        levels, moves = hazard_stimulus(case)
+        values = {name: vector(bits) for name, bits in levels.items()}
+        for name, value in values.items():
+            getattr(dut, name).value = value
+        await Timer(PHASE, unit="ps")
+
+        # moves at the same time go out in one write of each port
+        start = now()
+        for when, name, index, level in sorted(moves, key=lambda move: move[0]):
+            if start + when > now():
+                await Timer(start + when - now(), unit="ps")
+            if index is None:
+                values[name] = level
+            else:
+                values[name] = values[name] & ~(1 << index) | level << index
+            getattr(dut, name).value = values[name]
+        await Timer(start + PHASE - now(), unit="ps")
+        results.append(hazard_result(recorder, delays, case, start, now()))
+
+    for result in results:
+        dut._log.info("%-56s edges %-3s %s%s", result["case"], result["edges"], result["fault"] or "",
+                      " %.3f ns" % result["width_ns"] if result["width_ns"] is not None else "")
+    merge_record("hazards", results)
     failed = ["%s: %s" % (result["case"], "; ".join(result["problems"])) for result in results if result["problems"]]
     assert not failed, "\n".join(failed)

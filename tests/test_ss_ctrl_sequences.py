@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_ss_ctrl_sequences.py   SEL loop and SEL-Ko order tests
+# test_ss_ctrl_sequences.py   SEL loop, SEL-Ko order and hazard tests
 # ---------------------------------------------------------------------------
 
 import importlib.util
@@ -60,6 +60,7 @@ DELAYS = {
     ("slpgen_1", "B_N"): (120, 130),
     ("th22s_1", "A"):    (250, 450),
     ("th22s_1", "B"):    (230, 400),
+    ("th22s_1", "SLEEP"): (300, 350),
 }
 
 
@@ -89,6 +90,73 @@ def test_wake_path_sums():
     # rises at 6200 + 250, an early RFN of 520 ps.
     assert sequences.path_sums(DELAYS, "wake", 500, 6000, 3000) == (-670, 520, True, 330)
     assert sequences.path_sums(DELAYS, "wake", 500, 500, 3000)[:3] == (4830, -4980, False)
+
+
+def rst_case(port, after):
+    return {"kind": "rst", "port": port, "time": after}
+
+
+def step_case(rst, sel, lead):
+    return {"kind": "step", "rst": rst, "sel": sel, "time": lead}
+
+
+def test_rst_after_sel_fall_sums():
+    # SEL reaches th22s_1's A at 1700 ps and rst falls at 500, so the term
+    # rises at 500 + 300 and falls at 1700 + 450.
+    assert sequences.hazard_sums(DELAYS, rst_case("sel_l", 500)) == (-1200, "0", [(800, "1"), (2150, "0")])
+
+
+def test_rst_after_ko_fall_just_past_the_sleep_rise():
+    # th22s_1 rises 300 ps after SLEEP falls, so the term shows only while
+    # the shifted Ko falls more than 300 ps after rst.
+    assert sequences.hazard_sums(DELAYS, rst_case("ko_l", 1399)) == (-301, "0", [(1699, "1"), (2100, "0")])
+    assert sequences.hazard_sums(DELAYS, rst_case("ko_l", 1401)) == (-299, "0", [])
+    assert sequences.hazard_sums(DELAYS, rst_case("ko_l", 1800)) == (100, "0", [])
+
+
+def test_ko_step_product_just_past_the_shifter_skew():
+    # The fall reaches and2_1 at 1700 ps and the rise at lead + 200.
+    assert sequences.hazard_sums(DELAYS, step_case(0, "00", 0)) == (-1500, "0", [(200, "1"), (1700, "0")])
+    assert sequences.hazard_sums(DELAYS, step_case(0, "00", 1499)) == (-1, "0", [(1699, "1"), (1700, "0")])
+    assert sequences.hazard_sums(DELAYS, step_case(0, "00", 1501)) == (1, "0", [])
+    assert sequences.hazard_sums(DELAYS, step_case(1, "11", 0)) == (-1500, "0", [(200, "1"), (1700, "0")])
+
+
+def test_ko_step_one_selected_gives_one_edge():
+    # The falling term holds ko_comb until 1700 + 400, and the rising term
+    # takes it at the shifted rise, so neither order leaves a pulse.
+    assert sequences.hazard_sums(DELAYS, step_case(0, "10", 0)) == (None, "1", [(2100, "0")])
+    assert sequences.hazard_sums(DELAYS, step_case(0, "10", 3000)) == (None, "1", [(2100, "0")])
+    assert sequences.hazard_sums(DELAYS, step_case(0, "01", 0)) == (None, "0", [(200, "1")])
+    assert sequences.hazard_sums(DELAYS, step_case(0, "01", 3000)) == (None, "0", [(3430, "1")])
+
+
+def test_ko_step_both_selected():
+    # Falling term down at 2100 ps, rising term up at lead + 200 + 230.
+    assert sequences.hazard_sums(DELAYS, step_case(0, "11", 0)) == (1500, "1", [])
+    assert sequences.hazard_sums(DELAYS, step_case(0, "11", 3000)) == (-1500, "1", [(2100, "0"), (3430, "1")])
+
+    # A break of the order at the inputs is covered by th22s_1's rise
+    # being faster than its fall.
+    assert sequences.hazard_sums(DELAYS, step_case(0, "11", 1600)) == (-100, "1", [])
+
+
+def test_pulse_names():
+    assert sequences.pulse("0", [(200, "1"), (1700, "0")]) == ("false RFD", 1500)
+    assert sequences.pulse("1", [(2100, "0"), (3430, "1")]) == ("false RFN", 1330)
+    assert sequences.pulse("1", [(2100, "0")]) == (None, None)
+    assert sequences.pulse("0", [(1, "1"), (2, "0"), (3, "1")]) == (None, None)
+
+
+def test_cases_state_the_sums():
+    # Every written case gives the edges and fault that the cell delays give.
+    delays = sequences.cell_delays()
+    for case in sequences.hazard_cases():
+        margin, before, edges = sequences.hazard_sums(delays, case)
+        pattern = "".join("r" if level == "1" else "f" for _, level in edges)
+        assert (pattern, sequences.pulse(before, edges)[0]) == (case["edges"], case["fault"]), case["case"]
+        if margin is not None:
+            assert (margin > 0) == (case["fault"] is None), case["case"]
 
 
 # ---------------------------------------------------------------- cell delays
@@ -144,7 +212,7 @@ def rtl(tmp_path_factory):
 
 def test_rtl_passes(rtl):
     done, result = rtl
-    assert "PASS, both loops and all 16 order cases as specified" in done.stdout
+    assert "PASS, both loops, all 16 order cases and all 28 hazard cases as specified" in done.stdout
     assert result["loop_slp_in"]["result"] == "wakes"
     assert result["loop_slp"]["result"] == "deadlock"
 
@@ -156,6 +224,13 @@ def test_rtl_passes(rtl):
         if case["fault"]:
             assert case["width_ns"] > 0
 
+    hazards = {case["case"]: case for case in result["hazards"]}
+    for case in result["hazards"]:
+        index = int(case["case"][-1]) if case["kind"] == "rst" else int(case["case"].split()[-2])
+        mirror = hazards[case["case"].replace("pipeline %d" % index, "pipeline %d" % (1 - index))]
+        assert (case["edges"], case["edge_ns"]) == (mirror["edges"], mirror["edge_ns"])
+    assert sum(1 for case in result["hazards"] if case["fault"]) == 10
+
 
 @pytest.mark.parametrize("garble", [
     lambda result: result.pop("order"),
@@ -164,18 +239,25 @@ def test_rtl_passes(rtl):
     lambda result: result["loop_slp"].update(result="wakes"),
     lambda result: result["loop_slp_in"]["phases"].pop(),
     lambda result: result["order"].pop(),
+    lambda result: result.pop("hazards"),
+    lambda result: result["hazards"][0].pop("edge_ns"),
+    lambda result: result["hazards"][2].update(edges="rf", fault="false RFD", width_ns=1.0, problems=[]),
+    lambda result: result["hazards"][9]["edge_ns"].pop(),
+    lambda result: result["hazards"].pop(),
 ])
 def test_garbled_or_short_record_fails(rtl, monkeypatch, capsys, garble):
+    tests = command.COCOTB_TESTS
     result = json.loads(json.dumps(rtl[1]))
-    assert command.verdict(result, 3, 0) == []
+    assert command.verdict(result, tests, 0) == []
     garble(result)
-    monkeypatch.setattr(command, "simulate", lambda netlist, folder: (result, 3, 0))
+    monkeypatch.setattr(command, "simulate", lambda netlist, folder: (result, tests, 0))
     assert command.main([RTL]) == 1
     assert "FAIL" in capsys.readouterr().out
 
 
 def test_failed_cocotb_test_fails(rtl):
-    assert command.verdict(rtl[1], 3, 1) == ["cocotb ran 3 tests with 1 failures, not 3 passing"]
+    assert command.verdict(rtl[1], 4, 1) == ["cocotb ran 4 tests with 1 failures, not 4 passing"]
+    assert command.verdict(rtl[1], 3, 0) == ["cocotb ran 3 tests with 0 failures, not 4 passing"]
 
 
 def test_flat_netlist_passes(tmp_path):
@@ -184,10 +266,13 @@ def test_flat_netlist_passes(tmp_path):
 
 
 def test_zero_delay_build_fails(tmp_path):
-    result, tests, failed = command.simulate(RTL, str(tmp_path / "sim"), specify=False)
-    problems = command.verdict(result, tests, failed)
-    assert failed == 1
-    assert any("slp delays [0.0, 0.0] ns" in problem for problem in problems)
+    # Without specify delays slp follows its cause in the same step, which
+    # the order test's slp-delay check finds in every case.
+    result, _, _ = command.simulate(RTL, str(tmp_path / "sim"), specify=False)
+    assert len(result["order"]) == command.ORDER_CASES
+    for case in result["order"]:
+        assert any(problem.startswith("slp delays [0.0, 0.0] ns") for problem in case["problems"]), case["case"]
+    assert any("slp delays [0.0, 0.0] ns" in problem for problem in command.order_problems(result))
 
 
 def test_exchanged_th22_inputs_fail(tmp_path):
@@ -206,6 +291,16 @@ def test_exchanged_th22_inputs_fail(tmp_path):
                        "wake, SEL bit by bit, late, pipeline 0 first",
                        "wake, SEL bit by bit, narrowly late, pipeline 1 first",
                        "wake, SEL bit by bit, late, pipeline 1 first"}
+
+    # Of the hazard cases, those in which pipeline 0's term makes an edge
+    # of ko_comb move by the difference of the two pins' delays.
+    failing = {case["case"] for case in record(tmp_path / "sim")["hazards"] if case["problems"]}
+    assert failing == {"rst after SEL fall, broken, pipeline 0", "rst after Ko fall, broken, pipeline 0",
+                       "Ko step, falling one selected, together, pipeline 0 falls",
+                       "Ko step, falling one selected, fall 3.0 ns ahead, pipeline 0 falls",
+                       "Ko step, rising one selected, fall 3.0 ns ahead, pipeline 1 falls",
+                       "Ko step, both selected, fall 3.0 ns ahead, pipeline 0 falls",
+                       "Ko step, both selected, fall 3.0 ns ahead, pipeline 1 falls"}
 
 
 def test_sleep_that_ignores_sel_fails_both_loops(tmp_path):

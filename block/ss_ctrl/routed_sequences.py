@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# routed_sequences.py   SEL loop and SEL-Ko order tests of a netlist
+# routed_sequences.py   SEL loop, SEL-Ko order and hazard tests of a netlist
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -18,8 +18,9 @@ routed_test = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(routed_test)
 RoutedTestError = routed_test.RoutedTestError
 
-COCOTB_TESTS = 3
+COCOTB_TESTS = 4
 ORDER_CASES  = 16
+HAZARD_CASES = 28
 LOOP_WOKEN   = {"loop_slp_in": [[0], [0, 1]], "loop_slp": [[], []]}
 LOOP_EDGES   = {"loop_slp_in": ["f", "r", "f", "r"], "loop_slp": ["", "", "", ""]}
 LOOP_RESULT  = {"loop_slp_in": "wakes", "loop_slp": "deadlock"}
@@ -77,8 +78,25 @@ def order_problems(record):
     return problems
 
 
+def hazard_problems(record):
+    cases = record.get("hazards")
+    if cases is None:
+        return ["the hazard test left no record"]
+    problems = []
+    if len(cases) != HAZARD_CASES:
+        problems.append("%d hazard cases, not %d" % (len(cases), HAZARD_CASES))
+    for case in cases:
+        problems += ["%s: %s" % (case["case"], problem) for problem in case["problems"]]
+        if case["edges"] != case["expected_edges"] or case["fault"] != case["expected_fault"] \
+                or case["width_ns"] != case["expected_width_ns"] or case["edge_ns"] != case["expected_edge_ns"]:
+            problems.append("%s: edges %r at %s ns, %s, width %s ns" % (case["case"], case["edges"], case["edge_ns"],
+                                                                        case["fault"], case["width_ns"]))
+    return problems
+
+
 def verdict(record, tests, failed):
-    problems = loop_problems(record, "loop_slp_in") + loop_problems(record, "loop_slp") + order_problems(record)
+    problems = loop_problems(record, "loop_slp_in") + loop_problems(record, "loop_slp") + order_problems(record) \
+        + hazard_problems(record)
     if tests != COCOTB_TESTS or failed:
         problems.append("cocotb ran %d tests with %d failures, not %d passing" % (tests, failed, COCOTB_TESTS))
     return problems
@@ -101,16 +119,23 @@ def report(record):
         print("routed_sequences: slp delay %s" % ", ".join(
             "%.3f ns from %s" % (delay, "slp_in" if phase == "null" else "sel_l") for phase, delay in delays))
 
-    print("routed_sequences: %-56s %7s %5s  %-10s %8s" % ("order case", "margin", "edges", "fault", "width"))
+    print("routed_sequences: %-68s %7s %5s  %-10s %8s" % ("order case", "margin", "edges", "fault", "width"))
     for case in record.get("order", []):
         width = "%.3f ns" % case["width_ns"] if case["width_ns"] is not None else ""
-        print("routed_sequences: %-56s %7.3f %5s  %-10s %8s"
+        print("routed_sequences: %-68s %7.3f %5s  %-10s %8s"
               % (case["case"], case["margin_ns"], case["edges"], case["fault"] or "none", width))
+
+    print("routed_sequences: %-68s %7s %5s  %-10s %8s" % ("hazard case", "margin", "edges", "fault", "width"))
+    for case in record.get("hazards", []):
+        margin = "%.3f" % case["margin_ns"] if case["margin_ns"] is not None else "-"
+        width = "%.3f ns" % case["width_ns"] if case["width_ns"] is not None else ""
+        print("routed_sequences: %-68s %7s %5s  %-10s %8s"
+              % (case["case"], margin, case["edges"] or "-", case["fault"] or "none", width))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Runs the SEL loop and SEL-Ko order tests on an SS controller "
-                                                 "netlist.")
+    parser = argparse.ArgumentParser(description="Runs the SEL loop, SEL-Ko order and hazard tests on an SS "
+                                                 "controller netlist.")
     parser.add_argument("netlist")
     parser.add_argument("--build", default=BUILD, help="simulation folder, emptied first")
     args = parser.parse_args(argv)
@@ -132,7 +157,8 @@ def main(argv=None):
             print("  " + problem)
         print("routed_sequences: FAIL, %d problems" % len(problems))
         return 1
-    print("routed_sequences: PASS, both loops and all %d order cases as specified" % ORDER_CASES)
+    print("routed_sequences: PASS, both loops, all %d order cases and all %d hazard cases as specified"
+          % (ORDER_CASES, HAZARD_CASES))
     return 0
 
 
