@@ -902,8 +902,9 @@ th22s_1 after both shifters::
 The cell terms below come from the Liberty at 0.1 ns input slew, each stage
 driving the pins it drives in the controller and slp carrying the 50 fF
 sleep fan-out load of the SDC, as printed by ``build/venv/bin/python
-doc/studies/sel_timing.py`` at commit 7a88bf7. The pipeline's own t(slp to
-ko_l) is the user's.
+doc/studies/sel_timing.py`` at commit 5abbbbb. The Ko rise is that of
+pipeline 1, whose shifter drives and2_1's lighter B pin and so gives the
+smaller bound. The pipeline's own t(slp to ko_l) is the user's.
 
 .. list-table::
    :header-rows: 1
@@ -916,14 +917,19 @@ ko_l) is the user's.
      - Bound on t(slp_in to sel_l)
    * - tt_025C_1v80
      - 0.511
-     - 0.189
+     - 0.188
      - 1.708
-     - t(slp to ko_l) - 1.008 ns
+     - t(slp to ko_l) - 1.009 ns
    * - ss_100C_1v60
      - 0.708
-     - 0.262
+     - 0.261
      - 2.771
-     - t(slp to ko_l) - 1.802 ns
+     - t(slp to ko_l) - 1.803 ns
+   * - ff_n40C_1v95
+     - 0.386
+     - 0.142
+     - 1.120
+     - t(slp to ko_l) - 0.592 ns
 
 The bound is negative on its own because lsh_1 is slow to fall: its output
 falls only after the weak hvt pull-up raises NQ. The SEL fall term at tt
@@ -931,8 +937,105 @@ follows from the tt Liberty: SEL drives th22s_1's A (3.59 fF) and
 slpgen_1's B_N (4.68 fF), 8.27 fF in all, which lies 0.784 of the way from
 2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and 1.733 ns), so
 1.616 + 0.784 x 0.117 = 1.708 ns, as the script gives. The and2_1 pin
-capacitance comes from the platform's tt Liberty at both corners, because
-the platform has no ss Liberty.
+capacitance comes from the platform's tt Liberty at every corner, because
+the platform has no other Liberty.
+
+8.2.1 rst after a SEL or Ko fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rst must fall no sooner than t(lsh_1, fall) after the last fall of any
+sel_l or ko_l bit. While such a fall is still inside its shifter, th22s_1
+sees SEL(i) and Ko(i) high when its SLEEP is released, and the term rises
+until the fall arrives. Ko_Comb passes this pulse on as a false RFD
+whenever the product and the other term are low, for example with SEL = 11
+and Ko = 10 when sel_l[0] or ko_l[0] falls just before rst. A rising
+sel_l or ko_l can't make a pulse, because the term can then only rise.
+
+8.2.2 Ko of two pipelines moving in opposite directions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When ko_l of one pipeline falls while the other's rises, the rising Ko
+passes lsh_1 about 1.5 ns sooner at tt. With both ko_l edges together the
+shifted Ko read 11 for that time, and with the fall far enough ahead they
+read 00. The outcome depends on rst and SEL, as listed below for Ko going
+from 10 to 01. The other direction is the mirror image.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - State
+     - Ko_Comb before and after
+     - Through Ko = 11
+     - Through Ko = 00
+     - Requirement
+   * - rst high, any SEL
+     - 0 and 0
+     - false RFD
+     - none
+     - least lead
+   * - rst low, SEL = 00
+     - 0 and 0
+     - false RFD
+     - none
+     - least lead
+   * - rst low, SEL = 10 (falling pipeline selected)
+     - 1 and 0
+     - one fall
+     - one fall
+     - none
+   * - rst low, SEL = 01 (rising pipeline selected)
+     - 0 and 1
+     - one rise
+     - one rise
+     - none
+   * - rst low, SEL = 11
+     - 1 and 1
+     - none
+     - false RFN
+     - most lead
+
+With rst high or SEL = 00 the falling ko_l must lead the rising one by at
+least t(lsh_1, Ko fall) - t(lsh_1, Ko rise), so that and2_1 never sees
+both Ko high. With rst low and SEL = 11 it must lead by no more than the
+same difference, so that the rising Ko reaches th22s_1 no later than the
+falling one and the two terms overlap. The least lead is therefore taken
+at the slowest corner and the most lead at the fastest.
+
+The figures below come from the same run of ``sel_timing.py`` at commit
+5abbbbb, with each Ko shifter driving th22s_1's B and its own pin of
+and2_1, and the worse of the two pipelines in each column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Corner
+     - lsh_1, Ko fall (ns)
+     - rst after the last fall (ns)
+     - Least lead (ns)
+     - Most lead (ns)
+   * - tt_025C_1v80
+     - 1.678
+     - 1.708
+     - 1.490
+     - 1.488
+   * - ss_100C_1v60
+     - 2.726
+     - 2.771
+     - 2.465
+     - 2.462
+   * - ff_n40C_1v95
+     - 1.099
+     - 1.120
+     - 0.957
+     - 0.955
+
+rst must therefore fall at least 2.771 ns after the last sel_l or ko_l
+fall, set by the SEL shifter at ss. The falling ko_l must lead the rising
+one by at least 2.465 ns (ss) with rst high or SEL = 00, and by at most
+0.955 ns (ff) with rst low and SEL = 11.
+
 
 8.3 Supply sequencing
 ---------------------

@@ -223,8 +223,15 @@ tests/fixtures/kit/ (copied unchanged from the SkyWater sky130_fd_sc_hs
 library, Apache-2.0), block/ss_ctrl/routed_test.py runs the model test
 again on the routed netlist, and block/ss_ctrl/routed_sequences.py runs the
 SEL loop test and the SEL and Ko order test of the design review (Section 3,
-Cases of the second review) on it with the Liberty delays of each cell.
-`make test` runs the same two tests on the block's Verilog. `signoff run signoff/ss_ctrl.toml` judges the
+Cases of the second review) on it with the Liberty delays of each cell,
+together with a hazard test of the rst and ko_l rules in Section 8.2 of the
+datasheet. The hazard test drives the ports directly in 28 cases: rst
+falling 0.5 ns and 3.0 ns after a sel_l or ko_l fall, and one ko_l falling
+as the other rises, together or with the fall 3.0 ns ahead, with rst high
+and with each SEL at rst low, all for both pipelines. Every case must give
+the Ko_Comb edges that the path sums of the cell delays give, with a pulse
+only where a rule is broken. `make test` runs the same three tests on the
+block's Verilog. `signoff run signoff/ss_ctrl.toml` judges the
 routed block as one drawn cell. The controller's figures from `make
 controller` on the commit that added it are listed below.
 
@@ -253,6 +260,13 @@ block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
 cases, with the false RFD 0.557 ns and 3.557 ns wide and the early RFN
 0.479 ns and 1.479 ns wide where the rule is broken.
+
+`make controller` at commit 5abbbbb ran it with the hazard cases on a new
+routed netlist and printed PASS for both loops, the 16 order cases and the
+28 hazard cases. Where a rule was broken, the false RFD after rst was
+1.269 ns wide for a SEL fall and 1.191 ns for a Ko fall, that of the Ko
+step 1.515 ns, and the false RFN with SEL = 11 1.321 ns, as the path sums
+give.
 
 ## 7. CI time
 
