@@ -20,6 +20,9 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 GATES        := sky130_fd_sc_hs__and2_1 sky130_fd_sc_hs__or2_1
 GATE_LIB     := $(CORNERS:%=build/lib/platform_%.lib)
+GATE_KIT     := $(GATES:%=tests/fixtures/kit/%.spice)
+GATE_NETLIST := $(GATES:%=build/extracted/platform/%.spice)
+PLATFORM_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 PLATFORM_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 
 .PHONY: all views pin-access models testbed controller signoff test update-views clean
@@ -71,9 +74,15 @@ build/lib/paddock_%.lib: $$(foreach cell,$$(CELLS),build/char/$$*/$$(cell).json)
 $(VERILOG) &: build/lib/paddock_$(TYPICAL).lib paddock/verilog.py
 	$(PY) -m paddock.verilog $< $(CELLS) -o build/verilog
 
-# The platform gates that the controller uses, from their kit netlists.
-# This rule's shorter stem wins over build/char/%.json.
-build/char/platform/%.json: tests/fixtures/kit/$$(notdir $$*).spice paddock/char.py paddock/platform_cells.py $(STAMP)
+# The platform gates that the controller uses, extracted from the
+# platform's GDS against their kit netlists. This rule's shorter stem wins
+# over build/char/%.json.
+$(GATE_NETLIST) &: signoff/platform_gates.toml $(GATE_KIT) $(PLATFORM_GDS)
+	signoff extract signoff/platform_gates.toml $(GATES) -j 2 --to build/extracted/platform \
+		--out build/signoff/platform_gates
+
+build/char/platform/%.json: build/extracted/platform/$$(notdir $$*).spice paddock/char.py paddock/platform_cells.py \
+		$(STAMP)
 	@mkdir -p $(dir $@)
 	$(PY) -m paddock.char $(notdir $*) $(patsubst %/,%,$(dir $*)) --netlist $< -o $@
 
@@ -82,9 +91,15 @@ build/lib/platform_%.lib: $$(foreach gate,$$(GATES),build/char/platform/$$*/$$(g
 	@mkdir -p $(dir $@)
 	$(PY) -m paddock.liberty $* $(filter %.json,$^) --prefix platform -o $@
 
-build/models.checked: $(LIB) $(VERILOG) $(GATE_LIB) $(SOURCES)
+build/models.checked: $(LIB) $(VERILOG) $(GATE_LIB) $(SOURCES) $(PLATFORM_LIB)
 	$(PY) -m paddock.libcompare build/lib/platform_$(TYPICAL).lib $(PLATFORM_LIB) $(GATES)
 	touch $@
+
+# Inputs from outside the build. A missing one stops the build here with
+# its name, where make would otherwise report only a target further down
+# that it has no rule for.
+$(GATE_KIT) $(PLATFORM_GDS) $(PLATFORM_LIB):
+	@echo "make: $@ is missing$(if $(FLOW_HOME),, (FLOW_HOME is not set))" >&2; exit 1
 
 models: build/models.checked
 

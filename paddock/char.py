@@ -580,14 +580,20 @@ def arc_tables(cell, corner, arc, first, second, picks):
 
 # ---------------------------------------------------------------- command line
 def netlist_ports(path, name):
+    """Ports of a subcircuit, read over its + continuation lines."""
     try:
         with open(path) as handle:
-            for line in handle:
-                words = line.split()
-                if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-                    return words[2:]
+            lines = handle.read().splitlines()
     except OSError as error:
         raise CharError("netlist %s can't be read (%s)" % (path, error.strerror))
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return words[2:]
     raise CharError("%s holds no subcircuit %s" % (path, name))
 
 

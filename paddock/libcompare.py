@@ -13,10 +13,11 @@ from paddock.libread import LibertyError
 SLEW_NS = 0.1
 LOAD_PF = 0.01
 
-# Our runs are on schematic netlists without wiring or junction parasitics,
-# so they come out somewhat faster than the platform's own tables. A factor
-# of 2 still falls well outside. The output slews are compared too, because
-# and2_1's rise and fall delays are too close for a swap to show in them.
+# Our runs are on the netlists that signoff extract writes from the
+# platform's layouts, which differ from the extraction that the platform's
+# own tables came from. A factor of 2 still falls well outside. The output
+# slews are compared too, because and2_1's rise and fall delays are too
+# close for a swap to show in them.
 TOLERANCE = 0.25
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

@@ -16,8 +16,10 @@ class PlatformCell:
     FUNCTIONS = {}
     LEVELS = {}
     ISOLATION = {}
+
     @classmethod
-    def netlist(cls):
+    def schematic(cls):
+        """The kit netlist, which carries no wiring. It is characterised only as signoff extract writes it."""
         return os.path.join(KIT, cls.NAME + ".spice")
 
     @classmethod

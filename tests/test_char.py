@@ -9,7 +9,7 @@ import tomllib
 
 import pytest
 
-from paddock import char, schematic
+from paddock import char, platform_cells, schematic
 from paddock.build import cell_class
 from paddock.cell import RowCell
 from paddock.char import CharError
@@ -754,7 +754,7 @@ def test_signoff_corners_match_the_limits():
     ("sky130_fd_sc_hs__or2_1", "positive_unate", [[{"B": 0}], [{"A": 0}]]),
 ])
 def test_platform_gate_plan(name, sense, states):
-    netlist = char.describe(name).netlist()
+    netlist = char.describe(name).schematic()
     cell = char.plan(char.describe(name), char.netlist_ports(netlist, name))
     assert cell.inputs == ["A", "B"] and cell.outputs == ["X"]
     assert cell.supplies == ["VGND", "VNB", "VPB", "VPWR"]
@@ -766,3 +766,56 @@ def test_our_cell_described_by_its_pcell():
     found = char.describe("iso0_1")
     assert found.NAME == "iso0_1" and issubclass(found, RowCell)
 
+
+
+# Extracted form: the kit's ports, wire resistors to Magic's __label nets
+# and a .subckt line continued onto a second line.
+EXTRACTED = """* sky130_fd_sc_hs__and2_1, extracted by Magic
+.subckt sky130_fd_sc_hs__and2_1 A B VGND VNB
++ VPB VPWR X
+X0 VGND__label3xt0 B__label6xt0 a_143_136 VNB__label0xt2 sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+X5 X__label7xt0 a_56_136 VPWR__label2xt2 VPB__label1xt0 sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+Rw0 VGND VGND__label3xt0 223.618
+Rw5 X X__label7xt0 26.3844
+Cw0 A__label4xt0 B__label6xn0 3.026e-17
+.ends sky130_fd_sc_hs__and2_1
+"""
+
+
+def test_extracted_platform_gate_plans_as_its_kit_netlist(tmp_path):
+    name = "sky130_fd_sc_hs__and2_1"
+    path = tmp_path / (name + ".spice")
+    path.write_text(EXTRACTED)
+    kit = char.netlist_ports(char.describe(name).schematic(), name)
+    assert char.netlist_ports(str(path), name) == kit == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
+    cell = char.plan(char.describe(name), char.netlist_ports(str(path), name))
+    assert cell.supplies == SUPPLIES
+    deck = char.deck(cell, TT, "models.lib", str(path))
+    assert "x_dut a b vgnd vnb vpb vpwr x %s" % name in deck
+    assert "__label" not in deck
+
+
+def test_ports_stop_at_the_first_line_that_does_not_continue(tmp_path):
+    path = tmp_path / "and2.spice"
+    path.write_text(EXTRACTED.replace("+ VPB VPWR X\n", "").replace(" VNB\n", " VNB VPB VPWR X\n", 1))
+    assert char.netlist_ports(str(path), "sky130_fd_sc_hs__and2_1") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (EXTRACTED.replace("hs__and2_1 A", "hs__and2_2 A"), "holds no subcircuit sky130_fd_sc_hs__and2_1"),
+    (EXTRACTED.replace("+ VPB VPWR X\n", ""), "pin X is not a port"),
+    (None, "can't be read"),
+])
+def test_extracted_netlist_missing_or_garbled_refused(tmp_path, text, words):
+    name = "sky130_fd_sc_hs__and2_1"
+    path = tmp_path / (name + ".spice")
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharError, match=words):
+        char.plan(char.describe(name), char.netlist_ports(str(path), name))
+
+
+def test_the_extraction_configuration_lists_every_platform_gate():
+    with open(os.path.join(ROOT, "signoff", "platform_gates.toml"), "rb") as handle:
+        listed = tomllib.load(handle)["library"]["cells"]
+    assert set(platform_cells.CELLS) <= set(listed)

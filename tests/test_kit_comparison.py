@@ -6,6 +6,8 @@ import importlib.util
 import math
 import os
 import re
+import subprocess
+import tomllib
 
 import pytest
 
@@ -921,15 +923,102 @@ C0 A VGND 1e-16
 def test_an_extracted_netlist_must_hold_its_cell_and_capacitance(tmp_path):
     path = tmp_path / "made_iso_1.spice"
     path.write_text(NETLIST)
-    assert study.checked_netlist(str(path), "made_iso_1", "magic") == str(path)
+    assert study.checked_netlist(str(path), "made_iso_1", "signoff extract") == str(path)
     path.write_text(NETLIST.replace("C0 A VGND 1e-16\n", ""))
     with pytest.raises(StudyError, match="holds no capacitance"):
-        study.checked_netlist(str(path), "made_iso_1", "magic")
+        study.checked_netlist(str(path), "made_iso_1", "signoff extract")
     path.write_text(NETLIST.replace("made_iso_1", "made_iso_2"))
     with pytest.raises(StudyError, match="no subcircuit of that name"):
-        study.checked_netlist(str(path), "made_iso_1", "magic")
+        study.checked_netlist(str(path), "made_iso_1", "signoff extract")
     with pytest.raises(StudyError, match="wrote no netlist"):
-        study.checked_netlist(str(tmp_path / "none.spice"), "made_iso_1", "magic")
+        study.checked_netlist(str(tmp_path / "none.spice"), "made_iso_1", "signoff extract")
+
+
+# ---------------------------------------------------------------- extraction of the kit cells
+class Done:
+    def __init__(self, returncode, stdout="", stderr=""):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def fake_extract(calls, returncode=0, write=True):
+    """A stand-in for signoff extract that writes NETLIST for each cell it is asked for."""
+    def run(command, **options):
+        calls.append(command)
+        folder = command[command.index("--to") + 1]
+        cells = command[3:command.index("-j")]
+        if write:
+            for name in cells:
+                with open(os.path.join(folder, name + ".spice"), "w") as handle:
+                    handle.write(NETLIST.replace("made_iso_1", name))
+        return Done(returncode, "wrote %d netlists\n" % len(cells))
+    return run
+
+
+def test_each_family_is_extracted_by_its_own_configuration(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(study, "FOLDER", str(tmp_path))
+    monkeypatch.setattr(study.subprocess, "run", fake_extract(calls))
+    failures = []
+    found = study.kit_netlists(failures, 4)
+    assert failures == []
+    assert [command[:3] for command in calls] == [["signoff", "extract", "signoff/paddock.toml"],
+                                                  ["signoff", "extract", "signoff/platform_gates.toml"]]
+    hs = [cell.name for _, cell in study.unique_cells("hs")]
+    assert calls[1][3:7] == hs
+    assert calls[0][-1] != calls[1][-1]
+    assert sorted(found) == sorted(cell.name for _, cell in study.unique_cells() if cell.family != "ours")
+    assert all(os.path.isfile(path) for path in found.values())
+
+
+def test_a_failed_extraction_leaves_its_family_without_netlists(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "FOLDER", str(tmp_path))
+    monkeypatch.setattr(study.subprocess, "run", fake_extract([], returncode=1))
+    failures = []
+    found = study.kit_netlists(failures, 4)
+    assert any("exited with 1 on the hs cells" in item for item in failures)
+    assert all(isinstance(found[cell.name], Gap) for _, cell in study.unique_cells("hs"))
+
+
+def test_an_extraction_that_writes_no_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "FOLDER", str(tmp_path))
+    monkeypatch.setattr(study.subprocess, "run", fake_extract([], write=False))
+    with pytest.raises(StudyError, match="signoff extract wrote no netlist of sky130_fd_sc_hs__and2b_1"):
+        study.extract("hs", [cell for _, cell in study.unique_cells("hs")], 1)
+
+
+def test_the_extraction_configuration_lists_every_hs_cell_of_the_study():
+    with open(os.path.join(ROOT, study.EXTRACTION["hs"]), "rb") as handle:
+        listed = tomllib.load(handle)["library"]["cells"]
+    assert {cell.name for _, cell in study.unique_cells("hs")} <= set(listed)
+
+
+# ---------------------------------------------------------------- commit of the run
+def git(folder, *words):
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid", *words], cwd=folder,
+                   check=True, capture_output=True)
+
+
+def test_the_document_names_its_commit_and_any_change(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ROOT", str(tmp_path))
+    git(tmp_path, "init", "-q")
+    (tmp_path / "made.py").write_text("one\n")
+    (tmp_path / "out.rst").write_text("old\n")
+    git(tmp_path, "add", "made.py", "out.rst")
+    git(tmp_path, "commit", "-q", "-m", "made")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                          text=True).stdout.strip()
+    (tmp_path / "out.rst").write_text("new\n")
+    (tmp_path / "loose.txt").write_text("not tracked\n")
+    assert study.revision(str(tmp_path / "out.rst")) == head
+    (tmp_path / "made.py").write_text("two\n")
+    assert study.revision(str(tmp_path / "out.rst")) == head + ", with changes to made.py not committed"
+
+
+def test_no_commit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ROOT", str(tmp_path))
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(StudyError, match="git names no commit"):
+        study.revision(str(tmp_path / "out.rst"))
 
 
 # ---------------------------------------------------------------- tied pins driven for the Liberty check

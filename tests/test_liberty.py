@@ -32,7 +32,7 @@ TABLES = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.05, "fall_tra
 
 def result(name, corner=TT):
     if name in platform_cells.CELLS:
-        ports = char.netlist_ports(platform_cells.CELLS[name].netlist(), name)
+        ports = char.netlist_ports(platform_cells.CELLS[name].schematic(), name)
     else:
         ports = schematic.read(os.path.join(ROOT, "cells", name, name + ".spice")).ports
     cell = char.plan(char.describe(name), ports)

@@ -39,6 +39,10 @@ OUT           = os.path.join(ROOT, "doc", "studies", "kit_comparison.rst")
 FOLDER        = os.path.join(ROOT, "build", "study", "kit")
 EXTRACTED     = os.path.join(ROOT, "build", "extracted")
 
+# The hd cells are matched to the PDK's SPICE, the hs cells to the kit
+# netlists in tests/fixtures/kit.
+EXTRACTION = {"hd": "signoff/paddock.toml", "hs": "signoff/platform_gates.toml"}
+
 THRESHOLDS = {
     "input_threshold_pct_rise":      50,
     "input_threshold_pct_fall":      50,
@@ -415,62 +419,6 @@ def timing_keys(cell):
     return keys + [("capacitance", pin) for pin in cell.pins]
 
 
-# The same extraction as signoff extract's for the hd cells: every
-# capacitance kept, no resistance.
-MAGIC_SCRIPT = """\
-gds readonly true
-gds read {gds}
-load {cell}
-select top cell
-expand
-extract path .
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o {cell}.spice
-quit -noprompt
-"""
-
-
-def extract(cell):
-    """A netlist of an hs cell that Magic extracts from the platform's GDS.
-
-    The machine has no hs SPICE, and `signoff extract` finds no schematic
-    for an hs cell to match, so Magic's own extraction stands in."""
-    home = os.environ.get("FLOW_HOME")
-    pdk = os.environ.get("PDK_ROOT")
-    if not home or not pdk:
-        raise StudyError("FLOW_HOME and PDK_ROOT must be set to extract %s" % cell.name)
-    gds = os.path.join(home, "platforms", "sky130hs", "gds", "sky130_fd_sc_hs.gds")
-    rcfile = os.path.join(pdk, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    folder = os.path.join(ROOT, "build", "study", "kit", "magic", cell.name)
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, cell.name + ".spice")
-    if os.path.exists(path):
-        os.remove(path)
-    script = os.path.join(folder, "extract.tcl")
-    with open(script, "w") as handle:
-        handle.write(MAGIC_SCRIPT.format(gds=gds, cell=cell.name))
-    try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script], cwd=folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except OSError as error:
-        raise StudyError("magic can't be started: %s" % error)
-    with open(os.path.join(folder, "magic.log"), "w") as handle:
-        handle.write(done.stdout + done.stderr)
-    if done.returncode != 0 or not os.path.isfile(path):
-        raise StudyError("magic did not extract %s (exit %d), see %s" % (cell.name, done.returncode, folder))
-    with open(path) as handle:
-        if not re.search(r"^\.subckt %s\b" % re.escape(cell.name), handle.read(), re.M):
-            raise StudyError("magic's netlist of %s holds no subcircuit of that name" % cell.name)
-    return path
-
-
 # ---------------------------------------------------------------- separate runs
 SPICEINIT = """\
 set ngbehavior=hsa
@@ -753,11 +701,10 @@ def document(figures, notes, libraries, checks, areas=(), references=()):
              "cells of the SKY130 kit at an input slew of %g ns and a load of %g fF. Every cell has an" % (
                  SLEW_NS, LOAD_PF * 1e3),
              "hd counterpart, and iso0_1, slpgen_1 and th22s_1 also have sky130hs ones. The platform has",
-             "no level shifter. Both sides are run on the same bench, paddock.char, on netlists extracted",
-             "with their capacitance from the layouts: ours and the hd cells by signoff extract, and the",
-             "hs cells, which the machine holds no SPICE of, by Magic with the same settings. Only the",
-             "kit cells' area and function are read from the kit's Liberty, whose timing stands as a",
-             "check of the bench in Section %d." % (len(CORNERS) + 4),
+             "no level shifter. Both sides are run on the same bench, paddock.char, on netlists that",
+             "signoff extract writes with their wiring resistance and capacitance from the layouts. Only",
+             "the kit cells' area and function are read from the kit's Liberty, whose timing stands as",
+             "a check of the bench in Section %d." % (len(CORNERS) + 4),
              ""]
 
     lines += section(1, "Cells")
@@ -910,6 +857,23 @@ def read_libraries(figures, reference, failures):
     return read
 
 
+def revision(out):
+    """Short hash of HEAD, with a note of the tracked files other than out that differ from it."""
+    commands = (["git", "rev-parse", "--short", "HEAD"], ["git", "status", "--porcelain", "--untracked-files=no"])
+    try:
+        head, status = (subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+                        for command in commands)
+    except OSError as error:
+        raise StudyError("git can't be started: %s" % error)
+    if head.returncode != 0 or status.returncode != 0:
+        raise StudyError("git names no commit of %s (%s)" % (ROOT, (head.stderr + status.stderr).strip()))
+    written = os.path.relpath(os.path.abspath(out), ROOT)
+    changed = sorted(line[3:] for line in status.stdout.splitlines() if line[3:] != written)
+    if changed:
+        return "%s, with changes to %s not committed" % (head.stdout.strip(), ", ".join(changed))
+    return head.stdout.strip()
+
+
 def checked_netlist(path, name, source):
     """path, once it holds name's subcircuit with at least one capacitor."""
     try:
@@ -924,25 +888,26 @@ def checked_netlist(path, name, source):
     return path
 
 
-def extract_hd(cells, jobs):
-    """Netlists of the hd cells that signoff extract writes from the kit's GDS, matched to the hd SPICE."""
+def extract(family, cells, jobs):
+    """Netlists that signoff extract writes of the kit cells of one family, each matched to its kit SPICE."""
     folder = os.path.join(FOLDER, "extracted")
     os.makedirs(folder, exist_ok=True)
     for cell in cells:
         path = os.path.join(folder, cell.name + ".spice")
         if os.path.exists(path):
             os.remove(path)
-    command = ["signoff", "extract", "signoff/paddock.toml", *[cell.name for cell in cells], "-j", str(max(1, jobs)),
-               "--to", folder, "--out", os.path.join(FOLDER, "signoff")]
+    command = ["signoff", "extract", EXTRACTION[family], *[cell.name for cell in cells], "-j", str(max(1, jobs)),
+               "--to", folder, "--out", os.path.join(FOLDER, "signoff", family)]
     try:
         done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except OSError as error:
         raise StudyError("signoff can't be started: %s" % error)
-    with open(os.path.join(folder, "extract.log"), "w") as handle:
+    log = os.path.join(folder, "extract_%s.log" % family)
+    with open(log, "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise StudyError("signoff extract exited with %d on the hd cells, see %s"
-                         % (done.returncode, os.path.relpath(folder, ROOT)))
+        raise StudyError("signoff extract exited with %d on the %s cells, see %s"
+                         % (done.returncode, family, os.path.relpath(log, ROOT)))
     return {cell.name: checked_netlist(os.path.join(folder, cell.name + ".spice"), cell.name, "signoff extract")
             for cell in cells}
 
@@ -950,18 +915,13 @@ def extract_hd(cells, jobs):
 def kit_netlists(failures, jobs):
     """The extracted netlist of every kit cell, or a Gap with the reason that it has none."""
     found = {}
-    hd = [cell for _, cell in unique_cells("hd")]
-    try:
-        found.update(extract_hd(hd, jobs))
-    except StudyError as error:
-        failures.append(str(error))
-        found.update({cell.name: Gap(str(error)) for cell in hd})
-    for _, cell in unique_cells("hs"):
+    for family in EXTRACTION:
+        cells = [cell for _, cell in unique_cells(family)]
         try:
-            found[cell.name] = checked_netlist(extract(cell), cell.name, "magic")
+            found.update(extract(family, cells, jobs))
         except StudyError as error:
             failures.append(str(error))
-            found[cell.name] = Gap(str(error))
+            found.update({cell.name: Gap(str(error)) for cell in cells})
     return found
 
 
@@ -1130,18 +1090,19 @@ def reference_rows(figures, reference, free, failures):
     return found
 
 
-def notes(netlists):
+def notes(netlists, commit):
     point = (SLEW_NS, LOAD_PF * 1e3)
     found = [
+        "This document was written by doc/studies/kit_comparison.py at commit %s." % commit,
         "Our figures are read from views/lib, which paddock.char wrote from the netlists that signoff extract "
         "writes from our layouts. The figures of the kit cells come from the same paddock.char deck, run here "
         "on the netlists extracted from the kit's layouts, at the same grid, side states, supplies and "
         "leakage settings (gmin 1e-15 S, every source counted). Each delay is that of the slowest side "
         "state, and every figure is taken at the grid point of %g ns and %g fF." % point,
-        "The hd cells are extracted by signoff extract, which matches each against the hd SPICE of the PDK. "
-        "The hs cells are extracted by Magic from the platform's GDS with the commands that signoff extract "
-        "uses, capacitance kept and resistance left out. signoff extract can't do this itself, because the "
-        "machine holds no hs SPICE to match.",
+        "The hd cells are extracted by signoff extract with signoff/paddock.toml, which matches each against "
+        "the hd SPICE of the PDK. The hs cells are extracted from the platform's GDS with "
+        "signoff/platform_gates.toml, which matches each against the kit's own hs netlist in "
+        "tests/fixtures/kit. Both keep wire resistance and capacitance, as our cells' extraction does.",
         "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
         "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
@@ -1172,6 +1133,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
+    try:
+        commit = revision(args.out)
+    except StudyError as error:
+        print("kit_comparison: %s" % error, file=sys.stderr)
+        return 1
     failures = []
     names = [(corner, cell.name) for corner in CORNERS for _, cell in unique_cells()]
     figures = {key: Figures() for key in names}
@@ -1189,7 +1155,7 @@ def main(argv=None):
     references = reference_rows(figures, reference, free, failures)
 
     with open(args.out, "w") as handle:
-        handle.write(document(figures, notes(netlists), libraries, checks, areas, references))
+        handle.write(document(figures, notes(netlists, commit), libraries, checks, areas, references))
     print("wrote %s" % os.path.relpath(args.out, ROOT))
     for item in targets(figures):
         print("  %-58s %-13s %-10s %s" % item)
