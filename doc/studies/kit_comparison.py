@@ -702,9 +702,9 @@ def document(figures, notes, libraries, checks, areas=(), references=()):
                  SLEW_NS, LOAD_PF * 1e3),
              "hd counterpart, and iso0_1, slpgen_1 and th22s_1 also have sky130hs ones. The platform has",
              "no level shifter. Both sides are run on the same bench, paddock.char, on netlists that",
-             "signoff extract writes with their wiring resistance and capacitance from the layouts. Only",
-             "the kit cells' area and function are read from the kit's Liberty, whose timing stands as",
-             "a check of the bench in Section %d." % (len(CORNERS) + 4),
+             "signoff extract writes from the layouts. Only the kit cells' area and function are read",
+             "from the kit's Liberty, whose timing stands as a check of the bench in Section %d." % (
+                 len(CORNERS) + 4),
              ""]
 
     lines += section(1, "Cells")
@@ -1099,10 +1099,12 @@ def notes(netlists, commit):
         "on the netlists extracted from the kit's layouts, at the same grid, side states, supplies and "
         "leakage settings (gmin 1e-15 S, every source counted). Each delay is that of the slowest side "
         "state, and every figure is taken at the grid point of %g ns and %g fF." % point,
-        "The hd cells are extracted by signoff extract with signoff/paddock.toml, which matches each against "
-        "the hd SPICE of the PDK. The hs cells are extracted from the platform's GDS with "
-        "signoff/platform_gates.toml, which matches each against the kit's own hs netlist in "
-        "tests/fixtures/kit. Both keep wire resistance and capacitance, as our cells' extraction does.",
+        "Our cells and the hs cells are extracted with wire resistance and capacitance, the hs cells from "
+        "the platform's GDS by signoff extract with signoff/platform_gates.toml, which lists them and matches "
+        "each against the kit's own hs netlist in tests/fixtures/kit. The hd cells are extracted by signoff "
+        "extract with signoff/paddock.toml, which matches each against the hd SPICE of the PDK. That "
+        "configuration does not list them, and signoff extract keeps only the capacitance of a kit cell "
+        "that its configuration does not list, so the hd figures carry no wire resistance.",
         "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
         "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
