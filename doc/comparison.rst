@@ -154,14 +154,14 @@ Each release-1 cell is compared with the nearest cells of the kit's
 sky130_fd_sc_hd library and, where the platform has one, the nearest
 sky130hs cell, at an input slew of 0.1 ns and a load of 10 fF. Both sides
 of each figure come from the same bench, paddock.char, run on netlists
-extracted with their capacitance from the layouts. Ours and the hd cells
-are extracted by signoff extract. The hs cells are extracted by Magic with
-the same settings, because the machine holds no hs SPICE for signoff to
-match them against. Only area comes from the Liberty of each side. The hd
+that signoff extract writes from the layouts. Ours and the hs cells are
+extracted with wire resistance and capacitance, the hs cells matched
+against the kit's hs netlists. The hd cells are extracted with their
+capacitance only. Only area comes from the Liberty of each side. The hd
 level shifter takes its low supply and A at VDDL, as lsh_1 does. The
 figures below are summarised from the tables of
 doc/studies/kit_comparison.rst, which ``build/venv/bin/python
-doc/studies/kit_comparison.py`` wrote at commit 988d683. A ratio is ours
+doc/studies/kit_comparison.py`` wrote at commit 4d685e2. A ratio is ours
 over the kit cell's, and the worst arc is the one with the largest ratio.
 
 .. list-table::
@@ -180,8 +180,8 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - 280 and 883 times, A = 1
    * - iso0_1 against hs and2b_1
      - 9.59 and 11.19
-     - A rise, 2.66
-     - A rise, 2.70
+     - A rise, 2.48
+     - A rise, 2.55
      - 2.11 and 1.42 times, A = 1
    * - slpgen_1 against hd or2b_1
      - 9.59 and 7.51
@@ -190,8 +190,8 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - no target
    * - slpgen_1 against hs or2b_1
      - 9.59 and 11.19
-     - A rise, 1.61
-     - A rise, 1.62
+     - A rise, 1.49
+     - A rise, 1.53
      - no target
    * - th22s_1 against hd and3b_1
      - 15.98 and 8.76
@@ -200,8 +200,8 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - 778 and 1883 times
    * - th22s_1 against hs and3b_1
      - 15.98 and 12.79
-     - A fall, 3.51
-     - A fall, 3.88
+     - A fall, 3.20
+     - A fall, 3.58
      - 5.83 and 3.03 times
    * - th22s_1 against hd maj3_1
      - 15.98 and 10.01
@@ -210,8 +210,8 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - 1926 and 2139 times, A = B = 0
    * - th22s_1 against hs maj3_1
      - 15.98 and 12.79
-     - A fall, 2.18
-     - A fall, 2.30
+     - A fall, 2.03
+     - A fall, 2.17
      - 10 and 5.39 times, A = B = 0
    * - lsh_1 against hd lpflow_lsbuf_lh_isowell_tap_1
      - 19.18 and 35.03
@@ -234,23 +234,23 @@ one output rise and fall at tt are listed below, from the same run.
    * - iso0_1, A
      - 28.80, 6.70
      - 24.65, -4.17
-     - 26.66, 0.42
+     - 25.59, -0.70
    * - slpgen_1, A
      - 29.25, 7.78
      - 22.58, -2.65
-     - 23.48, 3.97
+     - 22.69, 3.34
    * - th22s_1 against and3b_1, A
      - 27.22, 11.59
      - 24.84, -2.83
-     - 26.26, 1.09
+     - 26.16, 1.19
    * - th22s_1 against and3b_1, SLEEP
      - 43.62, 11.64
      - 33.27, -3.67
-     - 39.31, -0.06
+     - 39.22, -0.00
    * - th22s_1 against maj3_1, A
      - 27.22, 11.59
      - 22.65, 5.53
-     - 20.76, 17.20
+     - 20.12, 17.16
    * - lsh_1 against lpflow_lsbuf_lh_isowell_tap_1, A
      - 52.99, 48.63
      - 60.97, 58.50
@@ -259,7 +259,7 @@ one output rise and fall at tt are listed below, from the same run.
 Our cells spend 1 to 7 fJ more than the kit's nearest cells on the rising
 edge of the data arcs, 4 to 10 fJ more on th22s_1's SLEEP rise, and 4 to
 15 fJ more on falling edges, except against the hs maj3_1, whose falls
-cost more than ours (17.20 against 11.59 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
+cost more than ours (17.16 against 11.59 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
 shifter on both edges.
 
 Every pair misses its delay target of no slower than the hd cell, and
@@ -279,5 +279,5 @@ doc/studies/kit_comparison.rst). Every area was checked against its LEF
 macro's width times height. Every delay of the bench on a kit cell whose
 Liberty times it at our supplies lies within 25 % of the kit's own
 Liberty, from 0.79 (hd maj3_1's B-to-X fall at ss, with C driven as the
-Liberty takes it) to 1.16 (hd or2b_1's B_N-to-X rise at tt) of it.
+Liberty takes it) to 1.19 (hs and3b_1's A_N-to-X rise at tt) of it.
 

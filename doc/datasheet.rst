@@ -764,12 +764,14 @@ and lies above the small-signal value at either rail.
 Every release-1 cell was compared with the kit's nearest cells at 0.1 ns
 and 10 fF by ``build/venv/bin/python doc/studies/kit_comparison.py``,
 which writes the full tables to doc/studies/kit_comparison.rst. Both sides
-are characterised by paddock.char on netlists extracted with their
-capacitance from the layouts, the hd cells by signoff extract and the hs
-cells by Magic from the platform's GDS. The targets and their results at
-tt and ss are listed below, from its run at commit 988d683. The
-side-by-side figures and their summary are in the companion document
-paddock-sleep comparison, release 1, Section 2.
+are characterised by paddock.char on netlists that signoff extract writes
+from the layouts, ours and the hs cells with wire resistance and
+capacitance, the hd cells with capacitance only. The targets and their
+results at tt and ss are listed below, from its run at commit 4d685e2,
+which gave the same figures for them as the run at commit 988d683 with hs
+netlists of Magic's own extraction. The side-by-side figures and their
+summary are in the companion document paddock-sleep comparison, release 1,
+Section 2.
 
 .. list-table::
    :header-rows: 1
@@ -1062,22 +1064,25 @@ run at commit 7a88bf7 printed the same figures.
      - none
      - at most 1.2, not taken at ff
    * - ko_path, delay / sum
-     - 1.175
-     - 1.172
-     - 1.226
-     - at most 1.2, unmet at ff
+     - 1.039
+     - 1.044
+     - 1.076
+     - at most 1.2
    * - slept_leakage (nW)
      - 47.7
      - 147.1
      - 15.3
      - recorded
 
-The Ko path misses its bound at ff. Its sums fall about 0.08 ns short of
-the measured rise at every corner (0.603 against 0.519 ns at tt for
-ko_l(0)), which weighs most at ff, where the path is shortest. Part of the
-gap is in the platform gates, whose Liberty here comes from their schematic
-netlists without wiring. At tt those netlists give delays 11 to 19 % under
-the platform's own Liberty. The miss is listed in signoff/pending.
+The ko_path row was printed by ``signoff run signoff/ss_ctrl.toml --only
+spec`` at commit 5b45d7e, where the platform gates' Liberty comes from the
+netlists that signoff extract writes from their layouts, with wiring. The
+Ko path meets its bound at every corner. The rising edge is the worst, and
+its sums still fall 0.02 to 0.04 ns short of the measured delay (0.603
+against 0.585 ns at tt for ko_l(0), 0.445 against 0.413 ns at ff for
+ko_l(1)). The runs at commits cbe8b0f and 7a88bf7 took the gates' Liberty
+from their schematic netlists without wiring, which left the sums about
+0.08 ns short and gave 1.175, 1.172 and 1.226.
 
 The sleep path's sum can't be taken at ff. There slp(i) carries 60.03 fF,
 the bench's 50 fF with the two iso0_1 SLEEP pins and the wire, which

@@ -33,7 +33,7 @@ packages.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, routed |
-| Magic, Netgen, KLayout | called by `signoff`; Magic also by doc/studies/kit_comparison.py, Netgen by tests/test_schematic.py |
+| Magic, Netgen, KLayout | called by `signoff`; Netgen also by tests/test_schematic.py |
 | ngspice | called by `signoff`, by the characteriser, by benches/lsh_floor.py and by their tests |
 | OpenROAD-flow-scripts ($FLOW_HOME), OpenROAD, Yosys | place and route of the blocks; Yosys also flattens their netlists |
 | Icarus Verilog | the controller's model test, through cocotb |
@@ -140,40 +140,48 @@ models keep the delays of tt.
 
 `make models` also characterises the two platform gates that the
 controller uses (sky130_fd_sc_hs__and2_1 and sky130_fd_sc_hs__or2_1) at the
-three corners, on the kit netlists in tests/fixtures/kit/, into
-build/lib/platform_CORNER.lib. These files are not committed. The
-platform ships a Liberty at tt only, and `signoff extract` can't extract
-the hs layouts, because the machine has no hs SPICE to match them against,
-so the runs use the schematic netlists without parasitics. The kit
-comparison's own Magic extraction of hs cells (doc/studies/kit_comparison.py)
-is not used for these gates. The gates' descriptions are in
-paddock/platform_cells.py. After the build,
+three corners into build/lib/platform_CORNER.lib. These files are not
+committed. The runs use the netlists that `signoff extract
+signoff/platform_gates.toml` writes into build/extracted/platform/, with
+the wire resistance and capacitance of the platform's layouts, each matched
+against its kit netlist in tests/fixtures/kit/. signoff/platform_gates.toml
+serves that extraction only and is never given to `signoff run`, because a
+platform logic cell must not be judged as a library cell. A missing kit
+netlist, platform GDS or platform Liberty stops `make models` with the
+file named. The gates' descriptions are in paddock/platform_cells.py.
+
+The platform ships a Liberty at tt only. After the build,
 `python -m paddock.libcompare` compares our tt delays and output slews of
-both gates with the platform's tt Liberty at slew 0.1 ns and 10 fF, for
-every arc and output edge, and fails `make models` where one differs by
-more than 25 %. The platform's Liberty is read under $FLOW_HOME, so
-`make models` fails where it is not set. The delays below were printed by
-that comparison in `make -j8 models` on the tree of commit cbe8b0f.
+both gates with it at slew 0.1 ns and 10 fF, for every arc and output edge,
+and fails `make models` where one differs by more than 25 %. The platform's
+files are read under $FLOW_HOME, so `make models` fails where it is not
+set. The delays below were printed by that comparison in `make -j4 models`
+on the tree of commit 5b45d7e.
 
 | gate | arc | rise delay, ours and platform | fall delay, ours and platform |
 |---|---|---|---|
-| and2_1 | A to X | 105 and 118 ps (-11 %) | 102 and 124 ps (-18 %) |
-| and2_1 | B to X | 105 and 119 ps (-12 %) | 111 and 131 ps (-16 %) |
-| or2_1 | A to X | 105 and 125 ps (-16 %) | 138 and 170 ps (-19 %) |
-| or2_1 | B to X | 97 and 119 ps (-18 %) | 131 and 155 ps (-15 %) |
+| and2_1 | A to X | 137 and 118 ps (+16 %) | 130 and 124 ps (+5 %) |
+| and2_1 | B to X | 137 and 119 ps (+15 %) | 140 and 131 ps (+7 %) |
+| or2_1 | A to X | 132 and 125 ps (+6 %) | 181 and 170 ps (+7 %) |
+| or2_1 | B to X | 126 and 119 ps (+5 %) | 169 and 155 ps (+9 %) |
 
-Our runs are faster because the schematic netlists carry neither wiring
-nor junction areas. The output slews lie 1 to 20 % under the platform's.
-They are compared because and2_1's rise and fall delays are too close for
-swapped edges to show in the delays alone.
+With their wiring the gates come out 5 to 16 % slower than the platform's
+Liberty, where the schematic netlists gave 11 to 19 % faster at commit
+cbe8b0f. The output slews lie 6 to 23 % over the platform's, the
+furthest being and2_1's rise. They are compared because and2_1's rise and
+fall delays are too close for swapped edges to show in the delays alone.
 
 `build/venv/bin/python doc/studies/kit_comparison.py` compares the four
 cells with the kit's nearest hd and hs cells and writes
-doc/studies/kit_comparison.rst. It needs `make models` first, for the
-extracted netlists of our cells, and runs `signoff extract` on the hd cells,
-Magic on the hs cells and paddock.char on both at tt and ss. It is not part
-of CI. At commit 988d683 it took 167 seconds with `--jobs 6` on 8 cores,
-and wrote the committed document again unchanged.
+doc/studies/kit_comparison.rst, which names the commit it ran at. It needs
+`make models` first, for the extracted netlists of our cells. It runs
+`signoff extract` on the hd cells with signoff/paddock.toml and on the hs
+cells with signoff/platform_gates.toml, then paddock.char on both at tt and
+ss. The hd netlists carry capacitance only, because signoff extract keeps
+no wire resistance for a kit cell that its configuration does not list,
+while ours and the hs netlists carry both. It is not part of CI. At commit
+4d685e2 it took 275 seconds with `--jobs 4` on 8 cores shared with other
+runs.
 
 `python -m paddock.paths` sums a path's delays over one or more Liberty
 files (`--lib` given once for each), so a path can run through our cells
