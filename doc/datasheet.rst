@@ -1038,7 +1038,6 @@ fall, set by the SEL shifter at ss. The falling ko_l must lead the rising
 one by at least 2.465 ns (ss) with rst high or SEL = 00, and by at most
 0.955 ns (ff) with rst low and SEL = 11.
 
-
 8.3 Supply sequencing
 ---------------------
 

@@ -159,7 +159,8 @@ covers it. The last column states whether that test or run is built.
        signoff/ss_ctrl.toml`` at commit cbe8b0f, which also catches the
        fault. The fault ties SLEEP of the false-rail iso0_1 of bit 0 to a
        tie-low cell, and ``signoff sim`` of null_path on the faulty block
-       read q_f[0] at 1.01 of VPWR while slept.
+       read q_f[0] at 1.01 of VPWR while slept. Since commit ad477e9 the
+       bench also sleeps each pipeline alone (finding R3 of Section 2.2).
    * - 8
      - Release 2 with 7 x 7 tables in all side states and all ordered
        input pair runs 71 to 90 minutes of CI against a 60-minute budget.
@@ -396,6 +397,81 @@ column are those of the plan, paddock-sleep architecture.
      - Release 1 measured on 2 cores at commit a01ec41: 1061 s in all,
        with characterisation at 294 s, over its 4-minute line (listed in
        signoff/pending). The release-2 lines are not set again yet.
+
+2.2 Findings of the release-1 review
+-----------------------------------
+
+The release-1 review measured the controller at commit 80e6b5e, with an
+independent random-order test of the routed block and planted faults of
+its own. Its findings are listed below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 20 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The ko_path bench misses its bound at ff (1.226 against 1.2). The
+       platform gates' Liberty came from the kit's schematic netlists,
+       whose tt delays lie 11 to 19 % under the platform's own Liberty.
+     - medium
+     - The platform gates are characterised on the netlists that
+       ``signoff extract`` writes from the platform's GDS against the
+       kit netlists (plan Section 6).
+     - ``python -m paddock.libcompare`` in ``make models``, and the
+       ko_path bench at tt, ss and ff
+     - Built at commit 5b45d7e. The gates' tt delays now lie 5 to 16 %
+       over the platform's Liberty, and ko_path reads 1.039, 1.044 and
+       1.076 at tt, ss and ff in the spec check of that commit.
+   * - R2
+     - Ko_Comb glitches when rst falls while a SEL or Ko fall is still
+       inside lsh_1 (1.73 ns fall against 0.22 ns rise at tt), and when
+       two Ko move in opposite directions in one step. No test named
+       either cause.
+     - medium
+     - Section 8.2 of the datasheet states the timing requirements that
+       avoid both: rst falls at least one lsh_1 fall after the last sel_l
+       or ko_l fall, and the lead of a falling ko_l over a rising one is
+       bounded from below with rst high or SEL = 00 and from above with
+       SEL = 11.
+     - hazard test of block/ss_ctrl/routed_sequences.py, on the Verilog
+       and on the routed netlist
+     - Built at commit 5abbbbb. The 28 hazard cases give a pulse where a
+       requirement is broken and none where it is met, on the Verilog and
+       on a routed netlist.
+   * - R3
+     - A planted fault with both pipelines' clamps on slp[0] passed the
+       controller's sign-off, because null_path slept every pipeline
+       together. Only the routed model test caught it (56 of 64).
+     - medium
+     - null_path also sleeps each pipeline alone (SEL = 10 and 01 with
+       slp_in low) and requires the slept pipeline's rails at NULL and
+       the awake one's at DATA.
+     - null_path bench, fault both_clamps_on_slp0
+     - Built at commit ad477e9. The fault reads 1.0 of VPWR on a slept
+       rail at tt, ss and ff in the spec check of that commit, and the
+       clean block 0.0069, 0.0080 and 0.0063.
+   * - R4
+     - ``make -j2 models controller`` stopped inside the flow with "No
+       rule to make target .../2_1_floorplan.sdc". A missing kit netlist
+       stopped the build with a message that named a Liberty file, not
+       the netlist. test_zero_delay_build_fails failed under unrelated
+       block faults, because it counted failing tests.
+     - low
+     - The flow's stages run with -j1 under any -j of ours, and CI runs
+       the flow steps with -j2 from a clean tree. make names a missing
+       kit netlist or platform file. The zero-delay test checks the slp
+       delay problem of every order case.
+     - CI, tests/test_flow_platform.py, tests/test_schematic.py and
+       tests/test_ss_ctrl_sequences.py
+     - Built. ``make -j2 models controller`` ran from a clean tree at
+       commit 1de0655, and the same run without -j1 stopped with the
+       message above.
 
 3. Cases of the second review
 =============================

@@ -262,13 +262,13 @@ ff, and plants two faults, each of which must fail null_path. The fault
 one_rail_unclamped rebuilds the block with one false rail unclamped, and
 both_clamps_on_slp0 puts the clamps of both pipelines on slp[0], which the
 bench shows only in its phases with one pipeline slept alone. `make test`
-runs the bench on a behavioural stand-in of the block (tests/test_null_path.py).
-benches/path_ratio.py
-gives sleep_fanout and ko_path their bound, the Liberty path sum with the
-extracted wiring of each net. The results per corner are in Section 8.4 of
-the datasheet. ko_path misses its bound at ff, sleep_fanout's sum can't
-be taken at ff, where slp(i) carries more than slpgen_1's 60 fF, and
-vddl_first shows back-powering, all listed in signoff/pending.
+runs the bench on a behavioural stand-in of the block
+(tests/test_null_path.py). benches/path_ratio.py gives sleep_fanout and
+ko_path their bound, the Liberty path sum with the extracted wiring of each
+net. The results per corner are in Section 8.4 of the datasheet.
+sleep_fanout's sum can't be taken at ff, where slp(i) carries more than
+slpgen_1's 60 fF, and vddl_first shows back-powering, both listed in
+signoff/pending.
 
 block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
