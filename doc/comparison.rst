@@ -25,14 +25,16 @@ are shown apart.
 1.1 Delay
 ---------
 
-Each term below is a Liberty delay at an input slew of 0.1 ns, printed by
-``python -m paddock.paths`` with ``--lib views/lib/paddock_CORNER.lib --lib
-build/lib/platform_CORNER.lib`` after ``make models`` at commit cbe8b0f. Each
+Each term below is a Liberty delay at an input slew of 0.1 ns, computed
+with the path and capacitance functions of paddock.paths from
+views/lib/paddock_CORNER.lib and build/lib/platform_CORNER.lib after ``make
+models`` at commit 5b45d7e. Each
 stage drives the pin capacitance of the next, the last or2_1 drives 10 fF,
 slpgen_1 drives the 50 fF of the block's constraints and lsh_1 drives
-th22s_1's B and and2_1's A. The or2_1 terms come from our runs on the kit
-netlist, which are 11 to 19 % faster than the platform's own tt Liberty.
-Rise is the edge towards RFD on the Ko path and towards sleep on slp.
+th22s_1's B and and2_1's A. The or2_1 terms come from our runs on the
+netlists that signoff extract writes from the platform's layouts, whose tt
+delays lie 5 to 16 % over the platform's own tt Liberty. Rise is the edge
+towards RFD on the Ko path and towards sleep on slp.
 
 .. list-table::
    :header-rows: 1
@@ -44,50 +46,50 @@ Rise is the edge towards RFD on the Ko path and towards sleep on slp.
      - ss rise (ns)
      - ss fall (ns)
    * - TH22, th22s_1 B to X
-     - 0.161
-     - 0.331
-     - 0.238
-     - 0.484
+     - 0.167
+     - 0.337
+     - 0.246
+     - 0.492
    * - TH12 of the Ko OR, or2_1 A to X
-     - 0.053
-     - 0.093
-     - 0.084
-     - 0.136
+     - 0.089
+     - 0.147
+     - 0.125
+     - 0.201
    * - TH12 of the sleep generator, slpgen_1 A to X
      - 0.478
      - 0.526
      - 0.662
-     - 0.818
+     - 0.817
    * - Equation (3) with these cells
-     - 0.691
-     - 0.950
-     - 0.983
-     - 1.437
+     - 0.733
+     - 1.009
+     - 1.032
+     - 1.511
    * - Extra OR level, or2_1 B to X
-     - 0.081
-     - 0.103
-     - 0.112
-     - 0.150
+     - 0.125
+     - 0.169
+     - 0.171
+     - 0.230
    * - Release 1 overhead
-     - 0.772
-     - 1.053
-     - 1.095
-     - 1.587
+     - 0.859
+     - 1.178
+     - 1.203
+     - 1.741
    * - lsh_1 on Ko, A to X (apart)
-     - 0.184
-     - 1.670
-     - 0.255
-     - 2.713
+     - 0.189
+     - 1.680
+     - 0.263
+     - 2.728
    * - iso0_1 on each rail, A to X at 10 fF (apart)
      - 0.334
      - 0.205
      - 0.491
      - 0.292
 
-Release 1 adds one OR level, 12 % of equation (3) at tt rising and 11 %
-falling. The sleep generator is the largest term because it drives the
-sleep net of a whole pipeline. lsh_1, which (3) does not count, costs more
-than the whole of (3) on the falling Ko edge (1.670 against 0.950 ns at tt),
+Release 1 adds one OR level, 17 % of equation (3) at tt on either edge.
+The sleep generator is the largest term because it drives the sleep net
+of a whole pipeline. lsh_1, which (3) does not count, costs more than the
+whole of (3) on the falling Ko edge (1.680 against 1.009 ns at tt),
 because its output falls only once the weak hvt pull-up raises its inner
 node. On the extracted controller the ko_path bench of the datasheet,
 Section 8.4, measured the full Ko path including lsh_1 at 0.603 ns rising
