@@ -181,12 +181,14 @@ covers it. The last column states whether that test or run is built.
      - sleep_fanout and ko_path benches
      - The benches are built with limits of 1.2 times the Liberty path sum
        at tt, ss and ff. In ``signoff run signoff/ss_ctrl.toml`` at commit
-       cbe8b0f ko_path misses it at ff (1.226), a listed miss. Once the
+       cbe8b0f ko_path missed it at ff (1.226). With the platform gates
+       characterised on their extracted layouts (finding R1 of Section
+       2.2) it reads 1.039, 1.044 and 1.076 at commit 5b45d7e. Once the
        sleep path's sum counts the iso0_1 SLEEP pins, sleep_fanout reads
        0.975 at tt and ss, and its sum can't be taken at ff, where slp(i)
-       carries more than slpgen_1's 60 fF (datasheet Section 8.4), also a
-       listed miss. doc/comparison.rst states both overheads
-       at tt and ss with lsh_1 and iso0_1 apart. Release 1 adds one OR
+       carries more than slpgen_1's 60 fF (datasheet Section 8.4), a
+       listed miss. doc/comparison.rst states both overheads at tt and ss
+       with lsh_1 and iso0_1 apart. Release 1 adds one OR
        level to (3) and meets (4) exactly.
    * - 10
      - The installed sky130hs.lyt streams routing to layers 3/0, 5/0 and so
