@@ -915,17 +915,21 @@ def test_of_two_conditional_groups_the_one_that_holds_with_the_tie_is_read(first
 NETLIST = """* made
 .subckt made_iso_1 A SLEEP VGND VNB VPB VPWR X
 X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+R0 A a_1 12.5
 C0 A VGND 1e-16
 .ends
 """
 
 
-def test_an_extracted_netlist_must_hold_its_cell_and_capacitance(tmp_path):
+def test_an_extracted_netlist_must_hold_its_cell_capacitance_and_resistance(tmp_path):
     path = tmp_path / "made_iso_1.spice"
     path.write_text(NETLIST)
     assert study.checked_netlist(str(path), "made_iso_1", "signoff extract") == str(path)
     path.write_text(NETLIST.replace("C0 A VGND 1e-16\n", ""))
     with pytest.raises(StudyError, match="holds no capacitance"):
+        study.checked_netlist(str(path), "made_iso_1", "signoff extract")
+    path.write_text(NETLIST.replace("R0 A a_1 12.5\n", ""))
+    with pytest.raises(StudyError, match="holds no wire resistance"):
         study.checked_netlist(str(path), "made_iso_1", "signoff extract")
     path.write_text(NETLIST.replace("made_iso_1", "made_iso_2"))
     with pytest.raises(StudyError, match="no subcircuit of that name"):
@@ -961,10 +965,12 @@ def test_each_family_is_extracted_by_its_own_configuration(tmp_path, monkeypatch
     failures = []
     found = study.kit_netlists(failures, 4)
     assert failures == []
-    assert [command[:3] for command in calls] == [["signoff", "extract", "signoff/paddock.toml"],
+    assert [command[:3] for command in calls] == [["signoff", "extract", "signoff/kit_hd.toml"],
                                                   ["signoff", "extract", "signoff/platform_gates.toml"]]
+    hd = [cell.name for _, cell in study.unique_cells("hd")]
     hs = [cell.name for _, cell in study.unique_cells("hs")]
-    assert calls[1][3:7] == hs
+    assert calls[0][3:3 + len(hd)] == hd
+    assert calls[1][3:3 + len(hs)] == hs
     assert calls[0][-1] != calls[1][-1]
     assert sorted(found) == sorted(cell.name for _, cell in study.unique_cells() if cell.family != "ours")
     assert all(os.path.isfile(path) for path in found.values())
@@ -975,21 +981,60 @@ def test_a_failed_extraction_leaves_its_family_without_netlists(tmp_path, monkey
     monkeypatch.setattr(study.subprocess, "run", fake_extract([], returncode=1))
     failures = []
     found = study.kit_netlists(failures, 4)
-    assert any("exited with 1 on the hs cells" in item for item in failures)
-    assert all(isinstance(found[cell.name], Gap) for _, cell in study.unique_cells("hs"))
+    for family in ("hd", "hs"):
+        assert any("exited with 1 on the %s cells" % family in item for item in failures)
+        assert all(isinstance(found[cell.name], Gap) for _, cell in study.unique_cells(family))
 
 
-def test_an_extraction_that_writes_no_netlist_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("family, first", [
+    ("hd", "sky130_fd_sc_hd__lpflow_inputiso0p_1"),
+    ("hs", "sky130_fd_sc_hs__and2b_1"),
+])
+def test_an_extraction_that_writes_no_netlist_fails(tmp_path, monkeypatch, family, first):
     monkeypatch.setattr(study, "FOLDER", str(tmp_path))
     monkeypatch.setattr(study.subprocess, "run", fake_extract([], write=False))
-    with pytest.raises(StudyError, match="signoff extract wrote no netlist of sky130_fd_sc_hs__and2b_1"):
-        study.extract("hs", [cell for _, cell in study.unique_cells("hs")], 1)
+    with pytest.raises(StudyError, match="signoff extract wrote no netlist of %s" % first):
+        study.extract(family, [cell for _, cell in study.unique_cells(family)], 1)
 
 
-def test_the_extraction_configuration_lists_every_hs_cell_of_the_study():
-    with open(os.path.join(ROOT, study.EXTRACTION["hs"]), "rb") as handle:
-        listed = tomllib.load(handle)["library"]["cells"]
-    assert {cell.name for _, cell in study.unique_cells("hs")} <= set(listed)
+def test_an_hd_netlist_with_capacitance_only_leaves_the_hd_cells_without_figures(tmp_path, monkeypatch):
+    calls = []
+    extract = fake_extract(calls)
+
+    def capacitance_only(command, **options):
+        done = extract(command, **options)
+        if command[2] == study.EXTRACTION["hd"]:
+            folder = command[command.index("--to") + 1]
+            for name in command[3:command.index("-j")]:
+                path = os.path.join(folder, name + ".spice")
+                with open(path) as handle:
+                    text = handle.read()
+                with open(path, "w") as handle:
+                    handle.write(text.replace("R0 A a_1 12.5\n", ""))
+        return done
+
+    monkeypatch.setattr(study, "FOLDER", str(tmp_path))
+    monkeypatch.setattr(study.subprocess, "run", capacitance_only)
+    failures = []
+    found = study.kit_netlists(failures, 4)
+    assert len(failures) == 1 and "holds no wire resistance" in failures[0]
+    assert all(isinstance(found[cell.name], Gap) for _, cell in study.unique_cells("hd"))
+    assert all(isinstance(found[cell.name], str) for _, cell in study.unique_cells("hs"))
+
+
+@pytest.mark.parametrize("family", ["hd", "hs"])
+def test_the_extraction_configuration_lists_every_cell_of_its_family(family):
+    with open(os.path.join(ROOT, study.EXTRACTION[family]), "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    assert {cell.name for _, cell in study.unique_cells(family)} <= set(library["cells"])
+    assert library["parasitics"] == "rc"
+
+
+def test_every_kit_family_has_an_extraction_of_its_own():
+    families = {cell.family for _, cell in study.unique_cells()} - {"ours"}
+    assert set(study.EXTRACTION) == families
+    assert len(set(study.EXTRACTION.values())) == len(families)
+    assert "signoff/paddock.toml" not in study.EXTRACTION.values()
 
 
 # ---------------------------------------------------------------- commit of the run

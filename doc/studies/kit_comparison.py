@@ -39,9 +39,10 @@ OUT           = os.path.join(ROOT, "doc", "studies", "kit_comparison.rst")
 FOLDER        = os.path.join(ROOT, "build", "study", "kit")
 EXTRACTED     = os.path.join(ROOT, "build", "extracted")
 
-# The hd cells are matched to the PDK's SPICE, the hs cells to the kit
-# netlists in tests/fixtures/kit.
-EXTRACTION = {"hd": "signoff/paddock.toml", "hs": "signoff/platform_gates.toml"}
+# Each family is extracted by a configuration that lists its cells,
+# because signoff extract keeps only the capacitance of a kit cell that
+# its configuration does not list.
+EXTRACTION = {"hd": "signoff/kit_hd.toml", "hs": "signoff/platform_gates.toml"}
 
 THRESHOLDS = {
     "input_threshold_pct_rise":      50,
@@ -875,7 +876,7 @@ def revision(out):
 
 
 def checked_netlist(path, name, source):
-    """path, once it holds name's subcircuit with at least one capacitor."""
+    """path, once it holds name's subcircuit with at least one capacitor and one resistor."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -885,6 +886,8 @@ def checked_netlist(path, name, source):
         raise StudyError("%s's netlist of %s holds no subcircuit of that name" % (source, name))
     if not re.search(r"^C\S*\s", text, re.M | re.I):
         raise StudyError("%s's netlist of %s holds no capacitance" % (source, name))
+    if not re.search(r"^R\S*\s", text, re.M | re.I):
+        raise StudyError("%s's netlist of %s holds no wire resistance" % (source, name))
     return path
 
 
@@ -1099,12 +1102,11 @@ def notes(netlists, commit):
         "on the netlists extracted from the kit's layouts, at the same grid, side states, supplies and "
         "leakage settings (gmin 1e-15 S, every source counted). Each delay is that of the slowest side "
         "state, and every figure is taken at the grid point of %g ns and %g fF." % point,
-        "Our cells and the hs cells are extracted with wire resistance and capacitance, the hs cells from "
-        "the platform's GDS by signoff extract with signoff/platform_gates.toml, which lists them and matches "
-        "each against the kit's own hs netlist in tests/fixtures/kit. The hd cells are extracted by signoff "
-        "extract with signoff/paddock.toml, which matches each against the hd SPICE of the PDK. That "
-        "configuration does not list them, and signoff extract keeps only the capacitance of a kit cell "
-        "that its configuration does not list, so the hd figures carry no wire resistance.",
+        "Our cells, the hd cells and the hs cells are all extracted with wire resistance and capacitance. "
+        "The hd cells are extracted from the PDK's GDS by signoff extract with signoff/kit_hd.toml, which "
+        "lists them and matches each against the hd SPICE of the PDK. The hs cells are extracted from the "
+        "platform's GDS with signoff/platform_gates.toml, which lists them and matches each against the "
+        "kit's own hs netlist in tests/fixtures/kit. A kit netlist without a resistor fails the study.",
         "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
         "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
