@@ -997,24 +997,29 @@ def test_an_extraction_that_writes_no_netlist_fails(tmp_path, monkeypatch, famil
         study.extract(family, [cell for _, cell in study.unique_cells(family)], 1)
 
 
-def test_an_hd_netlist_with_capacitance_only_leaves_the_hd_cells_without_figures(tmp_path, monkeypatch):
-    calls = []
-    extract = fake_extract(calls)
+def unwired_extract(cells):
+    """A stand-in for signoff extract whose netlists of cells hold no resistor."""
+    extract = fake_extract([])
 
-    def capacitance_only(command, **options):
+    def run(command, **options):
         done = extract(command, **options)
-        if command[2] == study.EXTRACTION["hd"]:
-            folder = command[command.index("--to") + 1]
-            for name in command[3:command.index("-j")]:
-                path = os.path.join(folder, name + ".spice")
-                with open(path) as handle:
-                    text = handle.read()
-                with open(path, "w") as handle:
-                    handle.write(text.replace("R0 A a_1 12.5\n", ""))
+        folder = command[command.index("--to") + 1]
+        for name in command[3:command.index("-j")]:
+            if name not in cells:
+                continue
+            path = os.path.join(folder, name + ".spice")
+            with open(path) as handle:
+                text = handle.read()
+            with open(path, "w") as handle:
+                handle.write(text.replace("R0 A a_1 12.5\n", ""))
         return done
+    return run
 
+
+def test_an_hd_netlist_with_capacitance_only_leaves_the_hd_cells_without_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "FOLDER", str(tmp_path))
-    monkeypatch.setattr(study.subprocess, "run", capacitance_only)
+    monkeypatch.setattr(study.subprocess, "run",
+                        unwired_extract({cell.name for _, cell in study.unique_cells("hd")}))
     failures = []
     found = study.kit_netlists(failures, 4)
     assert len(failures) == 1 and "holds no wire resistance" in failures[0]
@@ -1022,12 +1027,58 @@ def test_an_hd_netlist_with_capacitance_only_leaves_the_hd_cells_without_figures
     assert all(isinstance(found[cell.name], str) for _, cell in study.unique_cells("hs"))
 
 
+def test_a_cell_extracted_with_capacitance_only_needs_no_resistor(tmp_path, monkeypatch):
+    unwired = set(study.CAPACITANCE_ONLY)
+    monkeypatch.setattr(study, "FOLDER", str(tmp_path))
+    monkeypatch.setattr(study.subprocess, "run", unwired_extract(unwired))
+    cells = [cell for _, cell in study.unique_cells("hd")]
+    found = study.extract("hd", cells, 1)
+    assert sorted(found) == sorted(cell.name for cell in cells)
+    assert unwired <= set(found)
+
+
 @pytest.mark.parametrize("family", ["hd", "hs"])
 def test_the_extraction_configuration_lists_every_cell_of_its_family(family):
     with open(os.path.join(ROOT, study.EXTRACTION[family]), "rb") as handle:
         library = tomllib.load(handle)["library"]
-    assert {cell.name for _, cell in study.unique_cells(family)} <= set(library["cells"])
+    names = {cell.name for _, cell in study.unique_cells(family)}
+    assert names <= set(library["cells"])
     assert library["parasitics"] == "rc"
+    kinds = study.parasitics(family)
+    assert {name for name in names if kinds[name] != "rc"} == names & set(study.CAPACITANCE_ONLY)
+
+
+def write_config(tmp_path, text):
+    path = tmp_path / "made.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def test_parasitics_are_read_with_each_cell_override(tmp_path, monkeypatch):
+    monkeypatch.setitem(study.EXTRACTION, "hd", write_config(tmp_path, """
+[library]
+cells      = ["made_a_1", "made_b_1"]
+parasitics = "rc"
+
+[[cell]]
+name       = "made_b_1"
+parasitics = "c"
+"""))
+    assert study.parasitics("hd") == {"made_a_1": "rc", "made_b_1": "c"}
+
+
+def test_parasitics_default_to_capacitance_only(tmp_path, monkeypatch):
+    monkeypatch.setitem(study.EXTRACTION, "hd", write_config(tmp_path, '[library]\ncells = ["made_a_1"]\n'))
+    assert study.parasitics("hd") == {"made_a_1": "c"}
+
+
+def test_a_missing_or_garbled_configuration_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(study.EXTRACTION, "hd", str(tmp_path / "none.toml"))
+    with pytest.raises(StudyError, match="No such file"):
+        study.parasitics("hd")
+    monkeypatch.setitem(study.EXTRACTION, "hd", write_config(tmp_path, '[library\ncells = ["made_a_1"]\n'))
+    with pytest.raises(StudyError, match="made.toml"):
+        study.parasitics("hd")
 
 
 def test_every_kit_family_has_an_extraction_of_its_own():

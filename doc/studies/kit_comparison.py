@@ -15,6 +15,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -43,6 +44,13 @@ EXTRACTED     = os.path.join(ROOT, "build", "extracted")
 # because signoff extract keeps only the capacitance of a kit cell that
 # its configuration does not list.
 EXTRACTION = {"hd": "signoff/kit_hd.toml", "hs": "signoff/platform_gates.toml"}
+
+# Kit cells that their configuration extracts with capacitance only
+CAPACITANCE_ONLY = {
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1":
+        "its netlist with resistance from signoff extract hangs the lower of its two VGND rails from the port "
+        "through about 10 kOhm, where a row joins both rails, and its X then never rises past 0.4 V",
+}
 
 THRESHOLDS = {
     "input_threshold_pct_rise":      50,
@@ -875,8 +883,8 @@ def revision(out):
     return head.stdout.strip()
 
 
-def checked_netlist(path, name, source):
-    """path, once it holds name's subcircuit with at least one capacitor and one resistor."""
+def checked_netlist(path, name, source, wired=True):
+    """path, once it holds name's subcircuit with at least one capacitor and, where wired, one resistor."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -886,9 +894,27 @@ def checked_netlist(path, name, source):
         raise StudyError("%s's netlist of %s holds no subcircuit of that name" % (source, name))
     if not re.search(r"^C\S*\s", text, re.M | re.I):
         raise StudyError("%s's netlist of %s holds no capacitance" % (source, name))
-    if not re.search(r"^R\S*\s", text, re.M | re.I):
+    if wired and not re.search(r"^R\S*\s", text, re.M | re.I):
         raise StudyError("%s's netlist of %s holds no wire resistance" % (source, name))
     return path
+
+
+def parasitics(family):
+    """Cell name to the parasitics that the family's configuration extracts, "c" where it names none."""
+    path = os.path.join(ROOT, EXTRACTION[family])
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise StudyError("%s: %s" % (EXTRACTION[family], error.strerror))
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError("%s: %s" % (EXTRACTION[family], error))
+    library = config.get("library", {})
+    default = library.get("parasitics", "c")
+    found = {name: default for name in library.get("cells", [])}
+    for cell in config.get("cell", []):
+        found[cell.get("name")] = cell.get("parasitics", default)
+    return found
 
 
 def extract(family, cells, jobs):
@@ -911,7 +937,9 @@ def extract(family, cells, jobs):
     if done.returncode != 0:
         raise StudyError("signoff extract exited with %d on the %s cells, see %s"
                          % (done.returncode, family, os.path.relpath(log, ROOT)))
-    return {cell.name: checked_netlist(os.path.join(folder, cell.name + ".spice"), cell.name, "signoff extract")
+    kinds = parasitics(family)
+    return {cell.name: checked_netlist(os.path.join(folder, cell.name + ".spice"), cell.name, "signoff extract",
+                                       kinds.get(cell.name) == "rc")
             for cell in cells}
 
 
@@ -1106,7 +1134,8 @@ def notes(netlists, commit):
         "The hd cells are extracted from the PDK's GDS by signoff extract with signoff/kit_hd.toml, which "
         "lists them and matches each against the hd SPICE of the PDK. The hs cells are extracted from the "
         "platform's GDS with signoff/platform_gates.toml, which lists them and matches each against the "
-        "kit's own hs netlist in tests/fixtures/kit. A kit netlist without a resistor fails the study.",
+        "kit's own hs netlist in tests/fixtures/kit. A kit netlist without a resistor fails the study, "
+        "except where the configuration asks for capacitance only.",
         "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
         "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
@@ -1125,6 +1154,10 @@ def notes(netlists, commit):
         "(%g fJ at tt, %g fJ at ss). The load's energy is then the same on both sides and left out." % (
             point + tuple(0.5 * LOAD_PF * 1e3 * CONDITIONS[corner][0] ** 2 for corner in CORNERS)),
     ]
+    for name in CAPACITANCE_ONLY:
+        if name in netlists:
+            found.append("%s is extracted with capacitance only, because %s. Its figures carry no wire "
+                         "resistance and favour it." % (name, CAPACITANCE_ONLY[name]))
     for name, netlist in netlists.items():
         if isinstance(netlist, Gap):
             found.append("%s has no figures from the bench, because %s." % (name, netlist.reason))
