@@ -1187,3 +1187,12 @@ def test_an_energy_table_is_read_against_its_power_template_not_a_timing_one():
              if item.simple("related_pin") == "A_N"][0].child("rise_power")
     with pytest.raises(StudyError, match="names no template"):
         study.table(made, sleep, "made")
+
+
+# ---------------------------------------------------------------- notes
+def test_the_notes_name_each_cell_extracted_with_capacitance_only():
+    names = [cell.name for _, cell in study.unique_cells() if cell.family != "ours"]
+    text = " ".join(study.notes({name: "made.spice" for name in names}, "0000000"))
+    for name in study.CAPACITANCE_ONLY:
+        assert "%s alone is extracted with capacitance only" % name in text
+    assert "signoff/kit_hd.toml" in text and "signoff/paddock.toml" not in text

@@ -1123,6 +1123,8 @@ def reference_rows(figures, reference, free, failures):
 
 def notes(netlists, commit):
     point = (SLEW_NS, LOAD_PF * 1e3)
+    unwired = ["%s alone is extracted with capacitance only, because %s. Its figures carry no wire resistance "
+               "and favour it." % (name, CAPACITANCE_ONLY[name]) for name in CAPACITANCE_ONLY if name in netlists]
     found = [
         "This document was written by doc/studies/kit_comparison.py at commit %s." % commit,
         "Our figures are read from views/lib, which paddock.char wrote from the netlists that signoff extract "
@@ -1130,12 +1132,13 @@ def notes(netlists, commit):
         "on the netlists extracted from the kit's layouts, at the same grid, side states, supplies and "
         "leakage settings (gmin 1e-15 S, every source counted). Each delay is that of the slowest side "
         "state, and every figure is taken at the grid point of %g ns and %g fF." % point,
-        "Our cells, the hd cells and the hs cells are all extracted with wire resistance and capacitance. "
+        "Our cells, the hd cells and the hs cells are extracted with wire resistance and capacitance. "
         "The hd cells are extracted from the PDK's GDS by signoff extract with signoff/kit_hd.toml, which "
         "lists them and matches each against the hd SPICE of the PDK. The hs cells are extracted from the "
         "platform's GDS with signoff/platform_gates.toml, which lists them and matches each against the "
         "kit's own hs netlist in tests/fixtures/kit. A kit netlist without a resistor fails the study, "
         "except where the configuration asks for capacitance only.",
+        *unwired,
         "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
         "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
@@ -1154,10 +1157,6 @@ def notes(netlists, commit):
         "(%g fJ at tt, %g fJ at ss). The load's energy is then the same on both sides and left out." % (
             point + tuple(0.5 * LOAD_PF * 1e3 * CONDITIONS[corner][0] ** 2 for corner in CORNERS)),
     ]
-    for name in CAPACITANCE_ONLY:
-        if name in netlists:
-            found.append("%s is extracted with capacitance only, because %s. Its figures carry no wire "
-                         "resistance and favour it." % (name, CAPACITANCE_ONLY[name]))
     for name, netlist in netlists.items():
         if isinstance(netlist, Gap):
             found.append("%s has no figures from the bench, because %s." % (name, netlist.reason))
