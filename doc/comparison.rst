@@ -154,14 +154,16 @@ Each release-1 cell is compared with the nearest cells of the kit's
 sky130_fd_sc_hd library and, where the platform has one, the nearest
 sky130hs cell, at an input slew of 0.1 ns and a load of 10 fF. Both sides
 of each figure come from the same bench, paddock.char, run on netlists
-that signoff extract writes from the layouts. Ours and the hs cells are
-extracted with wire resistance and capacitance, the hs cells matched
-against the kit's hs netlists. The hd cells are extracted with their
-capacitance only. Only area comes from the Liberty of each side. The hd
-level shifter takes its low supply and A at VDDL, as lsh_1 does. The
-figures below are summarised from the tables of
-doc/studies/kit_comparison.rst, which ``build/venv/bin/python
-doc/studies/kit_comparison.py`` wrote at commit 4d685e2. A ratio is ours
+that signoff extract writes from the layouts. Ours, the hd cells and the
+hs cells are extracted with wire resistance and capacitance, the hd cells
+matched against the PDK's hd SPICE and the hs cells against the kit's hs
+netlists. The hd level shifter alone keeps capacitance only, because its
+netlist with resistance hangs one of its VGND rails from the port through
+about 10 kOhm and does not switch. Only area comes from the Liberty of each
+side. The hd level shifter takes its low supply and A at VDDL, as lsh_1
+does. The figures below are summarised from the tables of the study
+paddock-sleep against kit cells, which ``build/venv/bin/python
+doc/studies/kit_comparison.py`` wrote at commit 5c9dfcf. A ratio is ours
 over the kit cell's, and the worst arc is the one with the largest ratio.
 
 .. list-table::
@@ -175,8 +177,8 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - Slept leakage, tt and ss
    * - iso0_1 against hd lpflow_inputiso0p_1
      - 9.59 and 7.51
-     - A rise, 1.76
-     - A rise, 1.66
+     - A rise, 1.64
+     - A rise, 1.57
      - 280 and 883 times, A = 1
    * - iso0_1 against hs and2b_1
      - 9.59 and 11.19
@@ -185,8 +187,8 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - 2.11 and 1.42 times, A = 1
    * - slpgen_1 against hd or2b_1
      - 9.59 and 7.51
-     - A rise, 1.20
-     - A rise, 1.17
+     - A rise, 1.12
+     - A rise, 1.10
      - no target
    * - slpgen_1 against hs or2b_1
      - 9.59 and 11.19
@@ -195,9 +197,9 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - no target
    * - th22s_1 against hd and3b_1
      - 15.98 and 8.76
-     - A fall, 2.14
-     - A fall, 2.06
-     - 778 and 1883 times
+     - A fall, 2.01
+     - A fall, 1.96
+     - 777 and 1883 times
    * - th22s_1 against hs and3b_1
      - 15.98 and 12.79
      - A fall, 3.20
@@ -205,9 +207,9 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - 5.83 and 3.03 times
    * - th22s_1 against hd maj3_1
      - 15.98 and 10.01
-     - A rise, 1.10
-     - A rise, 1.05
-     - 1926 and 2139 times, A = B = 0
+     - B fall, 1.05
+     - A rise, 0.99
+     - 1930 and 2140 times, A = B = 0
    * - th22s_1 against hs maj3_1
      - 15.98 and 12.79
      - A fall, 2.03
@@ -233,23 +235,23 @@ one output rise and fall at tt are listed below, from the same run.
      - hs (fJ)
    * - iso0_1, A
      - 28.80, 6.70
-     - 24.65, -4.17
+     - 24.50, -4.20
      - 25.59, -0.70
    * - slpgen_1, A
      - 29.25, 7.78
-     - 22.58, -2.65
+     - 22.42, -2.67
      - 22.69, 3.34
    * - th22s_1 against and3b_1, A
      - 27.22, 11.59
-     - 24.84, -2.83
+     - 24.64, -2.76
      - 26.16, 1.19
    * - th22s_1 against and3b_1, SLEEP
      - 43.62, 11.64
-     - 33.27, -3.67
+     - 33.16, -3.56
      - 39.22, -0.00
    * - th22s_1 against maj3_1, A
      - 27.22, 11.59
-     - 22.65, 5.53
+     - 22.69, 5.56
      - 20.12, 17.16
    * - lsh_1 against lpflow_lsbuf_lh_isowell_tap_1, A
      - 52.99, 48.63
@@ -262,9 +264,10 @@ edge of the data arcs, 4 to 10 fJ more on th22s_1's SLEEP rise, and 4 to
 cost more than ours (17.16 against 11.59 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
 shifter on both edges.
 
-Every pair misses its delay target of no slower than the hd cell, and
-every isolating cell misses its leakage targets of below the hs cell and
-within 10 times the hd cell. All the misses are listed in signoff/pending.
+Every pair misses its delay target of no slower than the hd cell at tt,
+and every pair but th22s_1 against maj3_1 misses it at ss too. Every
+isolating cell misses its leakage targets of below the hs cell and within
+10 times the hd cell. All the misses are listed in signoff/pending.
 The hs cells are faster than the hd cells and leak 86 to 621 times more
 while isolating or slept, yet iso0_1 at A = 1 and th22s_1 leak more than
 either, through an lvt pfet that is off across the supply. lsh_1 loses
@@ -274,10 +277,10 @@ no level shifter, so lsh_1 is compared with the hd cell alone.
 
 Each kind of figure of the study was checked once by a separate ngspice
 run of a deck of the study's own: one delay, energy and leakage each of
-iso0_1 and hd lpflow_inputiso0p_1, all within 1 % (Section 5 of
-doc/studies/kit_comparison.rst). Every area was checked against its LEF
-macro's width times height. Every delay of the bench on a kit cell whose
+iso0_1 and hd lpflow_inputiso0p_1, all within 1 % (Section 5 of the
+study paddock-sleep against kit cells). Every area was checked against its
+LEF macro's width times height. Every delay of the bench on a kit cell whose
 Liberty times it at our supplies lies within 25 % of the kit's own
-Liberty, from 0.79 (hd maj3_1's B-to-X fall at ss, with C driven as the
-Liberty takes it) to 1.19 (hs and3b_1's A_N-to-X rise at tt) of it.
+Liberty, from 0.81 (hd maj3_1's B-to-X fall at ss, with C driven as the
+Liberty takes it) to 1.23 (hd or2b_1's B_N-to-X rise at tt) of it.
 

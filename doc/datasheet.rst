@@ -763,13 +763,14 @@ and lies above the small-signal value at either rail.
 
 Every release-1 cell was compared with the kit's nearest cells at 0.1 ns
 and 10 fF by ``build/venv/bin/python doc/studies/kit_comparison.py``,
-which writes the full tables to doc/studies/kit_comparison.rst. Both sides
-are characterised by paddock.char on netlists that signoff extract writes
-from the layouts, ours and the hs cells with wire resistance and
-capacitance, the hd cells with capacitance only. The targets and their
-results at tt and ss are listed below, from its run at commit 4d685e2,
-which gave the same figures for them as the run at commit 988d683 with hs
-netlists of Magic's own extraction. The side-by-side figures and their
+which writes the full tables to the study paddock-sleep against kit cells.
+Both sides are characterised by paddock.char on netlists that signoff
+extract writes from the layouts. Ours, the hd cells and the hs cells are
+extracted with wire resistance and capacitance. The hd level shifter is the
+one exception and keeps capacitance only, because its netlist with
+resistance hangs one of its VGND rails from the port through about 10 kOhm
+and does not switch. The targets and their results at tt and ss are listed
+below, from its run at commit 5c9dfcf. The side-by-side figures and their
 summary are in the companion document paddock-sleep comparison, release 1,
 Section 2.
 
@@ -780,26 +781,27 @@ Section 2.
    * - Target
      - Result
    * - iso0_1, every arc no slower than hd lpflow_inputiso0p_1
-     - not met: A to X rise is 1.76 times the hd cell's at tt (334 against
-       190 ps) and 1.66 times at ss
+     - not met: A to X rise is 1.64 times the hd cell's at tt (334 against
+       204 ps) and 1.57 times at ss
    * - iso0_1, isolating leakage below hs and2b_1
      - met at A = 0 (3.4 pW at tt), not met at A = 1 (1914 pW, 2.11 times
        at tt and 1.42 times at ss)
    * - iso0_1, isolating leakage within 10 times hd
      - met at A = 0 at tt, not met at A = 1 (280 times at tt, 883 at ss)
    * - slpgen_1, every arc no slower than hd or2b_1
-     - not met: A to X rise is 1.20 times at tt and 1.17 times at ss;
+     - not met: A to X rise is 1.12 times at tt and 1.10 times at ss;
        every other arc is faster
    * - th22s_1, every arc no slower than hd and3b_1
-     - not met: A to X fall is 2.14 times at tt (476 against 222 ps) and
-       2.06 times at ss
+     - not met: A to X fall is 2.01 times at tt (476 against 237 ps) and
+       1.96 times at ss; A and B to X rise are faster
    * - th22s_1, every A and B arc no slower than hd maj3_1 with C at 0
-     - not met: A to X rise is 1.10 times at tt and 1.05 times at ss
+     - not met at tt: B to X fall is 1.05 times (398 against 381 ps).
+       Met at ss, where A to X rise comes nearest at 0.99 times
    * - th22s_1, slept leakage below hs and3b_1 and maj3_1
      - not met in any state of A and B: 5.83 and 10 times at tt, 3.03 and
        5.39 times at ss
    * - th22s_1, slept leakage within 10 times hd and3b_1 and maj3_1
-     - not met in any state: up to 778 and 1926 times at tt
+     - not met in any state: up to 777 and 1930 times at tt
    * - lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1
      - not met: A to X fall is 3.24 times at tt (1733 against 536 ps) and
        3.21 times at ss; the rise is faster

@@ -177,13 +177,19 @@ fall delays are too close for swapped edges to show in the delays alone.
 cells with the kit's nearest hd and hs cells and writes
 doc/studies/kit_comparison.rst, which names the commit it ran at. It needs
 `make models` first, for the extracted netlists of our cells. It runs
-`signoff extract` on the hd cells with signoff/paddock.toml and on the hs
+`signoff extract` on the hd cells with signoff/kit_hd.toml and on the hs
 cells with signoff/platform_gates.toml, then paddock.char on both at tt and
-ss. The hd netlists carry capacitance only, because signoff extract keeps
-no wire resistance for a kit cell that its configuration does not list,
-while ours and the hs netlists carry both. It is not part of CI. At commit
-4d685e2 it took 275 seconds with `--jobs 4` on 8 cores shared with other
-runs.
+ss. Our cells and both kit families are extracted with wire resistance and
+capacitance. signoff extract keeps only the capacitance of a kit cell that
+its configuration does not list, so signoff/kit_hd.toml lists every hd cell
+of the study. Like signoff/platform_gates.toml, it serves that extraction
+only and is never given to `signoff run`. The one exception is the hd
+level shifter, which is extracted with capacitance only. Its netlist with
+resistance hangs one of its two VGND rails from the port through about
+10 kOhm, and its output then never switches. The study fails on a kit
+netlist without a resistor unless its configuration asks for capacitance
+only. It is not part of CI. At commit 5c9dfcf it took 391 seconds with
+`--jobs 4` on 6 cores shared with other runs.
 
 `python -m paddock.paths` sums a path's delays over one or more Liberty
 files (`--lib` given once for each), so a path can run through our cells
