@@ -15,6 +15,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -39,9 +40,17 @@ OUT           = os.path.join(ROOT, "doc", "studies", "kit_comparison.rst")
 FOLDER        = os.path.join(ROOT, "build", "study", "kit")
 EXTRACTED     = os.path.join(ROOT, "build", "extracted")
 
-# The hd cells are matched to the PDK's SPICE, the hs cells to the kit
-# netlists in tests/fixtures/kit.
-EXTRACTION = {"hd": "signoff/paddock.toml", "hs": "signoff/platform_gates.toml"}
+# Each family is extracted by a configuration that lists its cells,
+# because signoff extract keeps only the capacitance of a kit cell that
+# its configuration does not list.
+EXTRACTION = {"hd": "signoff/kit_hd.toml", "hs": "signoff/platform_gates.toml"}
+
+# Kit cells that their configuration extracts with capacitance only
+CAPACITANCE_ONLY = {
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1":
+        "its netlist with resistance from signoff extract hangs the lower of its two VGND rails from the port "
+        "through about 10 kOhm, where a row joins both rails, and its X then never rises past 0.4 V",
+}
 
 THRESHOLDS = {
     "input_threshold_pct_rise":      50,
@@ -874,8 +883,8 @@ def revision(out):
     return head.stdout.strip()
 
 
-def checked_netlist(path, name, source):
-    """path, once it holds name's subcircuit with at least one capacitor."""
+def checked_netlist(path, name, source, wired=True):
+    """path, once it holds name's subcircuit with at least one capacitor and, where wired, one resistor."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -885,7 +894,27 @@ def checked_netlist(path, name, source):
         raise StudyError("%s's netlist of %s holds no subcircuit of that name" % (source, name))
     if not re.search(r"^C\S*\s", text, re.M | re.I):
         raise StudyError("%s's netlist of %s holds no capacitance" % (source, name))
+    if wired and not re.search(r"^R\S*\s", text, re.M | re.I):
+        raise StudyError("%s's netlist of %s holds no wire resistance" % (source, name))
     return path
+
+
+def parasitics(family):
+    """Cell name to the parasitics that the family's configuration extracts, "c" where it names none."""
+    path = os.path.join(ROOT, EXTRACTION[family])
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise StudyError("%s: %s" % (EXTRACTION[family], error.strerror))
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError("%s: %s" % (EXTRACTION[family], error))
+    library = config.get("library", {})
+    default = library.get("parasitics", "c")
+    found = {name: default for name in library.get("cells", [])}
+    for cell in config.get("cell", []):
+        found[cell.get("name")] = cell.get("parasitics", default)
+    return found
 
 
 def extract(family, cells, jobs):
@@ -908,7 +937,9 @@ def extract(family, cells, jobs):
     if done.returncode != 0:
         raise StudyError("signoff extract exited with %d on the %s cells, see %s"
                          % (done.returncode, family, os.path.relpath(log, ROOT)))
-    return {cell.name: checked_netlist(os.path.join(folder, cell.name + ".spice"), cell.name, "signoff extract")
+    kinds = parasitics(family)
+    return {cell.name: checked_netlist(os.path.join(folder, cell.name + ".spice"), cell.name, "signoff extract",
+                                       kinds.get(cell.name) == "rc")
             for cell in cells}
 
 
@@ -1092,6 +1123,8 @@ def reference_rows(figures, reference, free, failures):
 
 def notes(netlists, commit):
     point = (SLEW_NS, LOAD_PF * 1e3)
+    unwired = ["%s alone is extracted with capacitance only, because %s. Its figures carry no wire resistance "
+               "and favour it." % (name, CAPACITANCE_ONLY[name]) for name in CAPACITANCE_ONLY if name in netlists]
     found = [
         "This document was written by doc/studies/kit_comparison.py at commit %s." % commit,
         "Our figures are read from views/lib, which paddock.char wrote from the netlists that signoff extract "
@@ -1099,12 +1132,13 @@ def notes(netlists, commit):
         "on the netlists extracted from the kit's layouts, at the same grid, side states, supplies and "
         "leakage settings (gmin 1e-15 S, every source counted). Each delay is that of the slowest side "
         "state, and every figure is taken at the grid point of %g ns and %g fF." % point,
-        "Our cells and the hs cells are extracted with wire resistance and capacitance, the hs cells from "
-        "the platform's GDS by signoff extract with signoff/platform_gates.toml, which lists them and matches "
-        "each against the kit's own hs netlist in tests/fixtures/kit. The hd cells are extracted by signoff "
-        "extract with signoff/paddock.toml, which matches each against the hd SPICE of the PDK. That "
-        "configuration does not list them, and signoff extract keeps only the capacitance of a kit cell "
-        "that its configuration does not list, so the hd figures carry no wire resistance.",
+        "Our cells, the hd cells and the hs cells are extracted with wire resistance and capacitance. "
+        "The hd cells are extracted from the PDK's GDS by signoff extract with signoff/kit_hd.toml, which "
+        "lists them and matches each against the hd SPICE of the PDK. The hs cells are extracted from the "
+        "platform's GDS with signoff/platform_gates.toml, which lists them and matches each against the "
+        "kit's own hs netlist in tests/fixtures/kit. A kit netlist without a resistor fails the study, "
+        "except where the configuration asks for capacitance only.",
+        *unwired,
         "Area and function of the kit cells are read from the kit's Liberty, the hd files of the PDK and the "
         "tt file of the sky130hs platform, which ships no Liberty at %s." % SLOW,
         "slpgen_1 and or2b_1 do not isolate, so the leakage of every input state is listed and carries no "
