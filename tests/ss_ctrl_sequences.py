@@ -299,6 +299,16 @@ async def power_up(dut, stage, pipelines, request, data):
     return begin + VDDL_STABLE
 
 
+def finish(dut, section, results):
+    """Logs and records the cases of one test, and fails it on any problem."""
+    for result in results:
+        dut._log.info("%-56s edges %-3s %s%s", result["case"], result["edges"], result["fault"] or "",
+                      " %.3f ns" % result["width_ns"] if result["width_ns"] is not None else "")
+    merge_record(section, results)
+    failed = ["%s: %s" % (result["case"], "; ".join(result["problems"])) for result in results if result["problems"]]
+    assert not failed, "\n".join(failed)
+
+
 # ---------------------------------------------------------------- loop test
 def loop_phase(recorder, phase, start, end, request, data):
     state = {name: recorder.value(name, end - 1) for name in ("slp", "sel_l", "q_t", "q_f", "ko_comb")}
@@ -509,12 +519,7 @@ async def sel_ko_order(dut):
         await Timer(PHASE, unit="ps")
         results.append(order_result(recorder, delays, case, start, now()))
 
-    for result in results:
-        dut._log.info("%-50s edges %-3s %s%s", result["case"], result["edges"], result["fault"] or "",
-                      " %.3f ns" % result["width_ns"] if result["width_ns"] is not None else "")
-    merge_record("order", results)
-    failed = ["%s: %s" % (result["case"], "; ".join(result["problems"])) for result in results if result["problems"]]
-    assert not failed, "\n".join(failed)
+    finish(dut, "order", results)
 
 
 # ---------------------------------------------------------------- hazard test
@@ -636,9 +641,4 @@ async def hazards(dut):
         await Timer(start + PHASE - now(), unit="ps")
         results.append(hazard_result(recorder, delays, case, start, now()))
 
-    for result in results:
-        dut._log.info("%-56s edges %-3s %s%s", result["case"], result["edges"], result["fault"] or "",
-                      " %.3f ns" % result["width_ns"] if result["width_ns"] is not None else "")
-    merge_record("hazards", results)
-    failed = ["%s: %s" % (result["case"], "; ".join(result["problems"])) for result in results if result["problems"]]
-    assert not failed, "\n".join(failed)
+    finish(dut, "hazards", results)

@@ -272,7 +272,7 @@ def test_zero_delay_build_fails(tmp_path):
     assert len(result["order"]) == command.ORDER_CASES
     for case in result["order"]:
         assert any(problem.startswith("slp delays [0.0, 0.0] ns") for problem in case["problems"]), case["case"]
-    assert any("slp delays [0.0, 0.0] ns" in problem for problem in command.order_problems(result))
+    assert any("slp delays [0.0, 0.0] ns" in problem for problem in command.case_problems(result, "order"))
 
 
 def test_exchanged_th22_inputs_fail(tmp_path):

@@ -62,41 +62,31 @@ def loop_problems(record, key):
     return problems
 
 
-def order_problems(record):
-    cases = record.get("order")
-    if cases is None:
-        return ["the order test left no record"]
-    problems = []
-    if len(cases) != ORDER_CASES:
-        problems.append("%d order cases, not %d" % (len(cases), ORDER_CASES))
-    for case in cases:
-        problems += ["%s: %s" % (case["case"], problem) for problem in case["problems"]]
-        if case["edges"] != case["expected_edges"] or case["fault"] != case["expected_fault"] \
-                or case["width_ns"] != case["expected_width_ns"]:
-            problems.append("%s: edges %r, %s, width %s ns" % (case["case"], case["edges"], case["fault"],
-                                                                case["width_ns"]))
-    return problems
+# Each case must give its expected edges, fault and width, and a hazard
+# case also its edge times.
+CASE_FIGURES = {"order": ("edges", "fault", "width_ns"), "hazards": ("edges", "edge_ns", "fault", "width_ns")}
+CASE_COUNTS  = {"order": ORDER_CASES, "hazards": HAZARD_CASES}
+CASE_TESTS   = {"order": "order test", "hazards": "hazard test"}
 
 
-def hazard_problems(record):
-    cases = record.get("hazards")
+def case_problems(record, section):
+    cases = record.get(section)
     if cases is None:
-        return ["the hazard test left no record"]
+        return ["the %s left no record" % CASE_TESTS[section]]
     problems = []
-    if len(cases) != HAZARD_CASES:
-        problems.append("%d hazard cases, not %d" % (len(cases), HAZARD_CASES))
+    if len(cases) != CASE_COUNTS[section]:
+        problems.append("%d %s cases, not %d" % (len(cases), CASE_TESTS[section].split()[0], CASE_COUNTS[section]))
     for case in cases:
         problems += ["%s: %s" % (case["case"], problem) for problem in case["problems"]]
-        if case["edges"] != case["expected_edges"] or case["fault"] != case["expected_fault"] \
-                or case["width_ns"] != case["expected_width_ns"] or case["edge_ns"] != case["expected_edge_ns"]:
-            problems.append("%s: edges %r at %s ns, %s, width %s ns" % (case["case"], case["edges"], case["edge_ns"],
-                                                                        case["fault"], case["width_ns"]))
+        figures = CASE_FIGURES[section]
+        if any(case[name] != case["expected_" + name] for name in figures):
+            problems.append("%s: %s" % (case["case"], ", ".join("%s %r" % (name, case[name]) for name in figures)))
     return problems
 
 
 def verdict(record, tests, failed):
-    problems = loop_problems(record, "loop_slp_in") + loop_problems(record, "loop_slp") + order_problems(record) \
-        + hazard_problems(record)
+    problems = loop_problems(record, "loop_slp_in") + loop_problems(record, "loop_slp") \
+        + case_problems(record, "order") + case_problems(record, "hazards")
     if tests != COCOTB_TESTS or failed:
         problems.append("cocotb ran %d tests with %d failures, not %d passing" % (tests, failed, COCOTB_TESTS))
     return problems
