@@ -398,8 +398,8 @@ column are those of the plan, paddock-sleep architecture.
        commit and for each release-2 step
      - Release 1 measured on 2 cores at commit a01ec41: 1061 s in all,
        with characterisation at 294 s, over its 4-minute line. At commit
-       b28246a the run took 1339 s, with characterisation at 368 s and the
-       controller's sign-off at 572 s against its 8-minute line. Both
+       8544a39 the run took 1131 s, with characterisation at 308 s and the
+       controller's sign-off at 488 s against its 8-minute line. Both
        overruns are listed in signoff/pending. The release-2 lines are not
        set again yet.
 

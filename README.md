@@ -295,23 +295,23 @@ Commits b934f6a (the cells and their characterisation), cbe8b0f (three
 corners, both blocks placed and routed, the controller's benches and its
 fault) and 2c2f50c (the floor sweep, folding and the caught lsh fault)
 were run on 8 cores. Commits b934f6a, a01ec41 (2c2f50c with its tests
-regrouped and one PCell library per process) and b28246a (the platform
+regrouped and one PCell library per process) and 8544a39 (the platform
 gates on their extracted layouts, the null_path phases with one pipeline
 slept and the second controller fault, the hazard cases and the flow under
--j2) were also run held to 2 cores with `taskset -c 0,1`. While b28246a
+-j2) were also run held to 2 cores with `taskset -c 0,1`. While 8544a39
 ran, other builds kept the machine's six other cores busy. The plan's
 budget for release 1 is 39 minutes on 2 cores.
 
-| step | b934f6a, 8 cores | b934f6a, 2 cores | cbe8b0f, 8 cores | 2c2f50c, 8 cores | a01ec41, 2 cores | b28246a, 2 cores | budget line of the plan |
+| step | b934f6a, 8 cores | b934f6a, 2 cores | cbe8b0f, 8 cores | 2c2f50c, 8 cores | a01ec41, 2 cores | 8544a39, 2 cores | budget line of the plan |
 |---|---|---|---|---|---|---|---|
-| packages (apt) | 5 s | 5 s | 4 s | 6 s | 6 s | 7 s | install and unit tests, 5 min |
-| unit tests, with the venv set-up | 22 s | 23 s | 44 s | 58 s | 71 s | 78 s | install and unit tests, 5 min |
-| views (GDS, LEF, readback, pin access) | 4 s | 3 s | 4 s | 3 s | 4 s | 4 s | cells, LEF, extraction, 2 min |
-| characterisation (`make -j models`, extraction included) | 71 s | 165 s | 117 s | 87 s | 294 s | 368 s | characterisation, 4 min |
-| testbed flow | | | 113 s | 93 s | 118 s | 137 s | testbed and controller place and route, 4 min |
-| controller flow, with its model and sequence tests on the routed netlist | | | 137 s | 101 s | 113 s | 124 s | testbed and controller place and route, 4 min, and model tests, 1 min |
-| `signoff run` of the library (b934f6a) and of both configurations (the others) | 24 s | 46 s | 286 s | 270 s | 455 s | 621 s | signoff run, library, 15 min, and controller, 8 min |
-| sum of the steps | 126 s | 242 s | 705 s | 618 s | 1061 s | 1339 s | total, 39 min |
+| packages (apt) | 5 s | 5 s | 4 s | 6 s | 6 s | 5 s | install and unit tests, 5 min |
+| unit tests, with the venv set-up | 22 s | 23 s | 44 s | 58 s | 71 s | 85 s | install and unit tests, 5 min |
+| views (GDS, LEF, readback, pin access) | 4 s | 3 s | 4 s | 3 s | 4 s | 3 s | cells, LEF, extraction, 2 min |
+| characterisation (`make -j models`, extraction included) | 71 s | 165 s | 117 s | 87 s | 294 s | 308 s | characterisation, 4 min |
+| testbed flow | | | 113 s | 93 s | 118 s | 101 s | testbed and controller place and route, 4 min |
+| controller flow, with its model and sequence tests on the routed netlist | | | 137 s | 101 s | 113 s | 95 s | testbed and controller place and route, 4 min, and model tests, 1 min |
+| `signoff run` of the library (b934f6a) and of both configurations (the others) | 24 s | 46 s | 286 s | 270 s | 455 s | 534 s | signoff run, library, 15 min, and controller, 8 min |
+| sum of the steps | 126 s | 242 s | 705 s | 618 s | 1061 s | 1131 s | total, 39 min |
 
 On 2 cores at a01ec41 characterisation ran over its 4-minute line by 54 s,
 which signoff/pending lists. Of its 18 runs, the three of th22s_1 took 55
@@ -319,14 +319,16 @@ to 62 s each and the others 18 to 29 s. Of the sign-off step, the
 controller's benches took 199 s and its fault one_rail_unclamped 194 s, as
 the two checks reported.
 
-On 2 cores at b28246a characterisation took 368 s, over its 4-minute
-line by 128 s, with th22s_1 at 75 to 78 s a corner, the other library cells
-at 27 to 34 s and the two platform gates, now on their extracted netlists
-with wire resistance, at 25 to 30 s. The controller's sign-off took 572 s
-of the step, over its 8-minute line: its benches took 247 s, and its two
-faults, each of which places and routes the block again, 304 s. Both
-overruns are listed in signoff/pending. The controller flow ran with -j2
-from a clean tree.
+On 2 cores at 8544a39 characterisation took 308 s, over its 4-minute line
+by 68 s, with th22s_1 at 54 to 64 s a corner, the other library cells at
+18 to 27 s and the two platform gates, now on their extracted netlists
+with wire resistance, at 25 to 31 s. The controller's sign-off took 488 s
+of the step, over its 8-minute line by 8 s: its benches took 226 s, and
+its two faults, each of which places and routes the block again, 244 s.
+Both overruns are listed in signoff/pending. The flow steps ran with -j2
+from a clean tree. An earlier 2-core run of this work at b28246a, with
+the machine more heavily loaded, took 1339 s, 368 s of it in
+characterisation and 572 s in the controller's sign-off.
 
 At cbe8b0f the sign-off step holds the controller's six benches at three
 corners and the fault one_rail_unclamped, whose rebuild of the block took
