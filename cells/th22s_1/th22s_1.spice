@@ -11,7 +11,8 @@ XMN3 m2 SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMP1 Z B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.35
 XMP2 Z A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.35
 XMP3 Z SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-* output inverter
+* output inverter, its pfet under a header that SLEEP turns off
 XMN4 X Z VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35
-XMP4 X Z VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.35
+XMP4 X Z h VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.35
+XMP5 h SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.88 l=0.15
 .ends
