@@ -468,9 +468,9 @@ def column_gap(order, index, devices, ports):
 # ---------------------------------------------------------------- layout
 ROWS = {"L": AN_LICON_Y, "U": A_LICON_Y}
 HEADER_BAR = (round(P_BOTTOM - rules.POLY_TO_DIFF - rules.POLY_WIDTH, 4), round(P_BOTTOM - rules.POLY_TO_DIFF, 4))
-ORDERS_TRIED = 6
-PROMOTIONS = 12
-EXTRAS = tuple(round(0.04 * step, 2) for step in range(12))
+ORDERS_TRIED = 2
+PROMOTIONS = 6
+EXTRAS = tuple(round(0.08 * step, 2) for step in range(6))
 
 
 @dataclass
@@ -624,6 +624,9 @@ class ThresholdGate(RowCell):
                     risers.append((net, box_nm(rect[0], rect[3], rect[2], height)))
                 else:
                     terminal_list(net).append(route.Terminal("node", [route.Option([box_nm(*rect)])], fixed=True))
+        # The template and the stacks draw these, so render() leaves them out.
+        self.drawn = {(layer, rect) for layer in ("li", "met1", "mcon")
+                      for rects in getattr(plan, layer).values() for rect in rects}
         for net, rect in risers:
             plan.add("li", net, rect)
 
@@ -781,7 +784,8 @@ class ThresholdGate(RowCell):
                             ("poly", "poly.drawing"), ("licon", "licon1.drawing")):
             for net, rects in getattr(plan, layer).items():
                 for rect in rects:
-                    self.box(name, *(value / 1000 for value in rect))
+                    if (layer, rect) not in self.drawn:
+                        self.box(name, *(value / 1000 for value in rect))
         for net, rects in plan.pins.items():
             rect = [value / 1000 for value in rects[0]]
             self.pin(net, *rect)

@@ -66,6 +66,17 @@ def skewed(a, b, least):
     return min(a[2], b[2]) - max(a[0], b[0]) < least or min(a[3], b[3]) - max(a[1], b[1]) < least
 
 
+def alongside(a, b, space):
+    """True where a wire runs beside a shape of its own net with a gap under space across it."""
+    dx = max(a[0] - b[2], b[0] - a[2])
+    dy = max(a[1] - b[3], b[1] - a[3])
+    vertical = a[3] - a[1] >= a[2] - a[0]
+    horizontal = a[2] - a[0] >= a[3] - a[1]
+    if dx > 0 and dy > 0:
+        return dx * dx + dy * dy < space * space
+    return (vertical and dy < 0 and 0 < dx < space) or (horizontal and dx < 0 and 0 < dy < space)
+
+
 def inside(point, rect):
     return rect[0] <= point[0] <= rect[2] and rect[1] <= point[1] <= rect[3]
 
@@ -159,8 +170,9 @@ class Router:
     def li_ok(self, plan, net, rect, extra=()):
         if rect[0] < LI_HALF or rect[2] > self.width - LI_HALF:
             return False
-        if any(skewed(rect, shape, 2 * LI_HALF) for shape in list(plan.of("li", net)) + list(extra)):
-            return False
+        for shape in list(plan.of("li", net)) + list(extra):
+            if skewed(rect, shape, 2 * LI_HALF) or alongside(rect, shape, LI_SPACE):
+                return False
         return clear(rect, [], self.others(plan, net, "li"), LI_SPACE)
 
     def met1_ok(self, plan, net, rect):
@@ -217,7 +229,7 @@ class Router:
                 elif layer_a != layer_b:
                     rects[(a, a)] = wire(a, a, LI_HALF)
             bad = set()
-            for free in self.pending:
+            for box, free in self.pending:
                 hits = {}
                 for index, shapes in enumerate(free):
                     for key, rect in rects.items():
@@ -242,13 +254,13 @@ class Router:
         queue = []
         counter = itertools.count()
         for state in start:
-            best[(state, (None, 0))] = 0
+            best[(state, 0)] = 0
             heapq.heappush(queue, (0, next(counter), state, (None, 0), None))
         came = {}
         li_cache, met1_cache, via_cache = {}, {}, {}
         while queue:
             cost, _, state, heading, parent = heapq.heappop(queue)
-            key = (state, heading)
+            key = (state, heading[1])
             if key in came:
                 continue
             came[key] = parent
@@ -305,12 +317,12 @@ class Router:
                 if direction != "via" and heading[0] not in (None, direction):
                     step += BEND
                 next_heading = (None, phase + 1) if direction == "via" else (direction, phase)
-                next_key = ((next_layer, next_point), next_heading)
+                next_key = ((next_layer, next_point), next_heading[1])
                 total = cost + step
                 if next_key in came or best.get(next_key, 1 << 60) <= total:
                     continue
                 best[next_key] = total
-                heapq.heappush(queue, (total, next(counter), (next_layer, next_point), next_key[1], key))
+                heapq.heappush(queue, (total, next(counter), (next_layer, next_point), next_heading, key))
         return None
 
     def hold(self, plan, terminals):
@@ -320,13 +332,18 @@ class Router:
         for owner, terminal in terminals:
             free = [option.li for option in terminal.options if self.option_ok(plan, owner, option)]
             if free:
-                self.pending.append(free)
+                shapes = [shape for option in free for shape in option]
+                box = (min(s[0] for s in shapes), min(s[1] for s in shapes),
+                       max(s[2] for s in shapes), max(s[3] for s in shapes))
+                self.pending.append((box, free))
 
     def spares(self, rect):
         """(True, options taken) where a wire leaves every pending terminal an option, else False."""
         x1, y1, x2, y2 = rect[0] - LI_SPACE, rect[1] - LI_SPACE, rect[2] + LI_SPACE, rect[3] + LI_SPACE
         taken = 0
-        for free in self.pending:
+        for box, free in self.pending:
+            if box[0] >= x2 or box[2] <= x1 or box[1] >= y2 or box[3] <= y1:
+                continue
             hit = 0
             for shapes in free:
                 if any(s[0] < x2 and s[2] > x1 and s[1] < y2 and s[3] > y1 for s in shapes):

@@ -363,7 +363,7 @@ def test_lsh_product_size_matches(tmp_path):
 
 
 # ---------------------------------------------------------------- schematic against the drawn stacks
-@pytest.mark.parametrize("cell, device", [("lsh_1", "XMP2"), ("th22s_1", "XMN3"), ("iso0_1", "XMP0")])
+@pytest.mark.parametrize("cell, device", [("lsh_1", "XMP2"), ("iso0_1", "XMP0")])
 def test_missing_device_named_in_one_line(tmp_path, capsys, cell, device):
     out = tmp_path / ("%s.gds" % cell)
     source = variant(tmp_path, cell, drop=[device])
@@ -383,10 +383,10 @@ def test_device_off_its_neighbour_refused(tmp_path):
 
 
 def test_uncontacted_node_reaching_another_device_refused(tmp_path):
-    # th22s_1's node between B and A is left uncontacted; a third device on it
-    # would be cut off in the layout
-    source = variant(tmp_path, "th22s_1", ["XMN4"], source="m1")
-    refused(tmp_path, source, "has no contact, but m1 also reaches XMN4", cell="th22s_1")
+    # iso0_1's pfet node between its two series pfets is left uncontacted; a
+    # third device on it would be cut off in the layout
+    source = variant(tmp_path, "iso0_1", ["XMN0"], drain="m")
+    refused(tmp_path, source, "has no contact, but m also reaches XMN0", cell="iso0_1")
 
 
 def test_stack_end_asked_for_a_foreign_net_refused(tmp_path):

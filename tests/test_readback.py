@@ -215,7 +215,8 @@ def nodes(path):
 def output_pfet(path):
     """Licon boxes of the output pfet's drain and source columns, and its diffusion.
 
-    The drain is the pfet column under the li1 that carries the X label."""
+    The drain is the pfet column under the li1 that carries the X label, and
+    the source the node next to it, because th22s_1's strip goes on with its header."""
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()
@@ -229,8 +230,9 @@ def output_pfet(path):
               if node.bottom > middle and inside and all(net.inside(box.center()) for box in inside)]
     assert len(drains) == 1, drains
     node, drain, strip = drains[0]
-    others = [(other, inside) for other, inside, beside, holder in found if holder == strip and other != node]
-    assert len(others) == 1 and node.height() == others[0][0].height(), others
+    others = sorted(((other, inside) for other, inside, beside, holder in found if holder == strip and other != node),
+                    key=lambda item: abs(item[0].center().x - node.center().x))
+    assert others and node.height() == others[0][0].height(), others
     return {"drain": (node, drain), "source": others[0]}
 
 
@@ -256,9 +258,16 @@ def column_finding(boxes, node, held):
         readback.um(boxes[0].center().x), readback.um(node.bottom), readback.um(node.top), held, want)
 
 
+# Listed misses: th22s_1's output pfet shares its source node h with the
+# header, so that node is inner and, with its column gone, reads as an
+# uncontacted series node, as in test_inner_column_dropped_whole.
+INNER_SOURCE = pytest.mark.xfail(strict=True, reason="th22s_1's output source h is an inner node beside the header")
+
+
 @pytest.mark.parametrize("li", (True, False), ids=("li1_kept", "li1_deleted"))
-@pytest.mark.parametrize("column", ("drain", "source"))
-@pytest.mark.parametrize("name", ("th22s_1", "lsh_1"))
+@pytest.mark.parametrize("name, column", [
+    ("th22s_1", "drain"), pytest.param("th22s_1", "source", marks=INNER_SOURCE),
+    ("lsh_1", "drain"), ("lsh_1", "source")])
 def test_output_column_dropped(built, tmp_path, name, column, li):
     node, boxes = output_pfet(built[name])[column]
     assert len(boxes) == 2

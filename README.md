@@ -51,7 +51,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison and the list tables of the generated documents |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, threshold gate generator and its router, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison and the list tables of the generated documents |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | views/lib/ | committed Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, written by paddock.liberty |
@@ -68,16 +68,67 @@ The repository is laid out as follows.
 ## 4. Cells
 
 The cells built so far are listed below with their widths. The rule count
-is the width that the plan counted from the device rules, which is the
-width to beat. doc/datasheet.rst describes each cell, its devices and its
-pin access.
+is the width counted from the device rules, which is the width to beat.
+doc/datasheet.rst describes each cell, its devices and its pin access.
 
 | cell | function | drawn width | rule count |
 |---|---|---|---|
 | iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
-| th22s_1 | X = A B, forced to 0 while SLEEP | 10 sites (4.80 um) | 9 sites |
+| th22s_1 | X = A B, forced to 0 while SLEEP | 13 sites (6.24 um) | 12 sites |
 | lsh_1 | X = A, A in the VDDL domain | 12 sites (5.76 um) | 12 sites |
+| th12s_1 | X = A + B, forced to 0 while SLEEP | not drawn yet | 12 sites |
+| th23s_1 | X = A B + A C + B C, forced to 0 while SLEEP | not drawn yet | 16 sites |
+
+The threshold gates are counted as two diffusion strips per side, the
+output inverter with its header of two 0.94 um fingers and the gate's
+column order from the generator's search, with contacted nodes at
+0.28 um, uncontacted ones at poly.2, the gaps of lvtn.3b, lvtn.9 and
+hvtp.4 between thresholds, a 0.27 um break and 0.135 um of diffusion
+margin at each cell edge. Counted the same way without the header,
+th22s_1 comes to the 9 sites of its first drawing.
+
+### 4.1 Threshold gates
+
+The threshold gates are drawn by one generator, paddock/mtncl.py. A
+gate's PCell names its pins, its Liberty function and its set function
+as a series-parallel expression of its inputs (`A&B` for th22s_1,
+`A|B` for th12s_1 and `A&B|C&(A|B)` for th23s_1). The generator finds
+every device of the schematic by the nets that it joins, not by its
+name: the SLEEP inverter, the output inverter with its header gated by
+SLEEP, the sleep nfet and the sleep pull-up gated by SB, and the set
+and hold-0 networks between them. The set network must reduce to the
+function and the hold-0 network to its dual, in any series order. An
+empty or garbled function, a pin that is no input of the schematic, a
+missing or extra device, a network of another function and a device of
+the wrong model are each refused with a one-line message, and no GDS is
+written.
+
+The set and hold-0 networks share one column order, so that each
+input's poly runs from the n strip to the p strip. The order is found
+by a search over the columns that follows an Euler path on each side
+and breaks the diffusion only where no path goes on. Orders with the
+fewest breaks are tried narrowest first. The output inverter and the
+header sit in their own strips on the left, and a header wider than the
+output pfet is folded into fingers of the output pfet's width.
+
+The nets are routed by paddock/route.py on li1, over a grid of the
+contact columns, the gate columns, the li1 and met1 tracks and the
+clearances around every drawn shape, with poly contacts in the two
+channel rows. A wire may not take the last free contact site of a gate
+that another net must still reach. A net that li1 can't route takes a
+met1 jumper on a met1 track, one in each path at most, and a header of
+two or more fingers joins its h nodes on met1 over the strip, because
+the channel below is needed by Z and SLEEP. When the SLEEP inverter is
+the first gate column, its poly joins the header's poly bar. The
+routed plan is checked for li1, poly, met1 and mcon width and space,
+and for two access points on every pin, before it is drawn.
+
+th22s_1 takes the order B, A, SB, SLEEP, with SLEEP on met1 from the
+header to the SLEEP inverter, and draws in about 30 s. The router finds
+no wiring yet for th12s_1, whose set network leaves m on both sides of
+Z, or for th23s_1, so both stay out of the Makefile and the sign-off
+configuration (tests/test_mtncl.py lists them as misses).
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
