@@ -124,8 +124,10 @@ the first gate column, its poly joins the header's poly bar. The
 routed plan is checked for li1, poly, met1 and mcon width and space,
 and for two access points on every pin, before it is drawn.
 
-th22s_1 takes the order B, A, SB, SLEEP, with SLEEP on met1 from the
-header to the SLEEP inverter, and draws in about 30 s. The router finds
+th22s_1 takes the order B, A, SB, SLEEP and draws in about 7 s. Three
+of its nets run partly on met1: h over the header, Z between its two
+hold-0 nodes over the VPWR node between them, and SLEEP on met1 track 1
+(y 0.555 um) to the gate strips. The router finds
 no wiring yet for th12s_1, whose set network leaves m on both sides of
 Z, or for th23s_1, so both stay out of the Makefile and the sign-off
 configuration (tests/test_mtncl.py lists them as misses).
