@@ -185,6 +185,17 @@ while ours and the hs netlists carry both. It is not part of CI. At commit
 4d685e2 it took 275 seconds with `--jobs 4` on 8 cores shared with other
 runs.
 
+`build/venv/bin/python doc/studies/header_study.py --jobs 4` compares
+output headers of th22s_1 (1.88, 2.82 and 3.76 um by default, `--widths`
+for others) with the first drawing, the layout and schematic of commit
+b28246a, which it unpacks from git under build/study/header/. Every
+candidate is built by paddock.build, extracted by `signoff extract` with
+wire resistance and capacitance and characterised by paddock.char at tt and
+ss. The study writes doc/studies/header_study.rst and chooses the
+narrowest header whose A to X rise at tt lies within 15 % of the first
+drawing's. `--schematic-only` characterises the schematics without layout
+and only prints the figures. It is not part of CI.
+
 `python -m paddock.paths` sums a path's delays over one or more Liberty
 files (`--lib` given once for each), so a path can run through our cells
 and the platform gates. A cell found in more than one of the files is an
