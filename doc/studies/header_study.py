@@ -377,9 +377,13 @@ def choice_text(first, rises, bound=RISE_BOUND):
 
 
 # ---------------------------------------------------------------- run
+def run_folder(candidate, schematic_only):
+    return os.path.join(FOLDER, "schematic" if schematic_only else "drawn", candidate.name)
+
+
 def prepare(candidate, schematic_only):
     """(netlist, width in sites or None) of one candidate."""
-    folder = os.path.join(FOLDER, candidate.name)
+    folder = run_folder(candidate, schematic_only)
     os.makedirs(folder, exist_ok=True)
     if candidate.width is None:
         tree = first_tree(os.path.join(folder, "tree"))
@@ -397,7 +401,6 @@ def prepare(candidate, schematic_only):
 def study(chosen, jobs, schematic_only):
     """Netlists, widths and figures of every candidate, with a Missing wherever a step failed."""
     prepared, figures = {}, {}
-    run_folder = "schematic" if schematic_only else "char"
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {candidate: pool.submit(prepare, candidate, schematic_only) for candidate in chosen}
         for candidate, future in futures.items():
@@ -410,7 +413,7 @@ def study(chosen, jobs, schematic_only):
             if isinstance(prepared[candidate], Missing):
                 figures[(candidate, corner)] = prepared[candidate]
                 continue
-            out = os.path.join(FOLDER, candidate.name, run_folder, corner + ".json")
+            out = os.path.join(run_folder(candidate, schematic_only), "char", corner + ".json")
             futures[(candidate, corner)] = pool.submit(characterise, prepared[candidate][0], corner, out)
         for key, future in futures.items():
             try:
