@@ -194,7 +194,10 @@ wire resistance and capacitance and characterised by paddock.char at tt and
 ss. The study writes doc/studies/header_study.rst and chooses the
 narrowest header whose A to X rise at tt lies within 15 % of the first
 drawing's. `--schematic-only` characterises the schematics without layout
-and only prints the figures. It is not part of CI.
+and only prints the figures. It is not part of CI. At commit f94cef2,
+with th22s_1 drawn by the MTNCL gate generator and `--widths 1.88 2.82
+3.76 4.70`, it chose the 2.82 um header (A to X rise +14.4 % at tt) and
+took 457 seconds with `--jobs 4` on 8 cores shared with other runs.
 
 `python -m paddock.paths` sums a path's delays over one or more Liberty
 files (`--lib` given once for each), so a path can run through our cells
