@@ -738,6 +738,7 @@ class ThresholdGate(RowCell):
             ranked = ranked_nets(work, roles)
             for _ in range(PROMOTIONS):
                 attempt = plan.copy()
+                router.forget()
                 failed = None
                 try:
                     for stage in ("nodes", "rest"):
@@ -840,7 +841,18 @@ SELF_CHECKS = (("li", rules.LI_WIDTH, rules.LI_SPACE), ("poly", rules.POLY_WIDTH
 
 
 def check_plan(plan, pins, width, met1_ys, tracks, fixed_poly=()):
-    """Widths and spaces of the routed layers, and at least two access points on every pin."""
+    """Shorts between nets, widths and spaces of the routed layers, and at least two access points on every pin."""
+    for layer in ("li", "met1", "mcon", "poly", "licon"):
+        shapes = getattr(plan, layer)
+        names = sorted(shapes)
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                for a in shapes[first]:
+                    for b in shapes[second]:
+                        if route.apart(a, b, 1) is None:
+                            raise route.RouteError("nets %s and %s touch on %s at (%.3f, %.3f)" % (
+                                first, second, layer, max(a[0], b[0]) / 1000, max(a[1], b[1]) / 1000))
+
     for layer, least, space in SELF_CHECKS:
         region = db.Region()
         for rects in getattr(plan, layer).values():

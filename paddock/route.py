@@ -167,6 +167,11 @@ class Router:
             self.cache[key] = plan.others(layer, net)
         return self.cache[key]
 
+    def forget(self):
+        """Drops the cached shapes of other nets. Called wherever the plan changes,
+        because a net routed on a stale view can run over another net's pin."""
+        self.cache = {}
+
     def li_ok(self, plan, net, rect, extra=()):
         if rect[0] < LI_HALF or rect[2] > self.width - LI_HALF:
             return False
@@ -369,6 +374,7 @@ class Router:
         self.hold(plan, self.held)
 
     def record(self, plan, net, path):
+        self.forget()
         runs = []
         for (layer_a, a), (layer_b, b) in zip(path, path[1:]):
             if layer_a != layer_b:
@@ -413,6 +419,7 @@ class Router:
             if not clear(rect, [], others, LI_SPACE) or rect[0] < LI_HALF or rect[2] > self.width - LI_HALF:
                 raise RouteError("%s: squaring its joints crowds another net" % net)
         plan.li[net] = squared
+        self.forget()
 
     def route(self, plan, net, stage="all"):
         """Routes one net into the plan: its diffusion nodes together in stage
@@ -477,6 +484,7 @@ class Router:
         return found
 
     def take(self, plan, net, option):
+        self.forget()
         for rect in option.li:
             plan.add("li", net, rect)
         for rect in option.poly:

@@ -7,8 +7,8 @@ import os
 import pytest
 
 from paddock import build as builder
-from paddock import mtncl, schematic
-from paddock.build import BuildError, build
+from paddock import lef, mtncl, readback, route, schematic
+from paddock.build import BuildError, build, cell_class
 from test_generators import built_and_matched, variant
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "mtncl")
@@ -116,6 +116,28 @@ def test_hold_network_of_another_function_refused(tmp_path):
 def test_wrong_model_refused(tmp_path):
     source = variant(tmp_path, "th22s_1", ["XMP1"], model="sky130_fd_pr__pfet_01v8_lvt")
     refused(tmp_path, "XMP1 of the hold-0 and sleep pfets is a pfet_01v8_lvt, not pfet_01v8_hvt", source=source)
+
+
+# ---------------------------------------------------------------- shorts between nets
+@pytest.mark.parametrize("layer, b, where", [
+    ("li", (100, 300, 270, 700), "\\(0.100, 0.300\\)"),
+    ("li", (170, 0, 340, 500), "\\(0.170, 0.000\\)"),
+    ("met1", (170, 500, 310, 640), "\\(0.170, 0.500\\)"),
+])
+def test_short_between_nets_refused(layer, b, where):
+    plan = route.Plan()
+    plan.add(layer, "A", (0, 0, 170, 500))
+    plan.add(layer, "B", b)
+    with pytest.raises(route.RouteError, match="^nets A and B touch on %s at %s$" % (layer, where)):
+        mtncl.check_plan(plan, [], 2760, [], [])
+
+
+def test_th22s_three_finger_header_builds(tmp_path):
+    # a route over a stale view of the other nets once laid B's wire on A's pin here
+    out = tmp_path / "th22s_1.gds"
+    build("th22s_1", str(out), variant(tmp_path, "th22s_1", ["XMP5"], w=2.82))
+    assert readback.check(str(out)) == []
+    lef.write(str(out), str(tmp_path / "th22s_1.lef"), cell_class("th22s_1"))
 
 
 # ---------------------------------------------------------------- column orders
