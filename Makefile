@@ -2,7 +2,7 @@
 # Makefile   build graph of paddock-sleep
 # ---------------------------------------------------------------------------
 
-CELLS   := iso0_1 slpgen_1 th22s_1 lsh_1
+CELLS   := iso0_1 slpgen_1 th22s_1 lsh_1 th12s_1 th23s_1
 PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python

@@ -468,9 +468,10 @@ def column_gap(order, index, devices, ports):
 # ---------------------------------------------------------------- layout
 ROWS = {"L": AN_LICON_Y, "U": A_LICON_Y}
 HEADER_BAR = (round(P_BOTTOM - rules.POLY_TO_DIFF - rules.POLY_WIDTH, 4), round(P_BOTTOM - rules.POLY_TO_DIFF, 4))
-ORDERS_TRIED = 2
+ORDERS_TRIED = 4
 PROMOTIONS = 6
 EXTRAS = tuple(round(0.08 * step, 2) for step in range(6))
+SPREADS = (0.0, 0.1, 0.2, 0.3)
 
 
 @dataclass
@@ -508,10 +509,13 @@ def box_nm(x1, y1, x2, y2):
 
 class ThresholdGate(RowCell):
     """An MTNCL threshold gate with sleep. A subclass names NAME, PINS,
-    FUNCTIONS and SET, the set function as an expression of its inputs."""
+    FUNCTIONS and SET, the set function as an expression of its inputs.
+    SPREAD is the least gap in um added between gate columns, for a gate
+    whose nets need room to pass; the search widens it in SPREADS steps."""
 
     SET = None
     OUTPUT = "X"
+    SPREAD = 0.0
 
     def draw(self):
         inputs = [pin for pin, kind in self.PINS.items() if kind == "INPUT" and pin != SLEEP]
@@ -522,21 +526,24 @@ class ThresholdGate(RowCell):
         roles = identify(self.devices, self.ports, inputs, self.OUTPUT, function)
         candidates = orders(roles, self.devices, self.ports)
         reasons = []
-        for order in candidates[:ORDERS_TRIED]:
-            for extra in EXTRAS:
-                try:
-                    found = self.plan(roles, order, extra)
-                except route.RouteError as error:
-                    reasons.append(str(error))
-                    continue
-                self.render(*found)
-                self.order = order
-                return
-        raise GateError("no routing found over %d column orders, the last because %s"
-                        % (min(len(candidates), ORDERS_TRIED), reasons[-1] if reasons else "none was tried"))
+        spreads = [spread for spread in SPREADS if spread >= self.SPREAD - 1e-9]
+        for spread in spreads:
+            for order in candidates[:ORDERS_TRIED]:
+                for extra in EXTRAS:
+                    try:
+                        found = self.plan(roles, order, extra, spread)
+                    except route.RouteError as error:
+                        reasons.append(str(error))
+                        continue
+                    self.render(*found)
+                    self.order = order
+                    return
+        raise GateError("no routing found over %d column orders and column spreads of %s um, the last because %s"
+                        % (min(len(candidates), ORDERS_TRIED), " to ".join("%g" % s for s in (spreads[0], spreads[-1])),
+                           reasons[-1] if reasons else "none was tried"))
 
     # ------------------------------------------------------------ placement
-    def strips(self, roles, order, extra):
+    def strips(self, roles, order, extra, spread=0.0):
         output_n, output_p, header = roles.output_n, roles.output_p, roles.header
         if abs(output_n.l - output_p.l) > 1e-9:
             raise GateError("the output nfet and pfet differ in length")
@@ -567,7 +574,8 @@ class ThresholdGate(RowCell):
         lefts = [start]
         for index in range(1, len(order.columns)):
             previous = order.columns[index - 1]
-            lefts.append(round(lefts[-1] + previous.n.l + column_gap(order, index, self.devices, self.ports), 4))
+            lefts.append(round(lefts[-1] + previous.n.l + column_gap(order, index, self.devices, self.ports) + spread,
+                               4))
         for column in order.columns:
             if abs(column.n.l - column.p.l) > 1e-9:
                 raise GateError("%s and %s share a column but differ in length" % (column.n.name, column.p.name))
@@ -591,8 +599,8 @@ class ThresholdGate(RowCell):
         return strips, lefts
 
     # ------------------------------------------------------------ plan of one order
-    def plan(self, roles, order, extra):
-        strips, lefts = self.strips(roles, order, extra)
+    def plan(self, roles, order, extra, spread=0.0):
+        strips, lefts = self.strips(roles, order, extra, spread)
         n_out, p_out = strips[0], strips[1]
         width = sites_for(max(strip.right for strip in strips) + rules.DIFF_TO_CELL_EDGE) * template.SITE_WIDTH
         height = template.ROW_HEIGHT
@@ -738,6 +746,7 @@ class ThresholdGate(RowCell):
             ranked = ranked_nets(work, roles)
             for _ in range(PROMOTIONS):
                 attempt = plan.copy()
+                router.kept_pads, router.kept_mcons = [], []
                 failed = None
                 try:
                     for stage in ("nodes", "rest"):

@@ -25,6 +25,7 @@ RESEARCHES = 8
 TAKEN = 150
 VIA = 6000
 MET1_LENGTH = 4
+PIN_POINTS = 2
 
 
 class RouteError(Exception):
@@ -157,6 +158,9 @@ class Router:
         self.pending = []
         self.held = []
         self.banned = set()
+        self.tracks = [nm(template.track(template.LI1_X, k)) for k in range(width // nm(template.SITE_WIDTH))]
+        self.kept_pads = []
+        self.kept_mcons = []
 
     # ------------------------------------------------------------ validity
     def others(self, plan, net, layer):
@@ -178,14 +182,39 @@ class Router:
     def met1_ok(self, plan, net, rect):
         if rect[0] < self.edge or rect[2] > self.width - self.edge:
             return False
+        if not clear(rect, [], self.kept_pads, MET1_SPACE):
+            return False
         return clear(rect, [], self.others(plan, net, "met1"), MET1_SPACE)
 
     def mcon_ok(self, plan, net, point):
         rect = (point[0] - MCON_HALF, point[1] - MCON_HALF, point[0] + MCON_HALF, point[1] + MCON_HALF)
         pad = (point[0] - PAD_HALF, point[1] - PAD_HALF, point[0] + PAD_HALF, point[1] + PAD_HALF)
-        if not clear(rect, [], self.others(plan, net, "mcon") + plan.of("mcon", net), MCON_SPACE):
+        if not clear(rect, [], self.others(plan, net, "mcon") + plan.of("mcon", net) + self.kept_mcons, MCON_SPACE):
             return False
         return self.met1_ok(plan, net, pad)
+
+    def access(self, plan, rect):
+        """On-grid met1 access points on a pin's li1 that no met1 or mcon drawn so far blocks."""
+        met1 = [shape for shapes in plan.met1.values() for shape in shapes] + self.kept_pads
+        mcons = [shape for shapes in plan.mcon.values() for shape in shapes] + self.kept_mcons
+        points = []
+        for x in self.tracks:
+            for y in sorted(self.met1_ys):
+                mcon = (x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
+                if not (rect[0] <= mcon[0] and rect[1] <= mcon[1] and rect[2] >= mcon[2] and rect[3] >= mcon[3]):
+                    continue
+                pad = (x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+                if pad[0] < self.edge or pad[2] > self.width - self.edge:
+                    continue
+                if clear(pad, [], met1, MET1_SPACE) and clear(mcon, [], mcons, MCON_SPACE):
+                    points.append((x, y))
+        return points
+
+    def keep(self, points):
+        """Keeps later met1 and mcons off a placed pin's access points."""
+        for x, y in points:
+            self.kept_pads.append((x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF))
+            self.kept_mcons.append((x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF))
 
     def option_ok(self, plan, net, option):
         for rect in option.li:
@@ -451,15 +480,33 @@ class Router:
             for option in terminal.options:
                 if not self.option_ok(plan, net.name, option):
                     continue
+                if option.pin and len(self.access(plan, option.pin)) < PIN_POINTS:
+                    continue
                 for point in self.points_in(option.li):
                     targets.setdefault(point, option)
             if not targets:
                 raise RouteError("%s: no room for the %s contact" % (net.name, terminal.name))
-            path = self.find(plan, net.name, self.points_in(self.connected(plan, net.name, tree)), targets)
+            # A pin is reached on li1 where it can, so that no pad of its own
+            # net covers its access points.
+            sources = self.points_in(self.connected(plan, net.name, tree))
+            jumpers = self.met1
+            self.met1 = jumpers and terminal is not net.pin
+            try:
+                path = self.find(plan, net.name, sources, targets)
+            finally:
+                self.met1 = jumpers
+            if path is None and terminal is net.pin and jumpers:
+                path = self.find(plan, net.name, sources, targets)
             if path is None:
                 raise RouteError("%s: no path to %s" % (net.name, terminal.name))
             self.commit(plan, net.name, path)
-            self.take(plan, net.name, targets[path[-1][1]])
+            option = targets[path[-1][1]]
+            self.take(plan, net.name, option)
+            if option.pin:
+                points = self.access(plan, option.pin)
+                if len(points) < PIN_POINTS:
+                    raise RouteError("%s: its own pads cover the pin's access points" % net.name)
+                self.keep(points[:PIN_POINTS])
             self.hold(plan, self.held)
         return plan
 

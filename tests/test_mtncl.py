@@ -154,11 +154,9 @@ def test_th22s_matches(tmp_path):
     built_and_matched(tmp_path, "th22s_1", os.path.abspath("cells/th22s_1/th22s_1.spice"))
 
 
-@pytest.mark.xfail(strict=True, reason="the router finds no li1 and met1 wiring for th12s_1's order yet")
 def test_th12s_matches(tmp_path):
     built_and_matched(tmp_path, "th12s_1", os.path.abspath("cells/th12s_1/th12s_1.spice"))
 
 
-@pytest.mark.xfail(strict=True, reason="the router finds no li1 and met1 wiring for th23s_1's order yet")
 def test_th23s_matches(tmp_path):
     built_and_matched(tmp_path, "th23s_1", os.path.abspath("cells/th23s_1/th23s_1.spice"))

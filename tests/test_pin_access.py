@@ -33,13 +33,7 @@ def library(tmp_path_factory):
     return built
 
 
-# Listed misses: the generator finds no wiring for these gates yet.
-UNROUTED = {"th12s_1", "th23s_1"}
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
-    strict=True, reason="the router finds no wiring for %s yet" % name)) if name in UNROUTED else name
-    for name in CELLS])
+@pytest.mark.parametrize("name", CELLS)
 def test_library_pins_have_two_points(library, name):
     findings = pin_access.check(library(name))
     assert findings == [], "%s: %s" % (name, "; ".join(findings))

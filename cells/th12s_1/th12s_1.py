@@ -10,3 +10,4 @@ class Th12s(ThresholdGate):
     PINS = {"A": "INPUT", "B": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}
     FUNCTIONS = {"X": "(A|B)&!SLEEP"}
     SET = "A|B"
+    SPREAD = 0.2

@@ -10,3 +10,4 @@ class Th23s(ThresholdGate):
     PINS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "SLEEP": "INPUT", "X": "OUTPUT"}
     FUNCTIONS = {"X": "(A&B|A&C|B&C)&!SLEEP"}
     SET = "A&B|C&(A|B)"
+    SPREAD = 0.3
