@@ -77,8 +77,8 @@ doc/datasheet.rst describes each cell, its devices and its pin access.
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
 | th22s_1 | X = A B, forced to 0 while SLEEP | 13 sites (6.24 um) | 12 sites |
 | lsh_1 | X = A, A in the VDDL domain | 12 sites (5.76 um) | 12 sites |
-| th12s_1 | X = A + B, forced to 0 while SLEEP | not drawn yet | 12 sites |
-| th23s_1 | X = A B + A C + B C, forced to 0 while SLEEP | not drawn yet | 16 sites |
+| th12s_1 | X = A + B, forced to 0 while SLEEP | 14 sites (6.72 um) | 12 sites |
+| th23s_1 | X = A B + A C + B C, forced to 0 while SLEEP | 20 sites (9.60 um) | 16 sites |
 
 The threshold gates are counted as two diffusion strips per side, the
 output inverter with its header of two 0.94 um fingers and the gate's
@@ -124,13 +124,34 @@ the first gate column, its poly joins the header's poly bar. The
 routed plan is checked for li1, poly, met1 and mcon width and space,
 and for two access points on every pin, before it is drawn.
 
-th22s_1 takes the order B, A, SB, SLEEP and draws in about 7 s. Three
-of its nets run partly on met1: h over the header, Z between its two
-hold-0 nodes over the VPWR node between them, and SLEEP on met1 track 1
-(y 0.555 um) to the gate strips. The router finds
-no wiring yet for th12s_1, whose set network leaves m on both sides of
-Z, or for th23s_1, so both stay out of the Makefile and the sign-off
-configuration (tests/test_mtncl.py lists them as misses).
+A pin is reached on li1 where it can, and only on a piece of li1 that
+holds two access points clear of the met1 and mcons drawn so far. The
+two points are then kept free of every later met1 wire and mcon, the
+pin's own net included, because `paddock.pin_access` counts a point
+under any met1 as blocked.
+
+A gate whose nets need more room than the least column gaps leave
+states a spread (SPREAD in its PCell), which is added to every gap
+between its gate columns. The search then tries spreads from that value
+up in 0.1 um steps to 0.3 um, each over the four narrowest column
+orders and six offsets of the gate block. An added gap of 0.05 um or more
+between two 0.35 um gates lets a li1 wire pass over the gate between
+their contacted nodes.
+
+The three gates draw as listed below. The build times are those of
+`python -m paddock.build` at dcc86c9, the three cells built in parallel
+on four cores.
+
+| cell | spread | column order (n side) | nets partly on met1 | build time |
+|---|---|---|---|---|
+| th22s_1 | 0 | Z [B] m1 [A] m2 [SB] VGND [SLEEP] SB | h, Z, SLEEP | 9 s |
+| th12s_1 | 0.2 um | SB [SLEEP] VGND [SB] m [B] Z [A] m | h, Z, m, B | 21 s |
+| th23s_1 | 0.3 um | SB [SLEEP] VGND [SB] m [A] n2 [C] Z [A] n1 [B] m [B] n2 | h, Z, m, n2, p1, A | 44 s |
+
+In th12s_1 and th23s_1 the set network leaves m on both sides of a Z
+node, so m always crosses Z on met1 over the n strip. No spread under
+0.2 um routes th12s_1, and none under 0.3 um routes th23s_1, which is
+most of the width over their rule counts.
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
