@@ -10,9 +10,9 @@ module th22s_1 (X, A, B, SLEEP);
   assign X = (A&B&~SLEEP);
 
   specify
-    (A +=> X) = (0.246, 0.476);
-    (B +=> X) = (0.234, 0.398);
-    (SLEEP -=> X) = (0.440, 0.351);
+    (A +=> X) = (0.272, 0.481);
+    (B +=> X) = (0.260, 0.406);
+    (SLEEP -=> X) = (0.479, 0.370);
   endspecify
 endmodule
 `endcelldefine
