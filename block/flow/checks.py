@@ -13,7 +13,7 @@ from paddock.template import TAP_CELL
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-LIBRARY = ("iso0_1", "slpgen_1", "th22s_1", "lsh_1")
+LIBRARY = ("iso0_1", "slpgen_1", "th22s_1", "lsh_1", "th12s_1", "th23s_1")
 PLATFORM = tuple(platform_cells.CELLS) + (TAP_CELL, "sky130_fd_sc_hs__fill_1", "sky130_fd_sc_hs__fill_2",
                                           "sky130_fd_sc_hs__fill_4", "sky130_fd_sc_hs__fill_8")
 ALLOWED = LIBRARY + PLATFORM

@@ -9,7 +9,7 @@ export PLATFORM     = sky130hs
 export PLATFORM_DIR = $(ROOT_DIR)/build/platform/sky130hs
 
 # ---------------------------------------------------------------- library views
-LIBRARY_CELLS        := iso0_1 slpgen_1 th22s_1 lsh_1
+LIBRARY_CELLS        := iso0_1 slpgen_1 th22s_1 lsh_1 th12s_1 th23s_1
 export ADDITIONAL_LEFS = $(LIBRARY_CELLS:%=$(ROOT_DIR)/views/lef/%.lef)
 export ADDITIONAL_LIBS = $(ROOT_DIR)/views/lib/paddock_tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(LIBRARY_CELLS:%=$(ROOT_DIR)/build/gds/%.gds)
