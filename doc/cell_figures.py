@@ -17,7 +17,7 @@ from paddock.rst import list_table      # noqa: E402
 from paddock.libread import UNIT_KINDS, LibertyError, table      # noqa: E402
 
 # ---------------------------------------------------------------- settings
-CELLS   = ["iso0_1", "slpgen_1", "th22s_1", "lsh_1"]
+CELLS   = ["iso0_1", "slpgen_1", "th22s_1", "th12s_1", "th23s_1", "lsh_1"]
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 SLEW_NS = 0.1
 LOAD_PF = 0.01

@@ -149,6 +149,16 @@ the device rules allow, which is the width to beat.
      - 12 sites (5.76 um)
      - 12 sites
      - sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, 35.03 um2
+   * - th12s_1
+     - X = A + B, forced to 0 while SLEEP
+     - 14 sites (6.72 um)
+     - 12 sites
+     - sky130_fd_sc_hs__o21ba_1, 8 sites
+   * - th23s_1
+     - X = A B + A C + B C, forced to 0 while SLEEP
+     - 20 sites (9.60 um)
+     - 16 sites
+     - sky130_fd_sc_hs__maj3_1, 8 sites
 
 3.1 iso0_1 and slpgen_1
 -----------------------
@@ -375,7 +385,267 @@ their threshold spacing.
      - supply
      - 1.8 V and ground rails
 
-3.3 lsh_1
+3.3 th12s_1
+-----------
+
+th12s_1 is the MTNCL 1-of-2 threshold gate with sleep, X = A + B. It is
+drawn by the same generator as th22s_1 and has the same structure, with
+the set network's lvt nfets of A and B in parallel above the sleep nfet
+and the hold-0 network's hvt pfets of A and B in series. A gate of one
+threshold has no hysteresis, so X follows A + B whenever SLEEP is low.
+While SLEEP is high, SB turns the sleep nfet off and the sleep pull-up
+on, Z rises and X falls to 0, and the header turns the output pfet's
+source off. The devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 30 10 10 20
+
+   * - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+     - Sleep device
+   * - XMN0, XMP0
+     - SLEEP inverter
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.70, 0.64
+     - 0.40
+     - yes
+   * - XMN1, XMN2
+     - set network (A, B), in parallel
+     - nfet_01v8_lvt
+     - 0.70
+     - 0.35
+     - no
+   * - XMN3
+     - sleep nfet
+     - nfet_01v8
+     - 0.70
+     - 0.15
+     - yes
+   * - XMP1, XMP2
+     - hold-0 network (A, B), in series
+     - pfet_01v8_hvt
+     - 0.64
+     - 0.35
+     - no
+   * - XMP3
+     - sleep pull-up
+     - pfet_01v8_hvt
+     - 0.64
+     - 0.15
+     - yes
+   * - XMN4, XMP4
+     - output inverter
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.35
+     - no
+   * - XMP5
+     - header of XMP4, gated by SLEEP
+     - pfet_01v8_hvt
+     - 1.88 (2 x 0.94)
+     - 0.15
+     - yes
+
+The sleep nfet XMN3 is a standard-threshold nfet_01v8 of L 0.15 um
+between the set network's common node m and VGND, gated by SB. It is
+the only path from Z to ground, so a slept gate can't be set by its
+inputs. Three paths still carry leakage while slept: the hvt pfet XMP0
+of the SLEEP inverter, off with the full supply across it, XMN3 with the
+set network above it, and the output pfet XMP4 in series with the off
+hvt header XMP5. The committed Liberty of commit 14a1413 (``make -j4
+models`` on the tree of 2312378) gives the slept leakage below. With A or
+B high a set nfet is on and XMN3 takes the full supply, which adds about
+0.2 pW at tt and 4.4 pW at ss. Awake with X low, the header is on and the
+off lvt output pfet leaks 5.27 nW at tt, as in th22s_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Slept state
+     - tt_025C_1v80 (pW)
+     - ss_100C_1v60 (pW)
+   * - A = 0, B = 0
+     - 1.24
+     - 15.1
+   * - A = 0, B = 1
+     - 1.42
+     - 19.5
+   * - A = 1, B = 0
+     - 1.43
+     - 19.5
+   * - A = 1, B = 1
+     - 1.42
+     - 19.6
+
+The platform's sky130_fd_sc_hs__o21ba_1 with B1_N = 1, the cell that
+th12s_1 stands in for, leaks 904 to 907 pW at tt and 5068 to 5080 pW at
+ss on its extracted netlist, on the same paddock.char bench (the kit
+study's run of th12s_1 and th23s_1 alone on the tree of f1dea3a). th12s_1
+leaks less slept in every state at both corners.
+
+The cell is drawn 14 sites wide against the 12 that the rules allow. The
+set network leaves m on both sides of a Z node, so m crosses Z on met1
+over the n strip, and the nets need a spread of 0.2 um between the gate
+columns to route. The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - data inputs
+   * - SLEEP
+     - input
+     - sleep; 1 forces X to 0
+   * - X
+     - output
+     - output
+   * - VPWR, VGND
+     - supply
+     - 1.8 V and ground rails
+
+3.4 th23s_1
+-----------
+
+th23s_1 is the MTNCL 2-of-3 threshold gate with sleep, X = A B + A C +
+B C, on the same generator. The set network is A B in parallel with C (A
++ B), in lvt nfets above the sleep nfet, and the hold-0 network is its
+dual (A + B)(C + A B) in hvt pfets. With SLEEP low X is the majority of
+A, B and C, and with SLEEP high X is held at 0 as in th12s_1. The devices
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 30 10 10 20
+
+   * - Device
+     - Role
+     - Model
+     - W (um)
+     - L (um)
+     - Sleep device
+   * - XMN0, XMP0
+     - SLEEP inverter
+     - nfet_01v8, pfet_01v8_hvt
+     - 0.70, 0.64
+     - 0.40
+     - yes
+   * - XMN1, XMN2, XMN5, XMN6, XMN7
+     - set network (A B, C (A + B))
+     - nfet_01v8_lvt
+     - 0.70
+     - 0.35
+     - no
+   * - XMN3
+     - sleep nfet
+     - nfet_01v8
+     - 0.70
+     - 0.15
+     - yes
+   * - XMP1, XMP2, XMP5, XMP6, XMP7
+     - hold-0 network ((A + B)(C + A B))
+     - pfet_01v8_hvt
+     - 0.64
+     - 0.35
+     - no
+   * - XMP3
+     - sleep pull-up
+     - pfet_01v8_hvt
+     - 0.64
+     - 0.15
+     - yes
+   * - XMN4, XMP4
+     - output inverter
+     - nfet_01v8_lvt, pfet_01v8_lvt
+     - 0.70, 0.94
+     - 0.35
+     - no
+   * - XMP8
+     - header of XMP4, gated by SLEEP
+     - pfet_01v8_hvt
+     - 1.88 (2 x 0.94)
+     - 0.15
+     - yes
+
+The sleep nfet XMN3 is again a standard-threshold nfet_01v8 of L 0.15 um
+from m to VGND, gated by SB. The slept leakage paths are those of
+th12s_1: XMP0, XMN3 under the set network and XMP4 under the off header
+XMP8. The committed Liberty of commit 14a1413 gives the slept leakage
+below. It is highest with two or more inputs high, where a set path is
+on and XMN3 takes the full supply. Awake with X low, the output pfet
+leaks 5.27 nW at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Slept state
+     - tt_025C_1v80 (pW)
+     - ss_100C_1v60 (pW)
+   * - A = 0, B = 0, C = 0
+     - 1.23
+     - 19.6
+   * - A = 0, B = 0, C = 1
+     - 1.25
+     - 24.3
+   * - A = 0, B = 1, C = 0
+     - 1.23
+     - 20.4
+   * - A = 0, B = 1, C = 1
+     - 1.43
+     - 29.9
+   * - A = 1, B = 0, C = 0
+     - 1.24
+     - 22.1
+   * - A = 1, B = 0, C = 1
+     - 1.43
+     - 30.0
+   * - A = 1, B = 1, C = 0
+     - 1.43
+     - 29.9
+   * - A = 1, B = 1, C = 1
+     - 1.44
+     - 30.0
+
+sky130_fd_sc_hs__maj3_1 with its output low leaks 524 to 530 pW at tt and
+2847 to 2877 pW at ss in the same run, so th23s_1 leaks less slept in
+every state at both corners.
+
+The cell is drawn 20 sites wide against the 16 that the rules allow. As
+in th12s_1, m crosses Z on met1 over the n strip, and the nets need a
+spread of 0.3 um between the gate columns to route. The pins are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B, C
+     - input
+     - data inputs
+   * - SLEEP
+     - input
+     - sleep; 1 forces X to 0
+   * - X
+     - output
+     - output
+   * - VPWR, VGND
+     - supply
+     - 1.8 V and ground rails
+
+3.5 lsh_1
 ---------
 
 lsh_1 shifts a signal from the pipelines' VDDL supply up to VPWR. An
@@ -450,7 +720,7 @@ The cell is 12 sites wide, the width that the device rules allow, and
 19.18 um2 against the 35.03 um2 of the kit's
 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1.
 
-3.3.1 Supply sequencing
+3.5.1 Supply sequencing
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 VPWR must be up before VDDL rises and must stay up until VDDL has fallen.
@@ -463,7 +733,7 @@ The vddl_first bench of Section 8.3 runs the forbidden order on the
 routed controller, where an off VPWR with 1 MOhm to ground rises to 0.49 V
 at tt.
 
-3.3.2 VDDL floor
+3.5.2 VDDL floor
 ~~~~~~~~~~~~~~~~
 
 The floor is the lowest VDDL at which lsh_1 still switches both ways: X
@@ -514,21 +784,21 @@ the floor. There AN rises through the input pfet with its body on VPWR,
 about 0.7 V above its source, and the extracted netlist, which adds
 junction and wiring capacitance, floors 50 mV above the schematic.
 
-3.4 Delay, energy and leakage
+3.6 Delay, energy and leakage
 -----------------------------
 
 The tables below give each arc's delay and internal energy at an input
 slew of 0.1 ns and a load of 10 fF, and the range of leakage over the
 states that the Liberty lists, with the leakiest state. They are written
 by ``build/venv/bin/python doc/cell_figures.py`` from the committed
-Liberty of commit cbe8b0f, which ``make models`` characterised on the
-extracted layouts. Energy is the Liberty's internal energy, without the
+Liberty of commit 14a1413, which ``make -j4 models`` characterised on the
+extracted layouts of commit 2312378. Energy is the Liberty's internal energy, without the
 load's own C V^2, so a small negative value means that the cell returned
 charge on that edge. lsh_1's leakage includes VDDL.
 
 .. include:: cell_figures.rst
 
-3.5 Pin capacitance
+3.7 Pin capacitance
 -------------------
 
 The supply domain and input capacitance of every signal pin are listed
@@ -883,7 +1153,7 @@ The ports of the controller are listed below.
      -
      - 1.8 V, ground and the pipelines' supply, with VDDL on a met2 pin
 
-Supplies must follow Section 3.3.1: VPWR up before VDDL rises and down
+Supplies must follow Section 3.5.1: VPWR up before VDDL rises and down
 after it, with rst and slp_in high until VDDL is stable.
 
 8.2 Rules for the selecting stage

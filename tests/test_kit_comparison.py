@@ -610,7 +610,7 @@ def made_figures(pair, ours_values, hd_values):
                 for pin in cell.held:
                     for edge in ("rise", "fall"):
                         found[("delay", pin, edge)] = Gap("no pin", False)
-            figures[(corner, cell.name)] = found
+            figures[(corner, cell.key)] = found
     return figures
 
 
@@ -967,12 +967,12 @@ def test_each_family_is_extracted_by_its_own_configuration(tmp_path, monkeypatch
     assert failures == []
     assert [command[:3] for command in calls] == [["signoff", "extract", "signoff/kit_hd.toml"],
                                                   ["signoff", "extract", "signoff/platform_gates.toml"]]
-    hd = [cell.name for _, cell in study.unique_cells("hd")]
-    hs = [cell.name for _, cell in study.unique_cells("hs")]
+    hd = list(dict.fromkeys(cell.name for _, cell in study.unique_cells("hd")))
+    hs = list(dict.fromkeys(cell.name for _, cell in study.unique_cells("hs")))
     assert calls[0][3:3 + len(hd)] == hd
     assert calls[1][3:3 + len(hs)] == hs
     assert calls[0][-1] != calls[1][-1]
-    assert sorted(found) == sorted(cell.name for _, cell in study.unique_cells() if cell.family != "ours")
+    assert sorted(found) == sorted({cell.name for _, cell in study.unique_cells() if cell.family != "ours"})
     assert all(os.path.isfile(path) for path in found.values())
 
 
@@ -1031,7 +1031,7 @@ def test_a_cell_extracted_with_capacitance_only_needs_no_resistor(tmp_path, monk
     unwired = set(study.CAPACITANCE_ONLY)
     monkeypatch.setattr(study, "FOLDER", str(tmp_path))
     monkeypatch.setattr(study.subprocess, "run", unwired_extract(unwired))
-    cells = [cell for _, cell in study.unique_cells("hd")]
+    cells = list({cell.name: cell for _, cell in study.unique_cells("hd")}.values())
     found = study.extract("hd", cells, 1)
     assert sorted(found) == sorted(cell.name for cell in cells)
     assert unwired <= set(found)
@@ -1144,11 +1144,11 @@ def test_a_free_run_stands_only_where_the_liberty_takes_every_side_state():
 
 
 def bench_tables(liberty_fall, bench_fall, free_fall):
-    names = [(corner, cell.name) for corner in study.CORNERS for _, cell in study.unique_cells()]
-    figures, reference, free = ({key: study.Figures() for key in names} for _ in range(3))
-    for key in names:
+    cells = {(corner, cell.key): cell for corner in study.CORNERS for _, cell in study.unique_cells()}
+    figures, reference, free = ({key: study.Figures() for key in cells} for _ in range(3))
+    for key, cell in cells.items():
         for table, value in ((reference, 100.0), (figures, 100.0), (free, 100.0)):
-            for timing in study.timing_keys(MAJ3.hd):
+            for timing in study.timing_keys(cell):
                 table[key][timing] = value
     key = (study.TYPICAL, MAJ3.hd.name)
     reference[key][("delay", "B", "fall")] = liberty_fall
@@ -1196,3 +1196,136 @@ def test_the_notes_name_each_cell_extracted_with_capacitance_only():
     for name in study.CAPACITANCE_ONLY:
         assert "%s alone is extracted with capacitance only" % name in text
     assert "signoff/kit_hd.toml" in text and "signoff/paddock.toml" not in text
+
+
+# ---------------------------------------------------------------- th12s_1 and th23s_1 pairs
+OR2 = pair_named("th12s_1", "or2_1")
+O21BA = pair_named("th12s_1", "o21ba_1")
+TH23_MAJ3 = pair_named("th23s_1", "maj3_1")
+MAJ3_FUNCTION = "(A&B) | (A&C) | (B&C)"
+
+
+def test_o21ba_takes_sleep_on_its_inverted_input():
+    cell = O21BA.hd
+    study.function_check("((A1|A2)&!B1_N)", O21BA.function, cell.pins, "o21ba_1", cell.tied, cell.held)
+    with pytest.raises(StudyError, match="differs"):
+        study.function_check("((A1|A2)&!B1_N)", O21BA.function, {"A": "B1_N", "B": "A2", "SLEEP": "A1"},
+                             "o21ba_1")
+    assert O21BA.hs.name == "sky130_fd_sc_hs__o21ba_1" and O21BA.hs.pins == cell.pins
+
+
+def test_or2_matches_only_with_sleep_held_low():
+    cell = OR2.hd
+    study.function_check("(A|B)", OR2.function, cell.pins, "or2_1", cell.tied, cell.held)
+    with pytest.raises(StudyError, match="differs"):
+        study.function_check("(A|B)", OR2.function, cell.pins, "or2_1", cell.tied, {"SLEEP": 1})
+    assert OR2.hs is None
+
+
+def test_maj3_of_th23s_takes_every_input_with_sleep_held_low():
+    cell = TH23_MAJ3.hd
+    study.function_check(MAJ3_FUNCTION, TH23_MAJ3.function, cell.pins, "maj3_1", cell.tied, cell.held)
+    with pytest.raises(StudyError, match="differs"):
+        study.function_check(MAJ3_FUNCTION, TH23_MAJ3.function, cell.pins, "maj3_1", cell.tied, {"SLEEP": 1})
+    plan = char.plan(study.kit_class(cell, TH23_MAJ3), ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"])
+    assert [arc.pin for arc in plan.arcs] == ["A", "B", "C"]
+    assert "C" not in plan.supplies
+
+
+def test_th12s_and_th23s_slept_leakage_covers_every_data_state():
+    for pair, count in ((OR2, 4), (O21BA, 4), (TH23_MAJ3, 8)):
+        states = pair.leakage_states()
+        assert len(states) == count and all(state["SLEEP"] == 1 for state in states)
+        assert len({study.leak_key(state) for state in states}) == count
+
+
+def test_the_two_matches_of_maj3_keep_their_figures_apart():
+    assert MAJ3.hd.name == TH23_MAJ3.hd.name
+    assert MAJ3.hd.key != TH23_MAJ3.hd.key and MAJ3.hs.key != TH23_MAJ3.hs.key
+    assert re.fullmatch(r"[\w.]+", TH23_MAJ3.hd.folder)
+    keys = [cell.key for _, cell in study.unique_cells()]
+    assert len(keys) == len(set(keys))
+    assert MAJ3.hd.key in keys and TH23_MAJ3.hd.key in keys
+
+
+def test_maj3_is_extracted_once_for_both_matches(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(study, "FOLDER", str(tmp_path))
+    monkeypatch.setattr(study.subprocess, "run", fake_extract(calls))
+    study.kit_netlists([], 4)
+    for command in calls:
+        assert len(command) == len(set(command))
+    assert sum("sky130_fd_sc_hd__maj3_1" in command for command in calls) == 1
+
+
+def test_th23s_slept_leakage_below_hs_and_just_past():
+    states = TH23_MAJ3.leakage_states()
+    theirs = {study.leak_key(state): 2.0 for state in states}
+    ours = {study.leak_key(state): 1.99 for state in states}
+    found = [item for item in study.targets(made_figures(TH23_MAJ3, ours, theirs), [TH23_MAJ3])
+             if "below hs" in item[0] and item[1] == study.TYPICAL]
+    assert found[0][0] == "th23s_1, isolating leakage below hs at every state of A and B and C"
+    assert found[0][2] == "met"
+    ours[study.leak_key(states[5])] = 2.0
+    found = [item for item in study.targets(made_figures(TH23_MAJ3, ours, theirs), [TH23_MAJ3])
+             if "below hs" in item[0] and item[1] == study.TYPICAL]
+    assert found[0][2:] == ("not met", "SLEEP = 1 and A = 1 and B = 0 and C = 1, 1.00 times")
+
+
+def conditional(first, second, function="(!A_N&B)"):
+    text = LIBERTY.replace('timing () {\n        related_pin : "B";',
+                           'timing () {\n        related_pin : "B";\n        when : "%s";' % first, 1)
+    text = text.replace('timing () {\n        related_pin : "A_N";',
+                        'timing () {\n        related_pin : "B";\n        when : "%s";' % second, 1)
+    return text.replace('function : "(!A_N&B)";', 'function : "%s";' % function)
+
+
+@pytest.mark.parametrize("first, second", [("(!A_N)", "(A_N)"), ("(A_N)", "(!A_N)")])
+def test_with_no_pin_tied_the_slowest_conditional_group_is_read_in_either_order(first, second):
+    cell = study.Cell("made_and2b_1", "hs", {"A": "B"}, held={"SLEEP": 0})
+    pair = study.Pair(PAIR.ours, PAIR.hd, cell, "A&!SLEEP")
+    found = study.liberty_figures(library(conditional(first, second, "(B)")), cell, pair, study.TYPICAL)
+    assert found[("delay", "A", "rise")] == pytest.approx(1e3 * (4 * 0.1 + 2 * 0.2 + 2 * 0.3 + 0.6) / 9)
+    assert found[("conditional", "A")]
+
+
+def test_a_tie_that_no_conditional_group_can_hold_fails():
+    cell = study.Cell("made_and2b_1", "hs", {"A": "B"}, tied={"A_N": 0}, held={"SLEEP": 0})
+    pair = study.Pair(PAIR.ours, PAIR.hd, cell, "A&!SLEEP")
+    with pytest.raises(StudyError, match="0 arcs from B to X with A_N = 0"):
+        study.liberty_figures(library(conditional("(A_N)", "(A_N)")), cell, pair, study.TYPICAL)
+
+
+def test_a_run_of_chosen_cells_refuses_a_cell_without_a_pair(capsys):
+    assert study.main(["--cells", "th12s_1", "nand2_1"]) == 1
+    assert "no pair of nand2_1" in capsys.readouterr().err
+    assert [pair.ours.name for pair in study.PAIRS].count("th12s_1") == 2
+
+
+def test_a_run_of_chosen_cells_keeps_only_their_pairs_and_checks(monkeypatch):
+    seen = {}
+
+    def fake_study(out, jobs):
+        seen["pairs"] = [(pair.ours.name, pair.hd.short) for pair in study.PAIRS]
+        seen["checks"] = [check["cell"] for check in study.CHECKS]
+        seen["out"] = out
+        return 0
+
+    pairs, checks = list(study.PAIRS), list(study.CHECKS)
+    monkeypatch.setattr(study, "study", fake_study)
+    assert study.main(["--cells", "th12s_1", "th23s_1"]) == 0
+    assert seen["pairs"] == [("th12s_1", "or2_1"), ("th12s_1", "o21ba_1"), ("th23s_1", "maj3_1")]
+    assert seen["checks"] == []
+    assert seen["out"] != study.OUT
+    assert study.PAIRS == pairs and study.CHECKS == checks
+
+
+def test_the_document_is_written_for_every_pair():
+    figures = {}
+    for pair in study.PAIRS:
+        for corner in study.CORNERS:
+            for cell in pair.cells():
+                figures.setdefault((corner, cell.key), study.Figures())
+    text = study.document(figures, [], [], [])
+    assert "The cells iso0_1, slpgen_1, th22s_1, th12s_1, th23s_1 and lsh_1 are compared" in " ".join(text.split())
+    assert "sky130_fd_sc_hd__maj3_1 (three inputs)" in text

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# kit_comparison.py   release-1 cells against the kit's cells
+# kit_comparison.py   library cells against the kit's cells
 # ---------------------------------------------------------------------------
 #
 # Run it with the project's venv (build/venv/bin/python), which holds paddock.
@@ -83,10 +83,20 @@ class Cell:
     function: str = None                            # this cell's own function, where pins are tied
     levels: dict = field(default_factory=dict)      # input pin to the supply that drives it
     liberty_timing: bool = True                     # whether its Liberty times it at our supplies
+    variant: str = ""                               # tells apart two pin matches of one kit cell
 
     @property
     def short(self):
         return self.name.split("__")[-1]
+
+    @property
+    def key(self):
+        """Name of the cell's figures, the kit cell's name with its variant."""
+        return "%s (%s)" % (self.name, self.variant) if self.variant else self.name
+
+    @property
+    def folder(self):
+        return "%s_%s" % (self.name, re.sub(r"\W+", "_", self.variant)) if self.variant else self.name
 
 
 @dataclass
@@ -117,6 +127,9 @@ SLP = {"A": "A", "B_N": "B_N"}
 TH22 = {"A": "A", "B": "B", "SLEEP": "SLEEP"}
 AND3B = {"A": "B", "B": "C", "SLEEP": "A_N"}
 MAJ3 = {"A": "A", "B": "B"}
+O21BA = {"A": "A1", "B": "A2", "SLEEP": "B1_N"}
+TH23 = {"A": "A", "B": "B", "C": "C", "SLEEP": "SLEEP"}
+MAJ3_ALL = {"A": "A", "B": "B", "C": "C"}
 PAIRS = [
     Pair(Cell("iso0_1", "ours", ISO),
          Cell("sky130_fd_sc_hd__lpflow_inputiso0p_1", "hd", ISO),
@@ -136,6 +149,18 @@ PAIRS = [
          Cell("sky130_fd_sc_hs__maj3_1", "hs", MAJ3, (TYPICAL,), tied={"C": 0}, held={"SLEEP": 0},
               function="(A&B)|(A&C)|(B&C)"),
          "A&B&!SLEEP", isolating="SLEEP", data=("A", "B")),
+    Pair(Cell("th12s_1", "ours", TH22),
+         Cell("sky130_fd_sc_hd__or2_1", "hd", MAJ3, held={"SLEEP": 0}),
+         None,
+         "(A|B)&!SLEEP", isolating="SLEEP", data=("A", "B")),
+    Pair(Cell("th12s_1", "ours", TH22),
+         Cell("sky130_fd_sc_hd__o21ba_1", "hd", O21BA),
+         Cell("sky130_fd_sc_hs__o21ba_1", "hs", O21BA, (TYPICAL,)),
+         "(A|B)&!SLEEP", isolating="SLEEP", data=("A", "B")),
+    Pair(Cell("th23s_1", "ours", TH23),
+         Cell("sky130_fd_sc_hd__maj3_1", "hd", MAJ3_ALL, held={"SLEEP": 0}, variant="three inputs"),
+         Cell("sky130_fd_sc_hs__maj3_1", "hs", MAJ3_ALL, (TYPICAL,), held={"SLEEP": 0}, variant="three inputs"),
+         "(A&B|A&C|B&C)&!SLEEP", isolating="SLEEP", data=("A", "B", "C")),
     Pair(Cell("lsh_1", "ours", {"A": "A"}),
          Cell("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", "hd", {"A": "A"}, levels={"A": "LOWLVPWR"},
               liberty_timing=False),
@@ -294,16 +319,19 @@ def liberty_figures(library, cell, pair, corner):
     function_check(function, pair.function, cell.pins, where, cell.tied, cell.held)
     figures["function"] = function
     for pin, theirs in cell.pins.items():
-        timing, conditional = paths.timing_group(output, theirs, where, cell.tied)
+        timings, conditional = timing_groups(output, theirs, where, cell.tied)
         if conditional:
             figures[("conditional", pin)] = True
         for edge in ("rise", "fall"):
             for kind, name in (("delay", "cell_%s" % edge), ("transition", "%s_transition" % edge)):
-                item = table(library, timing.child(name), "%s %s to X %s" % (where, theirs, name))
-                if cell.family == "ours" and not on_grid(item):
-                    raise StudyError("%s %s to X %s has no grid point at %g ns and %g pF"
-                                     % (where, theirs, name, SLEW_NS, LOAD_PF))
-                figures[(kind, pin, edge)] = item.at(SLEW_NS, LOAD_PF) * 1e3
+                values = []
+                for timing in timings:
+                    item = table(library, timing.child(name), "%s %s to X %s" % (where, theirs, name))
+                    if cell.family == "ours" and not on_grid(item):
+                        raise StudyError("%s %s to X %s has no grid point at %g ns and %g pF"
+                                         % (where, theirs, name, SLEW_NS, LOAD_PF))
+                    values.append(item.at(SLEW_NS, LOAD_PF) * 1e3)
+                figures[(kind, pin, edge)] = max(values)
         for edge, item in liberty_energy(library, output, theirs, where).items():
             if cell.family == "ours" and not on_grid(item):
                 raise StudyError("%s %s to X %s_power has no grid point at %g ns and %g pF"
@@ -324,6 +352,24 @@ def liberty_figures(library, cell, pair, corner):
     return figures
 
 
+def timing_groups(output, pin, where, tied=None):
+    """The timing groups of an output from pin that can hold with the tied pins, and whether a when picked them.
+
+    A cell with a group per side state (hs maj3_1) and no pin tied keeps
+    every group, and its slowest figure is taken, as the bench takes the
+    slowest side state."""
+    timings = [timing for timing in output.children("timing") if timing.simple("related_pin") == pin]
+    conditional = len(timings) > 1 and all(timing.values("when") for timing in timings)
+    if conditional:
+        timings = [timing for timing in timings if paths.may_hold(timing.simple("when"), tied or {}, where)]
+        if tied and len(timings) != 1:
+            raise StudyError("%s has %d arcs from %s to X with %s, not one"
+                             % (where, len(timings), pin, state_text(tied)))
+    if not timings or (not conditional and len(timings) != 1):
+        raise StudyError("%s has %d arcs from %s to X, not one" % (where, len(timings), pin))
+    return timings, conditional
+
+
 def leak_key(state):
     return ("leakage",) + tuple(sorted(state.items()))
 
@@ -338,12 +384,18 @@ def kit_class(cell, pair, free=False):
     if free:
         pins.update({pin: "INPUT" for pin in cell.tied})
     pins["X"] = "OUTPUT"
-    function = cell.function or re.sub(r"\w+", lambda match: cell.pins.get(match.group(), match.group()),
-                                       pair.function)
+    function = cell.function or re.sub(r"\w+", lambda match: kit_pin(cell, match.group()), pair.function)
     for pin, level in ({} if free else cell.tied).items():
         function = re.sub(r"\b%s\b" % re.escape(pin), str(level), function)
     return type("Kit", (), {"NAME": cell.name, "PINS": pins, "FUNCTIONS": {"X": function},
                             "LEVELS": dict(cell.levels), "ISOLATION": {}})
+
+
+def kit_pin(cell, name):
+    """The kit cell's pin for our pin, or the level of our pin where the cell holds it."""
+    if name in cell.held:
+        return str(cell.held[name])
+    return cell.pins.get(name, name)
 
 
 def kit_corner(corner, cell=None):
@@ -380,7 +432,7 @@ def free_run(cell, reference, corner):
     A Liberty timing group with no when takes every side state, so a tied
     pin must be driven to stand beside it."""
     return bool(cell.tied) and corner in cell.corners and cell.liberty_timing and not all(
-        reference[(corner, cell.name)].get(("conditional", pin)) for pin in cell.pins)
+        reference[(corner, cell.key)].get(("conditional", pin)) for pin in cell.pins)
 
 
 def run_leakage(result, cell):
@@ -655,8 +707,8 @@ def section(number, title):
 
 def pair_figures(figures, corner, pair):
     """Figures of our cell, the hd cell and the hs cell of a pair at a corner."""
-    hs = figures[(corner, pair.hs.name)] if pair.hs else Figures(Gap("the platform has no such cell", False))
-    return figures[(corner, pair.ours.name)], figures[(corner, pair.hd.name)], hs
+    hs = figures[(corner, pair.hs.key)] if pair.hs else Figures(Gap("the platform has no such cell", False))
+    return figures[(corner, pair.ours.key)], figures[(corner, pair.hd.key)], hs
 
 
 def absent(value):
@@ -699,18 +751,25 @@ def describe(worst, names, keys, ours, theirs):
     return "%s, %s times" % (names[worst], ratio(ours[keys[worst]], theirs[keys[worst]]))
 
 
+def joined(names):
+    names = list(dict.fromkeys(names))
+    return names[0] if len(names) == 1 else "%s and %s" % (", ".join(names[:-1]), names[-1])
+
+
 def document(figures, notes, libraries, checks, areas=(), references=()):
+    ours = joined(pair.ours.name for pair in PAIRS)
+    with_hs = joined(pair.ours.name for pair in PAIRS if pair.hs)
     lines = [".. kit_comparison.rst   generated by doc/studies/kit_comparison.py, do not edit",
              "",
              "=================================",
              "paddock-sleep against kit cells",
              "=================================",
              "",
-             "The release-1 cells iso0_1, slpgen_1, th22s_1 and lsh_1 are compared with the nearest",
-             "cells of the SKY130 kit at an input slew of %g ns and a load of %g fF. Every cell has an" % (
-                 SLEW_NS, LOAD_PF * 1e3),
-             "hd counterpart, and iso0_1, slpgen_1 and th22s_1 also have sky130hs ones. The platform has",
-             "no level shifter. Both sides are run on the same bench, paddock.char, on netlists that",
+             *textwrap.wrap("The cells %s are compared with the nearest cells of the SKY130 kit at an input "
+                            "slew of %g ns and a load of %g fF. Every cell has an hd counterpart, and %s also "
+                            "have sky130hs ones. The platform has no level shifter."
+                            % (ours, SLEW_NS, LOAD_PF * 1e3, with_hs), 96),
+             "Both sides are run on the same bench, paddock.char, on netlists that",
              "signoff extract writes from the layouts. Only the kit cells' area and function are read",
              "from the kit's Liberty, whose timing stands as a check of the bench in Section %d." % (
                  len(CORNERS) + 4),
@@ -722,15 +781,15 @@ def document(figures, notes, libraries, checks, areas=(), references=()):
     body, listed = [], set()
     for pair in PAIRS:
         for cell in pair.cells():
-            if cell.name in listed:
+            if cell.key in listed:
                 continue
-            listed.add(cell.name)
-            function = figures[(TYPICAL, cell.name)]["function"]
+            listed.add(cell.key)
+            function = figures[(TYPICAL, cell.key)]["function"]
             matched = ["%s for %s" % (theirs, ours) for ours, theirs in cell.pins.items()]
             matched += ["%s at %d" % item for item in cell.tied.items()]
             matched += ["our %s at %d" % item for item in cell.held.items()]
             matched += ["%s on %s" % item for item in cell.levels.items()]
-            body.append([cell.name, cell.family, show_text(function), ", ".join(matched)])
+            body.append([cell.key, cell.family, show_text(function), ", ".join(matched)])
     lines += list_table(["Cell", "Library", "Function of X", "Pins"], body, (40, 10, 20, 30))
 
     number = 2
@@ -810,8 +869,8 @@ def unique_cells(family=None):
     found, listed = [], set()
     for pair in PAIRS:
         for cell in pair.cells():
-            if cell.name not in listed and family in (None, cell.family):
-                listed.add(cell.name)
+            if cell.key not in listed and family in (None, cell.family):
+                listed.add(cell.key)
                 found.append((pair, cell))
     return found
 
@@ -837,7 +896,7 @@ def read_libraries(figures, reference, failures):
                 failures.append(reason)
                 for pair, cell in cells:
                     target = figures if family == "ours" else reference
-                    target[(corner, cell.name)].gap = Gap(reason)
+                    target[(corner, cell.key)].gap = Gap(reason)
                 continue
             read.append([label, "``%s``" % library.first_line, hashlib.sha256(text.encode()).hexdigest()[:12]])
             for pair, cell in cells:
@@ -846,14 +905,14 @@ def read_libraries(figures, reference, failures):
                 except StudyError as error:
                     failures.append(str(error))
                     found = {}
-                    (figures if family == "ours" else reference)[(corner, cell.name)].gap = Gap(str(error))
+                    (figures if family == "ours" else reference)[(corner, cell.key)].gap = Gap(str(error))
                 if family == "ours":
-                    figures[(corner, cell.name)].update(found)
+                    figures[(corner, cell.key)].update(found)
                     continue
-                reference[(corner, cell.name)].update(found)
+                reference[(corner, cell.key)].update(found)
                 for key in ("area", "function"):
                     if key in found:
-                        figures[(corner, cell.name)][key] = found[key]
+                        figures[(corner, cell.key)][key] = found[key]
 
     # Area and function do not move with the corner, so an hs cell takes them from its one Liberty.
     for pair, cell in unique_cells():
@@ -861,8 +920,8 @@ def read_libraries(figures, reference, failures):
             continue
         for corner in CORNERS:
             for key in ("area", "function"):
-                if key not in figures[(corner, cell.name)]:
-                    figures[(corner, cell.name)][key] = figures[(cell.corners[0], cell.name)][key]
+                if key not in figures[(corner, cell.key)]:
+                    figures[(corner, cell.key)][key] = figures[(cell.corners[0], cell.key)][key]
     return read
 
 
@@ -947,7 +1006,7 @@ def kit_netlists(failures, jobs):
     """The extracted netlist of every kit cell, or a Gap with the reason that it has none."""
     found = {}
     for family in EXTRACTION:
-        cells = [cell for _, cell in unique_cells(family)]
+        cells = list({cell.name: cell for _, cell in unique_cells(family)}.values())
         try:
             found.update(extract(family, cells, jobs))
         except StudyError as error:
@@ -990,11 +1049,11 @@ def simulate(figures, reference, free, failures, netlists, jobs):
                     future = None
                 else:
                     future = pool.submit(kit_figures, cell, pair, corners[corner], netlist,
-                                         os.path.join(FOLDER, corner, cell.name))
+                                         os.path.join(FOLDER, corner, cell.folder))
                 futures.append((corner, pair, cell, netlist, future))
                 if free_run(cell, reference, corner) and not isinstance(netlist, Gap):
                     frees.append((corner, cell, pool.submit(kit_figures, cell, pair, corners[corner], netlist,
-                                                            os.path.join(FOLDER, corner, cell.name + "_free"),
+                                                            os.path.join(FOLDER, corner, cell.folder + "_free"),
                                                             True)))
 
         for corner, pair, cell, netlist, future in futures:
@@ -1004,7 +1063,7 @@ def simulate(figures, reference, free, failures, netlists, jobs):
                     result = future.result()
                 except StudyError as error:
                     failures.append(str(error))
-            found = figures[(corner, cell.name)]
+            found = figures[(corner, cell.key)]
             for pair_item in PAIRS:
                 if cell not in pair_item.cells():
                     continue
@@ -1019,11 +1078,11 @@ def simulate(figures, reference, free, failures, netlists, jobs):
 
         for corner, cell, future in frees:
             try:
-                free[(corner, cell.name)] = Figures()
-                free[(corner, cell.name)].update(future.result())
+                free[(corner, cell.key)] = Figures()
+                free[(corner, cell.key)].update(future.result())
             except StudyError as error:
                 failures.append(str(error))
-                free[(corner, cell.name)].gap = Gap(str(error))
+                free[(corner, cell.key)].gap = Gap(str(error))
 
         found = []
         for future in separate:
@@ -1063,9 +1122,12 @@ def check_row(figures, simulated, failures, check):
 
 def area_rows(figures, failures):
     """LEF area against Liberty area of every cell."""
-    found, texts = [], {}
+    found, texts, listed = [], {}, set()
     for pair, cell in unique_cells():
-        liberty = figures[(TYPICAL, cell.name)]["area"]
+        if cell.name in listed:
+            continue
+        listed.add(cell.name)
+        liberty = figures[(TYPICAL, cell.key)]["area"]
         path = lef_path(cell.family, cell.name)
         try:
             if path not in texts:
@@ -1093,8 +1155,8 @@ def reference_rows(figures, reference, free, failures):
         if cell.family == "ours" or not cell.liberty_timing:
             continue
         for corner in cell.corners:
-            liberty = reference[(corner, cell.name)]
-            bench = free[(corner, cell.name)] if free_run(cell, reference, corner) else figures[(corner, cell.name)]
+            liberty = reference[(corner, cell.key)]
+            bench = free[(corner, cell.key)] if free_run(cell, reference, corner) else figures[(corner, cell.key)]
             name = "%s %s" % (cell.family, cell.short)
             if free_run(cell, reference, corner):
                 name += ", %s driven" % " and ".join(cell.tied)
@@ -1148,6 +1210,14 @@ def notes(netlists, commit):
         "sleep, so its C is held at 0 as a supply of the bench, which leaves X = A&B, and it is compared on "
         "the A and B arcs with SLEEP at 0. Its leakage in each state of A and B stands against our slept "
         "leakage in the same state.",
+        "th12s_1 is compared with or2_1 of hd and o21ba_1 of both libraries. o21ba_1 takes A on A1, B on A2 "
+        "and SLEEP on its inverted input B1_N, which gives our function exactly. or2_1 has no pin for SLEEP, so "
+        "it is compared on the A and B arcs with SLEEP at 0, and its leakage in each state of A and B stands "
+        "against our slept leakage in the same state. The platform's or2_1 has no hs counterpart in this "
+        "pair, because the target for hs is o21ba_1.",
+        "th23s_1 is compared with maj3_1 of both libraries, with A, B and C matched and SLEEP at 0, so its "
+        "leakage in each state of A, B and C stands against our slept leakage in the same state. The hs "
+        "maj3_1 has a timing group for each side state, and with no pin tied the slowest of them is read.",
         "lpflow_lsbuf_lh_isowell_tap_1 takes its low supply on LOWLVPWR, which is held at VDDL of the corner "
         "(1.2 V at tt, 1.08 V at ss), as our VDDL is, and its input swings to VDDL. Its Liberty times it with "
         "LOWLVPWR at VPWR, so it is left out of the check against the kit's Liberty.",
@@ -1164,25 +1234,46 @@ def notes(netlists, commit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compares the release-1 cells with the kit's hd and hs cells.")
-    parser.add_argument("--out", default=OUT, help="the rst document to write")
+    parser = argparse.ArgumentParser(description="Compares the library's cells with the kit's hd and hs cells.")
+    parser.add_argument("--out", help="the rst document to write (default %s)" % os.path.relpath(OUT, ROOT))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="only the pairs of these cells of ours, written under build/study/kit by default")
     args = parser.parse_args(argv)
 
+    if not args.cells:
+        return study(args.out or OUT, args.jobs)
+    unknown = sorted(set(args.cells) - {pair.ours.name for pair in PAIRS})
+    if unknown:
+        print("kit_comparison: no pair of %s" % ", ".join(unknown), file=sys.stderr)
+        return 1
+    # The pairs and checks are module lists that every step reads, so
+    # they are cut down for the run and put back after it.
+    pairs, checks = list(PAIRS), list(CHECKS)
+    PAIRS[:] = [pair for pair in pairs if pair.ours.name in args.cells]
+    names = {cell.name for pair in PAIRS for cell in pair.cells()}
+    CHECKS[:] = [check for check in checks if check["cell"] in names]
     try:
-        commit = revision(args.out)
+        return study(args.out or os.path.join(FOLDER, "kit_comparison.rst"), args.jobs)
+    finally:
+        PAIRS[:], CHECKS[:] = pairs, checks
+
+
+def study(out, jobs):
+    try:
+        commit = revision(out)
     except StudyError as error:
         print("kit_comparison: %s" % error, file=sys.stderr)
         return 1
     failures = []
-    names = [(corner, cell.name) for corner in CORNERS for _, cell in unique_cells()]
+    names = [(corner, cell.key) for corner in CORNERS for _, cell in unique_cells()]
     figures = {key: Figures() for key in names}
     reference = {key: Figures() for key in names}
     free = {key: Figures(Gap("not run")) for key in names}
     libraries = read_libraries(figures, reference, failures)
     try:
-        netlists = kit_netlists(failures, args.jobs)
-        simulated = simulate(figures, reference, free, failures, netlists, args.jobs)
+        netlists = kit_netlists(failures, jobs)
+        simulated = simulate(figures, reference, free, failures, netlists, jobs)
     except (StudyError, char.CharError) as error:
         print("kit_comparison: %s" % error, file=sys.stderr)
         return 1
@@ -1190,9 +1281,10 @@ def main(argv=None):
     areas = area_rows(figures, failures)
     references = reference_rows(figures, reference, free, failures)
 
-    with open(args.out, "w") as handle:
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out, "w") as handle:
         handle.write(document(figures, notes(netlists, commit), libraries, checks, areas, references))
-    print("wrote %s" % os.path.relpath(args.out, ROOT))
+    print("wrote %s" % os.path.relpath(out, ROOT))
     for item in targets(figures):
         print("  %-58s %-13s %-10s %s" % item)
     for failure in failures:

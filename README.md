@@ -21,8 +21,10 @@ dependencies into it.
 `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/
 after a change to a layout or to the characteriser. The [[rebuilt]] checks
 of the sign-off fail while they differ. `make -j8 models` spreads the
-eighteen characterisation runs (four cells and two platform gates at three
-corners) over eight cores. The flow targets (`make -j2 testbed controller`)
+24 characterisation runs (six cells and two platform gates at three
+corners) over eight cores. With `taskset -c 0-3 make -j4 models` on four
+cores it took 10 min 39 s at commit 2312378, most of it th23s_1's three
+runs of 273 to 286 s each. The flow targets (`make -j2 testbed controller`)
 take -j too, and CI runs them with -j2 from a clean tree. The flow's own
 stages still run one at a time, each on every core.
 
@@ -75,7 +77,7 @@ doc/datasheet.rst describes each cell, its devices and its pin access.
 |---|---|---|---|
 | iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
-| th22s_1 | X = A B, forced to 0 while SLEEP | 13 sites (6.24 um) | 12 sites |
+| th22s_1 | X = A B, forced to 0 while SLEEP | 14 sites (6.72 um) | 12 sites |
 | lsh_1 | X = A, A in the VDDL domain | 12 sites (5.76 um) | 12 sites |
 | th12s_1 | X = A + B, forced to 0 while SLEEP | 14 sites (6.72 um) | 12 sites |
 | th23s_1 | X = A B + A C + B C, forced to 0 while SLEEP | 20 sites (9.60 um) | 16 sites |
@@ -187,7 +189,7 @@ extracted lsh_1 at each corner. It steps VDDL down from the corner's value
 in 10 mV steps and stops at the first step at which lsh_1 no longer
 switches both ways. The last step that passed is the floor, which the
 locked rows lsh_floor_tt and lsh_floor_ss bound. VPWR must be up before VDDL rises and stay up until
-VDDL has fallen (doc/datasheet.rst, Section 3.3.1).
+VDDL has fallen (doc/datasheet.rst, Section 3.5.1).
 
 The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
 
@@ -247,7 +249,7 @@ cbe8b0f. The output slews lie 6 to 23 % over the platform's, the
 furthest being and2_1's rise. They are compared because and2_1's rise and
 fall delays are too close for swapped edges to show in the delays alone.
 
-`build/venv/bin/python doc/studies/kit_comparison.py` compares the four
+`build/venv/bin/python doc/studies/kit_comparison.py` compares the six
 cells with the kit's nearest hd and hs cells and writes
 doc/studies/kit_comparison.rst, which names the commit it ran at. It needs
 `make models` first, for the extracted netlists of our cells. It runs
@@ -263,7 +265,11 @@ resistance hangs one of its two VGND rails from the port through about
 10 kOhm, and its output then never switches. The study fails on a kit
 netlist without a resistor unless its configuration asks for capacitance
 only. It is not part of CI. At commit 5c9dfcf it took 391 seconds with
-`--jobs 4` on 6 cores shared with other runs.
+`--jobs 4` on 6 cores shared with other runs. `--cells th12s_1 th23s_1`
+runs only the pairs of the named cells and writes its document to
+build/study/kit/kit_comparison.rst. On the tree of f1dea3a that run took
+9 min 36 s with `--jobs 2` on four cores shared with `make test`, and its
+document step failed on a name clash in the script, since mended.
 
 `build/venv/bin/python doc/studies/header_study.py --jobs 4` compares
 output headers of th22s_1 (1.88, 2.82 and 3.76 um by default, `--widths`
@@ -304,15 +310,16 @@ block pin on the die's lower edge, and the met4 stripes keep clear of it.
 `python block/flow/checks.py` then holds the routed block to the allowed
 masters, the lsh column and its strap, zero detailed-routing violations and
 routing on the kit's layers. The testbed's figures from `make testbed` on
-the commit that added it are listed below.
+the commit that added it, and from `taskset -c 0-3 make -j2 testbed` at
+commit f1dea3a with th12s_1 and th23s_1 added, are listed below.
 
-| figure | testbed |
-|---|---|
-| die, core | 28.32 x 33.30 um, 18.72 x 19.98 um (39 sites by 6 rows) |
-| cells | 16 library cells (4 of each), 4 taps, 29 fill cells |
-| utilisation | 60 % (224 um2 of cells) |
-| detailed routing | 0 violations |
-| flow time, 8 cores | 98 s for `make testbed`, 57 s of it in the flow's stages |
+| figure | testbed, first | testbed, f1dea3a |
+|---|---|---|
+| die, core | 28.32 x 33.30 um, 18.72 x 19.98 um (39 sites by 6 rows) | 38.40 x 39.96 um, 28.80 x 26.64 um (60 sites by 8 rows) |
+| cells | 16 library cells (4 of each), 4 taps, 29 fill cells | 24 library cells (4 of each), 10 taps, 48 fill cells |
+| utilisation | 60 % (224 um2 of cells) | 62 % (476 um2 of cells) |
+| detailed routing | 0 violations | 0 violations |
+| flow time | 98 s for `make testbed` on 8 cores, 57 s of it in the flow's stages | 121 s on 4 cores |
 
 The routed check of `signoff run signoff/paddock.toml` passed on it, with
 DRC by Magic and KLayout and LVS of 128 devices.
@@ -360,9 +367,10 @@ runs the bench on a behavioural stand-in of the block
 (tests/test_null_path.py). benches/path_ratio.py gives sleep_fanout and
 ko_path their bound, the Liberty path sum with the extracted wiring of each
 net. The results per corner are in Section 8.4 of the datasheet.
-sleep_fanout's sum can't be taken at ff, where slp(i) carries more than
-slpgen_1's 60 fF, and vddl_first shows back-powering, both listed in
-signoff/pending.
+On the controller placed and routed again at commit f1dea3a, slp(0) and
+slp(1) carry 58.7 and 59.4 fF at ff, under slpgen_1's 60 fF, so
+sleep_fanout's sum is taken at every corner (ratio 0.982 at ff).
+vddl_first shows back-powering, which is listed in signoff/pending.
 
 block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
