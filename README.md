@@ -21,8 +21,10 @@ dependencies into it.
 `make update-views` copies the rebuilt LEF, Liberty and Verilog into views/
 after a change to a layout or to the characteriser. The [[rebuilt]] checks
 of the sign-off fail while they differ. `make -j8 models` spreads the
-eighteen characterisation runs (four cells and two platform gates at three
-corners) over eight cores. The flow targets (`make -j2 testbed controller`)
+24 characterisation runs (six cells and two platform gates at three
+corners) over eight cores. With `taskset -c 0-3 make -j4 models` on four
+cores it took 10 min 39 s at commit 2312378, most of it th23s_1's three
+runs of 273 to 286 s each. The flow targets (`make -j2 testbed controller`)
 take -j too, and CI runs them with -j2 from a clean tree. The flow's own
 stages still run one at a time, each on every core.
 
@@ -51,7 +53,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison and the list tables of the generated documents |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, threshold gate generator and its router, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison and the list tables of the generated documents |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | views/lib/ | committed Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, written by paddock.liberty |
@@ -68,16 +70,90 @@ The repository is laid out as follows.
 ## 4. Cells
 
 The cells built so far are listed below with their widths. The rule count
-is the width that the plan counted from the device rules, which is the
-width to beat. doc/datasheet.rst describes each cell, its devices and its
-pin access.
+is the width counted from the device rules, which is the width to beat.
+doc/datasheet.rst describes each cell, its devices and its pin access.
 
 | cell | function | drawn width | rule count |
 |---|---|---|---|
 | iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
-| th22s_1 | X = A B, forced to 0 while SLEEP | 10 sites (4.80 um) | 9 sites |
+| th22s_1 | X = A B, forced to 0 while SLEEP | 14 sites (6.72 um) | 12 sites |
 | lsh_1 | X = A, A in the VDDL domain | 12 sites (5.76 um) | 12 sites |
+| th12s_1 | X = A + B, forced to 0 while SLEEP | 14 sites (6.72 um) | 12 sites |
+| th23s_1 | X = A B + A C + B C, forced to 0 while SLEEP | 20 sites (9.60 um) | 16 sites |
+
+The threshold gates are counted as two diffusion strips per side, the
+output inverter with its header of two 0.94 um fingers and the gate's
+column order from the generator's search, with contacted nodes at
+0.28 um, uncontacted ones at poly.2, the gaps of lvtn.3b, lvtn.9 and
+hvtp.4 between thresholds, a 0.27 um break and 0.135 um of diffusion
+margin at each cell edge. Counted the same way without the header,
+th22s_1 comes to the 9 sites of its first drawing.
+
+### 4.1 Threshold gates
+
+The threshold gates are drawn by one generator, paddock/mtncl.py. A
+gate's PCell names its pins, its Liberty function and its set function
+as a series-parallel expression of its inputs (`A&B` for th22s_1,
+`A|B` for th12s_1 and `A&B|C&(A|B)` for th23s_1). The generator finds
+every device of the schematic by the nets that it joins, not by its
+name: the SLEEP inverter, the output inverter with its header gated by
+SLEEP, the sleep nfet and the sleep pull-up gated by SB, and the set
+and hold-0 networks between them. The set network must reduce to the
+function and the hold-0 network to its dual, in any series order. An
+empty or garbled function, a pin that is no input of the schematic, a
+missing or extra device, a network of another function and a device of
+the wrong model are each refused with a one-line message, and no GDS is
+written.
+
+The set and hold-0 networks share one column order, so that each
+input's poly runs from the n strip to the p strip. The order is found
+by a search over the columns that follows an Euler path on each side
+and breaks the diffusion only where no path goes on. Orders with the
+fewest breaks are tried narrowest first. The output inverter and the
+header sit in their own strips on the left, and a header wider than the
+output pfet is folded into fingers of the output pfet's width.
+
+The nets are routed by paddock/route.py on li1, over a grid of the
+contact columns, the gate columns, the li1 and met1 tracks and the
+clearances around every drawn shape, with poly contacts in the two
+channel rows. A wire may not take the last free contact site of a gate
+that another net must still reach. A net that li1 can't route takes a
+met1 jumper on a met1 track, one in each path at most, and a header of
+two or more fingers joins its h nodes on met1 over the strip, because
+the channel below is needed by Z and SLEEP. When the SLEEP inverter is
+the first gate column, its poly joins the header's poly bar. The
+routed plan is checked for li1, poly, met1 and mcon width and space,
+and for two access points on every pin, before it is drawn.
+
+A pin is reached on li1 where it can, and only on a piece of li1 that
+holds two access points clear of the met1 and mcons drawn so far. The
+two points are then kept free of every later met1 wire and mcon, the
+pin's own net included, because `paddock.pin_access` counts a point
+under any met1 as blocked.
+
+A gate whose nets need more room than the least column gaps leave
+states a spread (SPREAD in its PCell), which is added to every gap
+between its gate columns. The search then tries spreads from that value
+up in 0.1 um steps to 0.3 um, each over the four narrowest column
+orders and six offsets of the gate block. An added gap of 0.05 um or more
+between two 0.35 um gates lets a li1 wire pass over the gate between
+their contacted nodes.
+
+The three gates draw as listed below. The build times are those of
+`python -m paddock.build` at dcc86c9, the three cells built in parallel
+on four cores.
+
+| cell | spread | column order (n side) | nets partly on met1 | build time |
+|---|---|---|---|---|
+| th22s_1 | 0 | Z [B] m1 [A] m2 [SB] VGND [SLEEP] SB | h, Z, SLEEP | 9 s |
+| th12s_1 | 0.2 um | SB [SLEEP] VGND [SB] m [B] Z [A] m | h, Z, m, B | 21 s |
+| th23s_1 | 0.3 um | SB [SLEEP] VGND [SB] m [A] n2 [C] Z [A] n1 [B] m [B] n2 | h, Z, m, n2, p1, A | 44 s |
+
+In th12s_1 and th23s_1 the set network leaves m on both sides of a Z
+node, so m always crosses Z on met1 over the n strip. No spread under
+0.2 um routes th12s_1, and none under 0.3 um routes th23s_1, which is
+most of the width over their rule counts.
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
@@ -113,7 +189,7 @@ extracted lsh_1 at each corner. It steps VDDL down from the corner's value
 in 10 mV steps and stops at the first step at which lsh_1 no longer
 switches both ways. The last step that passed is the floor, which the
 locked rows lsh_floor_tt and lsh_floor_ss bound. VPWR must be up before VDDL rises and stay up until
-VDDL has fallen (doc/datasheet.rst, Section 3.3.1).
+VDDL has fallen (doc/datasheet.rst, Section 3.5.1).
 
 The sign-off extracts wire and contact resistance (`parasitics = "rc"`).
 
@@ -173,7 +249,7 @@ cbe8b0f. The output slews lie 6 to 23 % over the platform's, the
 furthest being and2_1's rise. They are compared because and2_1's rise and
 fall delays are too close for swapped edges to show in the delays alone.
 
-`build/venv/bin/python doc/studies/kit_comparison.py` compares the four
+`build/venv/bin/python doc/studies/kit_comparison.py` compares the six
 cells with the kit's nearest hd and hs cells and writes
 doc/studies/kit_comparison.rst, which names the commit it ran at. It needs
 `make models` first, for the extracted netlists of our cells. It runs
@@ -189,7 +265,25 @@ resistance hangs one of its two VGND rails from the port through about
 10 kOhm, and its output then never switches. The study fails on a kit
 netlist without a resistor unless its configuration asks for capacitance
 only. It is not part of CI. At commit 5c9dfcf it took 391 seconds with
-`--jobs 4` on 6 cores shared with other runs.
+`--jobs 4` on 6 cores shared with other runs. `--cells th12s_1 th23s_1`
+runs only the pairs of the named cells and writes its document to
+build/study/kit/kit_comparison.rst. On the tree of f1dea3a that run took
+9 min 36 s with `--jobs 2` on four cores shared with `make test`, and its
+document step failed on a name clash in the script, since mended.
+
+`build/venv/bin/python doc/studies/header_study.py --jobs 4` compares
+output headers of th22s_1 (1.88, 2.82 and 3.76 um by default, `--widths`
+for others) with the first drawing, the layout and schematic of commit
+b28246a, which it unpacks from git under build/study/header/. Every
+candidate is built by paddock.build, extracted by `signoff extract` with
+wire resistance and capacitance and characterised by paddock.char at tt and
+ss. The study writes doc/studies/header_study.rst and chooses the
+narrowest header whose A to X rise at tt lies within 15 % of the first
+drawing's. `--schematic-only` characterises the schematics without layout
+and only prints the figures. It is not part of CI. At commit f94cef2,
+with th22s_1 drawn by the MTNCL gate generator and `--widths 1.88 2.82
+3.76 4.70`, it chose the 2.82 um header (A to X rise +14.4 % at tt) and
+took 457 seconds with `--jobs 4` on 8 cores shared with other runs.
 
 `python -m paddock.paths` sums a path's delays over one or more Liberty
 files (`--lib` given once for each), so a path can run through our cells
@@ -216,15 +310,16 @@ block pin on the die's lower edge, and the met4 stripes keep clear of it.
 `python block/flow/checks.py` then holds the routed block to the allowed
 masters, the lsh column and its strap, zero detailed-routing violations and
 routing on the kit's layers. The testbed's figures from `make testbed` on
-the commit that added it are listed below.
+the commit that added it, and from `taskset -c 0-3 make -j2 testbed` at
+commit f1dea3a with th12s_1 and th23s_1 added, are listed below.
 
-| figure | testbed |
-|---|---|
-| die, core | 28.32 x 33.30 um, 18.72 x 19.98 um (39 sites by 6 rows) |
-| cells | 16 library cells (4 of each), 4 taps, 29 fill cells |
-| utilisation | 60 % (224 um2 of cells) |
-| detailed routing | 0 violations |
-| flow time, 8 cores | 98 s for `make testbed`, 57 s of it in the flow's stages |
+| figure | testbed, first | testbed, f1dea3a |
+|---|---|---|
+| die, core | 28.32 x 33.30 um, 18.72 x 19.98 um (39 sites by 6 rows) | 38.40 x 39.96 um, 28.80 x 26.64 um (60 sites by 8 rows) |
+| cells | 16 library cells (4 of each), 4 taps, 29 fill cells | 24 library cells (4 of each), 10 taps, 48 fill cells |
+| utilisation | 60 % (224 um2 of cells) | 62 % (476 um2 of cells) |
+| detailed routing | 0 violations | 0 violations |
+| flow time | 98 s for `make testbed` on 8 cores, 57 s of it in the flow's stages | 121 s on 4 cores |
 
 The routed check of `signoff run signoff/paddock.toml` passed on it, with
 DRC by Magic and KLayout and LVS of 128 devices.
@@ -272,9 +367,10 @@ runs the bench on a behavioural stand-in of the block
 (tests/test_null_path.py). benches/path_ratio.py gives sleep_fanout and
 ko_path their bound, the Liberty path sum with the extracted wiring of each
 net. The results per corner are in Section 8.4 of the datasheet.
-sleep_fanout's sum can't be taken at ff, where slp(i) carries more than
-slpgen_1's 60 fF, and vddl_first shows back-powering, both listed in
-signoff/pending.
+On the controller placed and routed again at commit f1dea3a, slp(0) and
+slp(1) carry 58.7 and 59.4 fF at ff, under slpgen_1's 60 fF, so
+sleep_fanout's sum is taken at every corner (ratio 0.982 at ff).
+vddl_first shows back-powering, which is listed in signoff/pending.
 
 block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
