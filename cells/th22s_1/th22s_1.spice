@@ -14,5 +14,5 @@ XMP3 Z SB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * output inverter, its pfet under a header that SLEEP turns off
 XMN4 X Z VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.70 l=0.35
 XMP4 X Z h VPB sky130_fd_pr__pfet_01v8_lvt w=0.94 l=0.35
-XMP5 h SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.88 l=0.15
+XMP5 h SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.82 l=0.15
 .ends

@@ -10,9 +10,9 @@ module th22s_1 (X, A, B, SLEEP);
   assign X = (A&B&~SLEEP);
 
   specify
-    (A +=> X) = (0.246, 0.476);
-    (B +=> X) = (0.234, 0.398);
-    (SLEEP -=> X) = (0.440, 0.351);
+    (A +=> X) = (0.282, 0.504);
+    (B +=> X) = (0.270, 0.432);
+    (SLEEP -=> X) = (0.483, 0.386);
   endspecify
 endmodule
 `endcelldefine
