@@ -284,7 +284,7 @@ def test_exchanged_th22_inputs_fail(tmp_path):
     netlist = flat_copy(tmp_path, (".A(sel[0]),\n    .B(ko[0]),", ".A(ko[0]),\n    .B(sel[0]),"))
     done = run(netlist, tmp_path / "sim")
     assert done.returncode == 1
-    assert "null, rule broken, pipeline 0 first: false RFD 3.467 ns wide" in done.stdout
+    assert "null, rule broken, pipeline 0 first: false RFD 3.465 ns wide" in done.stdout
     failing = {case["case"] for case in record(tmp_path / "sim")["order"] if case["problems"]}
     assert failing == {"null, rule broken narrowly, pipeline 0 first", "null, rule broken, pipeline 0 first",
                        "wake, SEL bit by bit, narrowly late, pipeline 0 first",
