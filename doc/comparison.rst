@@ -28,7 +28,7 @@ are shown apart.
 Each term below is a Liberty delay at an input slew of 0.1 ns, computed
 with the path and capacitance functions of paddock.paths from
 views/lib/paddock_CORNER.lib and build/lib/platform_CORNER.lib after ``make
-models`` at commit 5b45d7e. Each
+models`` at commit 6fc98d8, with th22s_1's three-finger header. Each
 stage drives the pin capacitance of the next, the last or2_1 drives 10 fF,
 slpgen_1 drives the 50 fF of the block's constraints and lsh_1 drives
 th22s_1's B and and2_1's A. The or2_1 terms come from our runs on the
@@ -46,10 +46,10 @@ towards RFD on the Ko path and towards sleep on slp.
      - ss rise (ns)
      - ss fall (ns)
    * - TH22, th22s_1 B to X
-     - 0.167
-     - 0.337
-     - 0.246
-     - 0.492
+     - 0.186
+     - 0.366
+     - 0.275
+     - 0.536
    * - TH12 of the Ko OR, or2_1 A to X
      - 0.089
      - 0.147
@@ -61,44 +61,44 @@ towards RFD on the Ko path and towards sleep on slp.
      - 0.662
      - 0.817
    * - Equation (3) with these cells
-     - 0.733
-     - 1.009
-     - 1.032
-     - 1.511
+     - 0.752
+     - 1.038
+     - 1.061
+     - 1.555
    * - Extra OR level, or2_1 B to X
      - 0.125
      - 0.169
      - 0.171
      - 0.230
    * - Release 1 overhead
-     - 0.859
-     - 1.178
-     - 1.203
-     - 1.741
+     - 0.878
+     - 1.207
+     - 1.232
+     - 1.784
    * - lsh_1 on Ko, A to X (apart)
-     - 0.189
-     - 1.680
-     - 0.263
-     - 2.728
+     - 0.188
+     - 1.677
+     - 0.261
+     - 2.724
    * - iso0_1 on each rail, A to X at 10 fF (apart)
      - 0.334
      - 0.205
      - 0.491
      - 0.292
 
-Release 1 adds one OR level, 17 % of equation (3) at tt on either edge.
+Release 1 adds one OR level, 16 to 17 % of equation (3) at tt.
 The sleep generator is the largest term because it drives the sleep net
 of a whole pipeline. lsh_1, which (3) does not count, costs more than the
-whole of (3) on the falling Ko edge (1.680 against 1.009 ns at tt),
+whole of (3) on the falling Ko edge (1.677 against 1.038 ns at tt),
 because its output falls only once the weak hvt pull-up raises its inner
 node. On the extracted controller the ko_path bench of the datasheet,
-Section 8.4, measured the full Ko path including lsh_1 at 0.603 ns rising
-and 2.475 ns falling at tt.
+Section 8.4, measured the full Ko path of ko_l(0) including lsh_1 at
+0.652 ns rising and 2.490 ns falling at tt, at the same commit.
 
 1.2 Area
 --------
 
-The areas below are the Liberty areas of commit cbe8b0f, 1.5984 um2 a site
+The areas below are the Liberty areas of commit 6fc98d8, 1.5984 um2 a site
 for our cells and 7.992 um2 for or2_1 and and2_1 from the platform's
 Liberty.
 
@@ -112,8 +112,8 @@ Liberty.
      - Area (um2)
    * - N area(TH22), th22s_1
      - 2
-     - 15.984
-     - 31.968
+     - 22.378
+     - 44.755
    * - OR tree of width N, or2_1
      - 1
      - 7.992
@@ -125,11 +125,11 @@ Liberty.
    * - Equation (4) with these cells
      -
      -
-     - 67.133
+     - 79.920
    * - Release 1 overhead
      - 6
      -
-     - 67.133
+     - 79.920
    * - lsh_1 on SEL, Ko and the rails (apart)
      - 8
      - 19.181
@@ -144,7 +144,7 @@ Liberty.
      - 7.992
 
 Release 1 meets equation (4) exactly, since each of its six overhead cells
-is one term. The shifters and clamps that the two supplies need are 2.9
+is one term. The shifters and clamps that the two supplies need are 2.4
 times that overhead, so in this controller the level crossing, not the
 selective sleeping, sets the area. The dissertation's claim about leakage
 is context for these figures and is not used as a pass mark.
@@ -165,7 +165,7 @@ about 10 kOhm and does not switch. Only area comes from the Liberty of each
 side. The hd level shifter takes its low supply and A at VDDL, as lsh_1
 does. The figures below are summarised from the tables of the study
 paddock-sleep against kit cells, which ``build/venv/bin/python
-doc/studies/kit_comparison.py`` wrote at commit 5c9dfcf. A ratio is ours
+doc/studies/kit_comparison.py`` wrote at commit 6fc98d8. A ratio is ours
 over the kit cell's, and the worst arc is the one with the largest ratio.
 
 .. list-table::
@@ -198,25 +198,25 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - A rise, 1.53
      - no target
    * - th22s_1 against hd and3b_1
-     - 15.98 and 8.76
-     - A fall, 2.01
-     - A fall, 1.96
-     - 777 and 1883 times
+     - 22.38 and 8.76
+     - A fall, 2.13
+     - A fall, 2.07
+     - 0.21 and 1.95 times, A = B = 1
    * - th22s_1 against hs and3b_1
-     - 15.98 and 12.79
-     - A fall, 3.20
-     - A fall, 3.58
-     - 5.83 and 3.03 times
+     - 22.38 and 12.79
+     - A fall, 3.39
+     - A fall, 3.79
+     - 0.0016 and 0.0032 times, A = B = 1
    * - th22s_1 against hd maj3_1
-     - 15.98 and 10.01
-     - B fall, 1.05
-     - A rise, 0.99
-     - 1930 and 2140 times, A = B = 0
+     - 22.38 and 10.01
+     - A rise, 1.17
+     - A rise, 1.13
+     - 0.45 times at A = B = 0 and 1.62 times at A = 1, B = 0
    * - th22s_1 against hs maj3_1
-     - 15.98 and 12.79
-     - A fall, 2.03
-     - A fall, 2.17
-     - 10 and 5.39 times, A = B = 0
+     - 22.38 and 12.79
+     - A fall, 2.16
+     - A fall, 2.30
+     - 0.0023 times at A = B = 0 and 0.0043 times at A = 0, B = 1
    * - lsh_1 against hd lpflow_lsbuf_lh_isowell_tap_1
      - 19.18 and 35.03
      - A fall, 3.24
@@ -244,15 +244,15 @@ one output rise and fall at tt are listed below, from the same run.
      - 22.42, -2.67
      - 22.69, 3.34
    * - th22s_1 against and3b_1, A
-     - 27.22, 11.59
+     - 27.85, 14.05
      - 24.64, -2.76
      - 26.16, 1.19
    * - th22s_1 against and3b_1, SLEEP
-     - 43.62, 11.64
+     - 52.26, 12.57
      - 33.16, -3.56
      - 39.22, -0.00
    * - th22s_1 against maj3_1, A
-     - 27.22, 11.59
+     - 27.85, 14.05
      - 22.69, 5.56
      - 20.12, 17.16
    * - lsh_1 against lpflow_lsbuf_lh_isowell_tap_1, A
@@ -260,19 +260,20 @@ one output rise and fall at tt are listed below, from the same run.
      - 60.97, 58.50
      -
 
-Our cells spend 1 to 7 fJ more than the kit's nearest cells on the rising
-edge of the data arcs, 4 to 10 fJ more on th22s_1's SLEEP rise, and 4 to
-15 fJ more on falling edges, except against the hs maj3_1, whose falls
-cost more than ours (17.16 against 11.59 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
+Our cells spend 2 to 8 fJ more than the kit's nearest cells on the rising
+edge of the data arcs, 13 to 19 fJ more on th22s_1's SLEEP rise, where
+SLEEP also drives the header, and 4 to 17 fJ more on falling edges, except
+against the hs maj3_1, whose falls cost more than ours (17.16 against
+14.05 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
 shifter on both edges.
 
-Every pair misses its delay target of no slower than the hd cell at tt,
-and every pair but th22s_1 against maj3_1 misses it at ss too. Every
-isolating cell misses its leakage targets of below the hs cell and within
-10 times the hd cell. All the misses are listed in signoff/pending.
-The hs cells are faster than the hd cells and leak 86 to 621 times more
-while isolating or slept, yet iso0_1 at A = 1 and th22s_1 leak more than
-either, through an lvt pfet that is off across the supply. lsh_1 loses
+Every pair misses its delay target of no slower than the hd cell at tt
+and at ss. iso0_1 misses its leakage targets of below the hs cell and
+within 10 times the hd cell at A = 1, while th22s_1 meets both in every
+state at tt and ss with its output header. All the misses are listed in
+signoff/pending. The hs cells are faster than the hd cells and leak 86
+to 621 times more while isolating or slept, yet iso0_1 at A = 1 leaks
+more than either, through an lvt pfet that is off across the supply. lsh_1 loses
 on its fall, which waits on the weak hvt pull-up, and is the one cell that
 is smaller than its kit counterpart, at 55 % of its area. The platform has
 no level shifter, so lsh_1 is compared with the hd cell alone.

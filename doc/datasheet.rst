@@ -9,9 +9,10 @@ paddock-sleep holds the cells of the Selective Sleeping control block of
 MTNCL pipelines on SKY130. The cells are drawn in 3.33 um rows that abut
 the sky130hs platform cells, so one row can hold both. Every cell is
 generated from a klayout.db PCell with device sizes read from its
-schematic, and is judged by ``signoff run signoff/paddock.toml``. For
-release 1 that run ends SIGNOFF OPEN, on items listed in signoff/pending,
-so no cell is signed off yet.
+schematic, and is judged by ``signoff run signoff/paddock.toml``, which
+ends SIGNOFF PASS at commit 6fc98d8. No release is cut while
+signoff/pending lists a row, and it still lists th22s_1's width and the
+cells' misses against the kit (Section 7).
 
 1.1 Row template
 ----------------
@@ -117,8 +118,9 @@ nfet under N_TOP 1.08 um to 0.71 um and a pfet over P_BOTTOM 2.015 um to
 
 The cells built so far are listed below. Widths are read back from the
 generated GDS by the readback of ``make views`` at commit 7a88bf7, and
-agree with the SIZE of each committed LEF. The rule count is the width that
-the device rules allow, which is the width to beat.
+th22s_1's at commit 6fc98d8, and agree with the SIZE of each committed
+LEF. The rule count is the width that the device rules allow, which is
+the width to beat.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +143,8 @@ the device rules allow, which is the width to beat.
      - sky130_fd_sc_hs__or2b_1, 7 sites
    * - th22s_1
      - X = A B, forced to 0 while SLEEP
-     - 10 sites (4.80 um)
-     - 9 sites
+     - 14 sites (6.72 um)
+     - 13 sites
      - sky130_fd_sc_hs__and3b_1, 8 sites
    * - lsh_1
      - X = A, A in the VDDL domain
@@ -286,13 +288,15 @@ th22s_1 is the MTNCL 2-of-2 threshold gate with sleep and without
 hysteresis. An inner node Z is pulled low by the set network, the lvt
 nfets of A and B in series with the sleep nfet, and pulled high by the
 hold-0 network, hvt pfets of A and B in parallel. The output inverter
-drives X = NOT Z. An inverter of SLEEP gives SB, which turns the sleep
-nfet off and the sleep pull-up on, so Z rises and X falls to 0 whatever A
-and B do.
+drives X = NOT Z, and its pfet takes VPWR through a header (node h). An
+inverter of SLEEP gives SB, which turns the sleep nfet off and the sleep
+pull-up on, so Z rises and X falls to 0 whatever A and B do, while SLEEP
+itself turns the header off. The devices are listed below, with the
+sleep devices marked.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 30 10 10 20
+   :widths: 12 18 30 12 10 18
 
    * - Device
      - Role
@@ -336,24 +340,71 @@ and B do.
      - 0.70, 0.94
      - 0.35
      - no
+   * - XMP5
+     - header, gate SLEEP
+     - pfet_01v8_hvt
+     - 2.82 (3 x 0.94)
+     - 0.15
+     - yes
 
-While slept, Z is high and X low, so the lvt output pfet XMP4 is off with
-the full supply across it, in no series with a sleep device. This path
-stays. It sets the cell's leakage whenever X is low, slept or not: the
-characteriser's Liberty (``make models`` at commit cbe8b0f, views/lib)
-gives 5.27 nW at tt_025C_1v80 and 15.4 nW at ss_100C_1v60 in every slept
-state, against 0.006 nW and 0.028 nW with X high. Cutting the path needs an
-hvt sleep pfet in series with XMP4, which costs 0.74 um of lvt-to-hvt space
-and a gate, more than the cell has. The sleep nfet keeps L 0.15 um, because
-the slept leakage is set by XMP4 and a longer sleep nfet would widen the
-cell by its extra length.
+The sleep nfet XMN3 is the standard-threshold nfet_01v8 of Section 2,
+gated by SB. It is on while the cell is awake and lies between the set
+network and VGND, so it cuts the set network's path to ground while
+slept.
 
-The cell is drawn 10 sites wide against the 9 that the rules allow. The
-output inverter takes its own diffusion on the left, because its source
-is a rail and not Z, and the B, A and SLEEP pins each need an li1 track
-clear of the Z and SB risers, which takes the tenth site. The kit's
-and3b_1 does the same logic in 8 sites without the sleep devices and
-their threshold spacing.
+While slept, Z is high and X low, and the lvt output pfet XMP4 is off
+with the off header in series. Three leakage paths remain: the header
+and XMP4 in series, the sleep nfet under the set network, which holds
+the full supply alone when A = B = 1, and the SLEEP inverter's hvt pfet
+XMP0, off across the supply while SB is held low. The Liberty of ``make
+models`` at commit 6fc98d8 (views/lib) gives the slept leakage below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - State, SLEEP = 1
+     - tt_025C_1v80 (pW)
+     - ss_100C_1v60 (pW)
+   * - A = 0, B = 0
+     - 1.23
+     - 11.3
+   * - A = 0, B = 1
+     - 1.23
+     - 12.4
+   * - A = 1, B = 0
+     - 1.23
+     - 11.7
+   * - A = 1, B = 1
+     - 1.41
+     - 16.0
+
+A DC operating point of the schematic in ngspice, at the same commit,
+puts most of the tt leakage in XMP0 (0.67 of about 0.76 pA, most of it
+from the nwell into its drain). At ss the sleep nfet's path carries the
+most (0.38 to 0.42 pA, 2.26 pA with A = B = 1), ahead of the header and
+XMP4 (0.31 to 0.33 pA) and XMP0 (0.20 pA). Awake with X low, the header
+is on and XMP4 alone holds off the supply, so the cell leaks 5.27 nW at
+tt and 15.4 nW at ss in those states, as it did without the header.
+
+The header width was chosen by the study Output header of th22s_1,
+Section 4. It took the narrowest header whose A to X rise at tt lies
+within 15 % of the 246 ps of the first drawing, which had no header.
+That is 2.82 um, at 282 ps (+14.4 %), while 1.88 um gave +19.1 %. The
+committed Liberty gives the same 282 ps rise and 504 ps fall
+(Section 3.4).
+
+The cell is drawn by the threshold gate generator 14 sites (6.72 um)
+wide, against the 13 that the device rules allow with this header. The
+output inverter and the header take their own strips on the left, the
+header folded into three fingers of the output pfet's 0.94 um, and the
+gate columns follow in the order SLEEP, SB, A, B. The router finds
+wiring only with the gate columns spread by 0.40 um, which takes the
+fourteenth site. h runs on met1 over the header, and Z takes two met1
+jumpers, one over the hold-0 network's VPWR node and one on met1 track 1
+(y 0.555 um). The kit's and3b_1 does the same logic in 8 sites without
+the sleep devices and their threshold spacing. The cell's pins are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +572,7 @@ The tables below give each arc's delay and internal energy at an input
 slew of 0.1 ns and a load of 10 fF, and the range of leakage over the
 states that the Liberty lists, with the leakiest state. They are written
 by ``build/venv/bin/python doc/cell_figures.py`` from the committed
-Liberty of commit cbe8b0f, which ``make models`` characterised on the
+Liberty of commit 6fc98d8, which ``make models`` characterised on the
 extracted layouts. Energy is the Liberty's internal energy, without the
 load's own C V^2, so a small negative value means that the cell returned
 charge on that edge. lsh_1's leakage includes VDDL.
@@ -533,7 +584,8 @@ charge on that edge. lsh_1's leakage includes VDDL.
 
 The supply domain and input capacitance of every signal pin are listed
 below. Each capacitance is the Liberty's, the larger of the rise and fall
-values, from ``make models`` at commit cbe8b0f. The Liberty gives X no
+values, from ``make models`` at commit cbe8b0f, and th22s_1's at commit
+6fc98d8. The Liberty gives X no
 capacitance and limits its load to 60 fF at every corner.
 
 .. list-table::
@@ -586,20 +638,20 @@ capacitance and limits its load to 60 fF at every corner.
      - A
      - input
      - VPWR
-     - 3.593
-     - 3.511
+     - 3.607
+     - 3.525
    * - th22s_1
      - B
      - input
      - VPWR
-     - 3.820
-     - 3.739
+     - 3.642
+     - 3.561
    * - th22s_1
      - SLEEP
      - input
      - VPWR
-     - 4.282
-     - 4.172
+     - 7.483
+     - 7.335
    * - th22s_1
      - X
      - output
@@ -628,7 +680,8 @@ inside the pin's li1, its met1 pad (the mcon grown by 0.06 um) keeps
 0.14 um from other met1 and 0.07 um inside the cell's sides, and the mcon
 keeps 0.19 um from other mcons. The counts below were printed by
 ``python -m paddock.pin_access`` in ``make views`` at commit 7a88bf7, and
-the tracks by the same command with ``--points``.
+th22s_1's at commit 6fc98d8, and the tracks by the same command with
+``--points``.
 
 .. list-table::
    :header-rows: 1
@@ -664,20 +717,20 @@ the tracks by the same command with ``--points``.
      - 1.68; 2.405 and 2.64; 0.555 to 1.665
    * - th22s_1
      - A
-     - 3
-     - 2.64; 0.555, 0.925, 1.295
+     - 2
+     - 5.04; 0.925, 1.295
    * - th22s_1
      - B
-     - 3
-     - 2.16; 0.555, 0.925, 1.295
+     - 2
+     - 5.52; 1.295, 1.665
    * - th22s_1
      - SLEEP
      - 3
-     - 4.08; 2.035, 2.405, 2.775
+     - 1.20, 1.68, 2.16; 1.665
    * - th22s_1
      - X
-     - 7
-     - 0.24; 0.555 to 2.775
+     - 2
+     - 0.24; 1.295, 1.665
    * - lsh_1
      - A
      - 2
@@ -692,7 +745,8 @@ the tracks by the same command with ``--points``.
 
 The area and wiring figures below are those of ``signoff run
 signoff/paddock.toml`` with wire and contact resistance extracted
-(``parasitics = "rc"``), at commit 7a88bf7. Each area is the product of
+(``parasitics = "rc"``), at commit 7a88bf7, and th22s_1's at commit
+6fc98d8. Each area is the product of
 the size that its lef check reads from the LEF, and equals the Liberty's
 area. The wiring is printed by its pex check.
 
@@ -713,9 +767,9 @@ area. The wiring is printed by its pex check.
      - 3.660
      - 34
    * - th22s_1
-     - 15.98
-     - 5.534
-     - 53
+     - 22.38
+     - 8.000
+     - 81
    * - lsh_1
      - 19.18
      - 7.686
@@ -770,7 +824,7 @@ extracted with wire resistance and capacitance. The hd level shifter is the
 one exception and keeps capacitance only, because its netlist with
 resistance hangs one of its VGND rails from the port through about 10 kOhm
 and does not switch. The targets and their results at tt and ss are listed
-below, from its run at commit 5c9dfcf. The side-by-side figures and their
+below, from its run at commit 6fc98d8. The side-by-side figures and their
 summary are in the companion document paddock-sleep comparison, release 1,
 Section 2.
 
@@ -792,25 +846,29 @@ Section 2.
      - not met: A to X rise is 1.12 times at tt and 1.10 times at ss;
        every other arc is faster
    * - th22s_1, every arc no slower than hd and3b_1
-     - not met: A to X fall is 2.01 times at tt (476 against 237 ps) and
-       1.96 times at ss; A and B to X rise are faster
+     - not met: A to X fall is 2.13 times at tt (504 against 237 ps) and
+       2.07 times at ss; only B to X rise at ss is faster
    * - th22s_1, every A and B arc no slower than hd maj3_1 with C at 0
-     - not met at tt: B to X fall is 1.05 times (398 against 381 ps).
-       Met at ss, where A to X rise comes nearest at 0.99 times
+     - not met: A to X rise is 1.17 times at tt (282 against 241 ps) and
+       1.13 times at ss; only A to X fall at ss is faster
    * - th22s_1, slept leakage below hs and3b_1 and maj3_1
-     - not met in any state of A and B: 5.83 and 10 times at tt, 3.03 and
-       5.39 times at ss
+     - met in every state of A and B: at most 0.0016 and 0.0023 times at
+       tt, 0.0032 and 0.0043 times at ss
    * - th22s_1, slept leakage within 10 times hd and3b_1 and maj3_1
-     - not met in any state: up to 777 and 1930 times at tt
+     - met in every state: at most 0.21 and 0.45 times at tt (1.41 and
+       1.23 pW), 1.95 and 1.62 times at ss
    * - lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1
      - not met: A to X fall is 3.24 times at tt (1733 against 536 ps) and
        3.21 times at ss; the rise is faster
 
 The isolating leakage of iso0_1 at A = 1 is the input inverter's lvt pfet,
-off with the full supply across it while A holds AN low, and th22s_1's is
-its lvt output pfet (Section 3.2). A series hvt sleep pfet would cost
-0.74 um of lvt-to-hvt space and a gate, more than either cell has. The
-slow rising edges of iso0_1 and slpgen_1 come from the pair of series
+off with the full supply across it while A holds AN low. A series hvt
+sleep pfet would cost 0.74 um of lvt-to-hvt space and a gate, more than
+the cell has. th22s_1 meets both leakage targets with its output header
+(Section 3.2), where the drawing compared at commit 5c9dfcf leaked
+5269 pW slept at tt. Its delays against the kit grew with the header, A
+to X fall from 2.01 to 2.13 times hd and3b_1's at tt. The slow rising
+edges of iso0_1 and slpgen_1 come from the pair of series
 pfets that drive X. The hs platform has no Liberty at ss, but its cells
 are simulated there on the same bench. One delay, one energy and one
 leakage each of iso0_1 and hd lpflow_inputiso0p_1 were checked against
@@ -906,7 +964,7 @@ th22s_1 after both shifters::
 The cell terms below come from the Liberty at 0.1 ns input slew, each stage
 driving the pins it drives in the controller and slp carrying the 50 fF
 sleep fan-out load of the SDC, as printed by ``build/venv/bin/python
-doc/studies/sel_timing.py`` at commit 5abbbbb. The Ko rise is that of
+doc/studies/sel_timing.py`` at commit 6fc98d8. The Ko rise is that of
 pipeline 1, whose shifter drives and2_1's lighter B pin and so gives the
 smaller bound. The pipeline's own t(slp to ko_l) is the user's.
 
@@ -921,26 +979,26 @@ smaller bound. The pipeline's own t(slp to ko_l) is the user's.
      - Bound on t(slp_in to sel_l)
    * - tt_025C_1v80
      - 0.511
-     - 0.188
+     - 0.186
      - 1.708
-     - t(slp to ko_l) - 1.009 ns
+     - t(slp to ko_l) - 1.011 ns
    * - ss_100C_1v60
      - 0.708
-     - 0.261
+     - 0.259
      - 2.771
-     - t(slp to ko_l) - 1.803 ns
+     - t(slp to ko_l) - 1.805 ns
    * - ff_n40C_1v95
      - 0.386
-     - 0.142
+     - 0.141
      - 1.120
-     - t(slp to ko_l) - 0.592 ns
+     - t(slp to ko_l) - 0.593 ns
 
 The bound is negative on its own because lsh_1 is slow to fall: its output
 falls only after the weak hvt pull-up raises NQ. The SEL fall term at tt
-follows from the tt Liberty: SEL drives th22s_1's A (3.59 fF) and
-slpgen_1's B_N (4.68 fF), 8.27 fF in all, which lies 0.784 of the way from
+follows from the tt Liberty: SEL drives th22s_1's A (3.61 fF) and
+slpgen_1's B_N (4.68 fF), 8.29 fF in all, which lies 0.786 of the way from
 2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and 1.733 ns), so
-1.616 + 0.784 x 0.117 = 1.708 ns, as the script gives. The and2_1 pin
+1.616 + 0.786 x 0.117 = 1.708 ns, as the script gives. The and2_1 pin
 capacitance comes from the platform's tt Liberty at every corner, because
 the platform has no other Liberty.
 
@@ -1007,7 +1065,7 @@ falling one and the two terms overlap. The least lead is therefore taken
 at the slowest corner and the most lead at the fastest.
 
 The figures below come from the same run of ``sel_timing.py`` at commit
-5abbbbb, with each Ko shifter driving th22s_1's B and its own pin of
+6fc98d8, with each Ko shifter driving th22s_1's B and its own pin of
 and2_1, and the worse of the two pipelines in each column.
 
 .. list-table::
@@ -1020,25 +1078,25 @@ and2_1, and the worse of the two pipelines in each column.
      - Least lead (ns)
      - Most lead (ns)
    * - tt_025C_1v80
-     - 1.678
+     - 1.675
      - 1.708
-     - 1.490
-     - 1.488
+     - 1.489
+     - 1.487
    * - ss_100C_1v60
-     - 2.726
+     - 2.722
      - 2.771
-     - 2.465
-     - 2.462
+     - 2.463
+     - 2.460
    * - ff_n40C_1v95
-     - 1.099
+     - 1.097
      - 1.120
-     - 0.957
-     - 0.955
+     - 0.956
+     - 0.954
 
 rst must therefore fall at least 2.771 ns after the last sel_l or ko_l
 fall, set by the SEL shifter at ss. The falling ko_l must lead the rising
-one by at least 2.465 ns (ss) with rst high or SEL = 00, and by at most
-0.955 ns (ff) with rst low and SEL = 11.
+one by at least 2.463 ns (ss) with rst high or SEL = 00, and by at most
+0.954 ns (ff) with rst low and SEL = 11.
 
 8.3 Supply sequencing
 ---------------------
@@ -1138,13 +1196,8 @@ interpolation of the tt tables written out in the test (0.524 ns rising
 and 0.576 ns falling at 0.03 ns and 59.88 fF).
 
 The results below were printed by the spec check of ``signoff run
-signoff/ss_ctrl.toml`` on the routed controller at commit cbe8b0f, and a
-run at commit 7a88bf7 printed the same figures.
-
-The null_path rows were printed by the spec check of ``signoff run
-signoff/ss_ctrl.toml --only spec,faults`` at commit ad477e9, the first
-whose bench sleeps each pipeline alone. That run printed the power_up and
-slept_leakage rows unchanged.
+signoff/ss_ctrl.toml`` in ``make signoff`` on the routed controller at
+commit 6fc98d8, the first with th22s_1's three-finger header.
 
 .. list-table::
    :header-rows: 1
@@ -1156,29 +1209,29 @@ slept_leakage rows unchanged.
      - ff_n40C_1v95
      - Bound
    * - null_path, slept q / VPWR
-     - 0.0069
-     - 0.0080
-     - 0.0063
+     - 0.0068
+     - 0.0078
+     - 0.0061
      - at most 0.1
    * - null_path, awake error / VPWR
      - 0.00003
-     - 0.00014
+     - 0.00013
      - 0.00002
      - at most 0.1
    * - power_up, highest q / VPWR
-     - 0.076
-     - 0.085
-     - 0.070
+     - 0.061
+     - 0.069
+     - 0.057
      - at most 0.1
    * - sleep_fanout, delay / sum
-     - 0.975
-     - 0.975
-     - none
-     - at most 1.2, not taken at ff
+     - 0.978
+     - 0.981
+     - 0.983
+     - at most 1.2
    * - ko_path, delay / sum
+     - 1.071
      - 1.039
-     - 1.044
-     - 1.076
+     - 1.074
      - at most 1.2
    * - slept_leakage (nW)
      - 47.7
@@ -1186,24 +1239,22 @@ slept_leakage rows unchanged.
      - 15.3
      - recorded
 
-The ko_path row was printed by ``signoff run signoff/ss_ctrl.toml --only
-spec`` at commit 5b45d7e, where the platform gates' Liberty comes from the
-netlists that signoff extract writes from their layouts, with wiring. The
-Ko path meets its bound at every corner. The rising edge is the worst, and
-its sums still fall 0.02 to 0.04 ns short of the measured delay (0.603
-against 0.585 ns at tt for ko_l(0), 0.445 against 0.413 ns at ff for
-ko_l(1)). The runs at commits cbe8b0f and 7a88bf7 took the gates' Liberty
-from their schematic netlists without wiring, which left the sums about
-0.08 ns short and gave 1.175, 1.172 and 1.226.
+The Ko path meets its bound at every corner. The rising edge is the
+worst, and its sums fall 0.03 to 0.04 ns short of the measured delay
+(0.610 against 0.652 ns at tt and 0.450 against 0.484 ns at ff, both for
+ko_l(0)). At commit 5b45d7e, with th22s_1 of its first drawing, the same
+bench gave 1.039, 1.044 and 1.076.
 
-The sleep path's sum can't be taken at ff. There slp(i) carries 60.03 fF,
-the bench's 50 fF with the two iso0_1 SLEEP pins and the wire, which
-passes slpgen_1's max_capacitance and the edge of its tables at 60 fF, so
-slpgen_1 alone can't drive the stated fan-out at that corner. The
-sleep_fanout row above was printed by ``signoff run signoff/ss_ctrl.toml
---only spec`` at commit dc37d09, which counts the iso0_1 SLEEP pins.
-Before that commit the sums left those pins out and read 1.039 to 1.042.
-The miss is listed in signoff/pending.
+The sleep path meets its bound at every corner, ff included. There
+slp[0] and slp[1] carry 58.9 and 59.4 fF: the bench's 50 fF, the two
+iso0_1 SLEEP pins (2.48 fF each) and 3.96 and 4.43 fF of extracted wire,
+summed from the run's netlist with the functions of
+``benches/path_ratio.py``. That lies within slpgen_1's max_capacitance
+and the edge of its tables at 60 fF, by 0.6 fF on slp[1]. Earlier
+routings of the controller put 60.03 fF on slp(i) at ff, past that edge,
+so no sum could be taken there. A longer slp route can cross the edge
+again, and release 2's aobuf_4 is the always-on buffer for larger
+fan-outs.
 
 Slept leakage is drawn almost wholly from VPWR (26.5 nA of the 47.7 nW at
 tt), while VDDL gives 0.03 nA.

@@ -184,10 +184,12 @@ covers it. The last column states whether that test or run is built.
        cbe8b0f ko_path missed it at ff (1.226). With the platform gates
        characterised on their extracted layouts (finding R1 of Section
        2.2) it reads 1.039, 1.044 and 1.076 at commit 5b45d7e. Once the
-       sleep path's sum counts the iso0_1 SLEEP pins, sleep_fanout reads
-       0.975 at tt and ss, and its sum can't be taken at ff, where slp(i)
-       carries more than slpgen_1's 60 fF (datasheet Section 8.4), a
-       listed miss. doc/comparison.rst states both overheads at tt and ss
+       sleep path's sum counts the iso0_1 SLEEP pins, sleep_fanout read
+       0.975 at tt and ss, and its sum could not be taken at ff, where
+       slp(i) carried more than slpgen_1's 60 fF. At commit 6fc98d8 slp(i)
+       carries 58.9 and 59.4 fF at ff, and sleep_fanout reads 0.978, 0.981
+       and 0.983 and ko_path 1.071, 1.039 and 1.074 (datasheet Section
+       8.4). doc/comparison.rst states both overheads at tt and ss
        with lsh_1 and iso0_1 apart. Release 1 adds one OR
        level to (3) and meets (4) exactly.
    * - 10

@@ -75,17 +75,18 @@ doc/datasheet.rst describes each cell, its devices and its pin access.
 |---|---|---|---|
 | iso0_1 | X = A, forced to 0 while SLEEP | 6 sites (2.88 um) | 6 sites |
 | slpgen_1 | X = A + NOT B_N | 6 sites (2.88 um) | 6 sites |
-| th22s_1 | X = A B, forced to 0 while SLEEP | 13 sites (6.24 um) | 12 sites |
+| th22s_1 | X = A B, forced to 0 while SLEEP | 14 sites (6.72 um) | 13 sites |
 | lsh_1 | X = A, A in the VDDL domain | 12 sites (5.76 um) | 12 sites |
 | th12s_1 | X = A + B, forced to 0 while SLEEP | not drawn yet | 12 sites |
 | th23s_1 | X = A B + A C + B C, forced to 0 while SLEEP | not drawn yet | 16 sites |
 
 The threshold gates are counted as two diffusion strips per side, the
-output inverter with its header of two 0.94 um fingers and the gate's
-column order from the generator's search, with contacted nodes at
-0.28 um, uncontacted ones at poly.2, the gaps of lvtn.3b, lvtn.9 and
-hvtp.4 between thresholds, a 0.27 um break and 0.135 um of diffusion
-margin at each cell edge. Counted the same way without the header,
+output inverter with its header in fingers of 0.94 um (three for
+th22s_1's 2.82 um header, two for the 1.88 um headers of th12s_1 and
+th23s_1) and the gate's column order from the generator's search, with
+contacted nodes at 0.28 um, uncontacted ones at poly.2, the gaps of
+lvtn.3b, lvtn.9 and hvtp.4 between thresholds, a 0.27 um break and
+0.135 um of diffusion margin at each cell edge. Counted the same way without the header,
 th22s_1 comes to the 9 sites of its first drawing.
 
 ### 4.1 Threshold gates
@@ -121,16 +122,18 @@ met1 jumper on a met1 track, one in each path at most, and a header of
 two or more fingers joins its h nodes on met1 over the strip, because
 the channel below is needed by Z and SLEEP. When the SLEEP inverter is
 the first gate column, its poly joins the header's poly bar. The
-routed plan is checked for li1, poly, met1 and mcon width and space,
-and for two access points on every pin, before it is drawn.
+routed plan is checked for shapes of two nets that touch on one layer,
+for li1, poly, met1 and mcon width and space, and for two access points
+on every pin, before it is drawn.
 
-th22s_1 takes the order B, A, SB, SLEEP and draws in about 7 s. Three
-of its nets run partly on met1: h over the header, Z between its two
-hold-0 nodes over the VPWR node between them, and SLEEP on met1 track 1
-(y 0.555 um) to the gate strips. The router finds
-no wiring yet for th12s_1, whose set network leaves m on both sides of
-Z, or for th23s_1, so both stay out of the Makefile and the sign-off
-configuration (tests/test_mtncl.py lists them as misses).
+th22s_1 takes the order SLEEP, SB, A, B with its gate columns spread by
+0.40 um, the least spread that routes, and draws in 20 to 26 s. Two of
+its nets run partly on met1: h over the header, and Z both between its
+two hold-0 nodes over the VPWR node between them and on met1 track 1
+(y 0.555 um). The router finds no wiring yet for th12s_1, whose set
+network leaves m on both sides of Z, or for th23s_1, so both stay out of
+the Makefile and the sign-off configuration (tests/test_mtncl.py lists
+them as misses).
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
@@ -338,10 +341,10 @@ bench shows only in its phases with one pipeline slept alone. `make test`
 runs the bench on a behavioural stand-in of the block
 (tests/test_null_path.py). benches/path_ratio.py gives sleep_fanout and
 ko_path their bound, the Liberty path sum with the extracted wiring of each
-net. The results per corner are in Section 8.4 of the datasheet.
-sleep_fanout's sum can't be taken at ff, where slp(i) carries more than
-slpgen_1's 60 fF, and vddl_first shows back-powering, both listed in
-signoff/pending.
+net. The results per corner are in Section 8.4 of the datasheet. At
+commit 6fc98d8 both benches meet their bound at tt, ss and ff, where
+slp(i) carries 58.9 and 59.4 fF, within slpgen_1's 60 fF.
+vddl_first shows back-powering, which signoff/pending lists.
 
 block/ss_ctrl/routed_sequences.py, added by the next commit, was run on the
 routed netlist of that run. It printed PASS for both loops and all 16 order
