@@ -128,14 +128,36 @@ routed plan is checked for shapes of two nets that touch on one layer,
 for li1, poly, met1 and mcon width and space, and for two access points
 on every pin, before it is drawn.
 
-th22s_1 takes the order SLEEP, SB, A, B with its gate columns spread by
-0.40 um, the least spread that routes, and draws in 20 to 26 s. Two of
-its nets run partly on met1: h over the header, and Z both between its
-two hold-0 nodes over the VPWR node between them and on met1 track 1
-(y 0.555 um). The router finds no wiring yet for th12s_1, whose set
-network leaves m on both sides of Z, or for th23s_1, so both stay out of
-the Makefile and the sign-off configuration (tests/test_mtncl.py lists
-them as misses).
+A pin is reached on li1 where it can, and only on a piece of li1 that
+holds two access points clear of the met1 and mcons drawn so far. The
+two points are then kept free of every later met1 wire and mcon, the
+pin's own net included, because `paddock.pin_access` counts a point
+under any met1 as blocked.
+
+A gate whose nets need more room than the least column gaps leave
+states a spread (SPREAD in its PCell), which is added to every gap
+between its gate columns. The search then tries spreads from that value
+up in 0.1 um steps to 0.3 um, each over the four narrowest column
+orders and six offsets of the gate block. An added gap of 0.05 um or more
+between two 0.35 um gates lets a li1 wire pass over the gate between
+their contacted nodes.
+
+The three gates draw as listed below, as the generator's plan gave
+them for the tree of commit ac72fae, with the offset of the gate block
+that the search took. At commit dcc86c9,
+building the three cells in parallel on four cores, th12s_1 took 21 s
+and th23s_1 44 s.
+
+| cell | spread | block offset | column order (n side) | nets partly on met1 |
+|---|---|---|---|---|
+| th22s_1 | 0 | 0.40 um | Z [B] m1 [A] m2 [SB] VGND [SLEEP] SB | h, Z, SB, SLEEP |
+| th12s_1 | 0.2 um | 0.16 um | SB [SLEEP] VGND [SB] m [B] Z [A] m | h, Z, m, B |
+| th23s_1 | 0.3 um | 0.08 um | SB [SLEEP] VGND [SB] m [A] n2 [C] Z [A] n1 [B] m [B] n2 | h, Z, m, n2, p1, A |
+
+In th12s_1 and th23s_1 the set network leaves m on both sides of a Z
+node, so m always crosses Z on met1 over the n strip. No spread under
+0.2 um routes th12s_1, and none under 0.3 um routes th23s_1, which is
+most of the width over their rule counts.
 
 The generator takes each device's model, width and length from the cell's
 schematic and draws the threshold layer over each gate from its model
