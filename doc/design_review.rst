@@ -42,9 +42,22 @@ The parts of the library built so far are listed below.
        paddock.readback``, 9.59 um2 as the area figure of ``signoff run
        signoff/paddock.toml``. The drc, abutment, lvs, pex, lef and original
        checks of that run pass for both.
+   * - MTNCL gate generator
+     - built (paddock/mtncl.py and paddock/route.py). It draws a gate from
+       its set function and its schematic, with a pfet_01v8_hvt header
+       under SLEEP in series with the output pfet, and refuses a function
+       or a schematic that does not match with a one-line message
    * - th22s_1
-     - built, 10 sites (4.80 um) against the 9 counted, 15.98 um2. The
-       drc, abutment, lvs, pex, lef and original checks pass.
+     - redrawn on the generator with a 2.82 um header in three fingers, 14
+       sites (6.72 um) against the 13 counted with that header, 22.38 um2.
+       Its slept leakage at tt is 1.22 to 1.41 pW in the Liberty of commit
+       14a1413, against 5269 pW for the first drawing. The drawn, models
+       and routed checks of ``signoff run signoff/paddock.toml`` pass.
+   * - th12s_1, th23s_1
+     - built on the generator, 14 sites (6.72 um) against 12 counted and
+       20 sites (9.60 um) against 16, with Liberty at tt, ss and ff and
+       four instances each in the testbed. Every check of ``signoff run
+       signoff/paddock.toml`` passes for both.
    * - pin-access counter
      - built, with the fault "single access point"
    * - lsh_1
