@@ -26,9 +26,9 @@ are shown apart.
 ---------
 
 Each term below is a Liberty delay at an input slew of 0.1 ns, computed
-with the path and capacitance functions of paddock.paths from
-views/lib/paddock_CORNER.lib and build/lib/platform_CORNER.lib after ``make
-models`` at commit 6fc98d8, with th22s_1's three-finger header. Each
+at commit b8852da with the path and capacitance functions of
+paddock.paths from views/lib/paddock_CORNER.lib, the committed Liberty of
+commit 14a1413, and build/lib/platform_CORNER.lib of ``make models``. Each
 stage drives the pin capacitance of the next, the last or2_1 drives 10 fF,
 slpgen_1 drives the 50 fF of the block's constraints and lsh_1 drives
 th22s_1's B and and2_1's A. The or2_1 terms come from our runs on the
@@ -46,10 +46,10 @@ towards RFD on the Ko path and towards sleep on slp.
      - ss rise (ns)
      - ss fall (ns)
    * - TH22, th22s_1 B to X
-     - 0.186
-     - 0.366
-     - 0.275
-     - 0.536
+     - 0.177
+     - 0.343
+     - 0.261
+     - 0.501
    * - TH12 of the Ko OR, or2_1 A to X
      - 0.089
      - 0.147
@@ -61,35 +61,35 @@ towards RFD on the Ko path and towards sleep on slp.
      - 0.662
      - 0.817
    * - Equation (3) with these cells
-     - 0.752
-     - 1.038
-     - 1.061
-     - 1.555
+     - 0.744
+     - 1.015
+     - 1.047
+     - 1.520
    * - Extra OR level, or2_1 B to X
      - 0.125
      - 0.169
      - 0.171
      - 0.230
    * - Release 1 overhead
-     - 0.878
-     - 1.207
-     - 1.232
-     - 1.784
+     - 0.869
+     - 1.184
+     - 1.218
+     - 1.750
    * - lsh_1 on Ko, A to X (apart)
      - 0.188
      - 1.677
-     - 0.261
-     - 2.724
+     - 0.260
+     - 2.723
    * - iso0_1 on each rail, A to X at 10 fF (apart)
      - 0.334
      - 0.205
      - 0.491
      - 0.292
 
-Release 1 adds one OR level, 16 to 17 % of equation (3) at tt.
+Release 1 adds one OR level, 17 % of equation (3) at tt.
 The sleep generator is the largest term because it drives the sleep net
 of a whole pipeline. lsh_1, which (3) does not count, costs more than the
-whole of (3) on the falling Ko edge (1.677 against 1.038 ns at tt),
+whole of (3) on the falling Ko edge (1.677 against 1.015 ns at tt),
 because its output falls only once the weak hvt pull-up raises its inner
 node. On the extracted controller the ko_path bench of the datasheet,
 Section 8.4, measured the full Ko path of ko_l(0) including lsh_1 at
@@ -98,7 +98,7 @@ Section 8.4, measured the full Ko path of ko_l(0) including lsh_1 at
 1.2 Area
 --------
 
-The areas below are the Liberty areas of commit 6fc98d8, 1.5984 um2 a site
+The areas below are the Liberty areas of commit 14a1413, 1.5984 um2 a site
 for our cells and 7.992 um2 for or2_1 and and2_1 from the platform's
 Liberty.
 
@@ -165,7 +165,7 @@ about 10 kOhm and does not switch. Only area comes from the Liberty of each
 side. The hd level shifter takes its low supply and A at VDDL, as lsh_1
 does. The figures below are summarised from the tables of the study
 paddock-sleep against kit cells, which ``build/venv/bin/python
-doc/studies/kit_comparison.py`` wrote at commit 6fc98d8. A ratio is ours
+doc/studies/kit_comparison.py`` wrote at commit 57b33d5. A ratio is ours
 over the kit cell's, and the worst arc is the one with the largest ratio.
 
 .. list-table::
@@ -199,24 +199,49 @@ over the kit cell's, and the worst arc is the one with the largest ratio.
      - no target
    * - th22s_1 against hd and3b_1
      - 22.38 and 8.76
-     - A fall, 2.13
-     - A fall, 2.07
+     - A fall, 2.03
+     - A fall, 1.97
      - 0.21 and 1.95 times, A = B = 1
    * - th22s_1 against hs and3b_1
      - 22.38 and 12.79
-     - A fall, 3.39
-     - A fall, 3.79
+     - A fall, 3.23
+     - A fall, 3.61
      - 0.0016 and 0.0032 times, A = B = 1
    * - th22s_1 against hd maj3_1
      - 22.38 and 10.01
-     - A rise, 1.17
      - A rise, 1.13
+     - A rise, 1.09
      - 0.45 times at A = B = 0 and 1.62 times at A = 1, B = 0
    * - th22s_1 against hs maj3_1
      - 22.38 and 12.79
-     - A fall, 2.16
-     - A fall, 2.30
-     - 0.0023 times at A = B = 0 and 0.0043 times at A = 0, B = 1
+     - A fall, 2.05
+     - A fall, 2.19
+     - 0.0023 and 0.0043 times, A = 0, B = 1
+   * - th12s_1 against hd or2_1
+     - 22.38 and 6.26
+     - A fall, 2.32
+     - B fall, 2.18
+     - 3.92 times at A = 1, B = 0 and 2.75 times at A = B = 0
+   * - th12s_1 against hd o21ba_1
+     - 22.38 and 10.01
+     - A fall, 2.82
+     - B fall, 2.98
+     - 0.20 times at A = 1, B = 0 and 1.49 times at A = B = 1
+   * - th12s_1 against hs o21ba_1
+     - 22.38 and 12.79
+     - A fall, 3.68
+     - B fall, 4.13
+     - 0.0016 times at A = 1, B = 0 and 0.0039 times at A = B = 1
+   * - th23s_1 against hd maj3_1
+     - 31.97 and 10.01
+     - A fall, 3.51
+     - A fall, 3.30
+     - 0.45 times at A = B = C = 0 and 3.06 times at A = 1, B = C = 0
+   * - th23s_1 against hs maj3_1
+     - 31.97 and 12.79
+     - B fall, 7.03
+     - B fall, 7.78
+     - 0.06 and 0.04 times, A = B = C = 1
    * - lsh_1 against hd lpflow_lsbuf_lh_isowell_tap_1
      - 19.18 and 35.03
      - A fall, 3.24
@@ -244,44 +269,63 @@ one output rise and fall at tt are listed below, from the same run.
      - 22.42, -2.67
      - 22.69, 3.34
    * - th22s_1 against and3b_1, A
-     - 27.85, 14.05
+     - 27.64, 11.79
      - 24.64, -2.76
      - 26.16, 1.19
    * - th22s_1 against and3b_1, SLEEP
-     - 52.26, 12.57
+     - 53.62, 9.31
      - 33.16, -3.56
      - 39.22, -0.00
    * - th22s_1 against maj3_1, A
-     - 27.85, 14.05
+     - 27.64, 11.79
      - 22.69, 5.56
      - 20.12, 17.16
+   * - th12s_1 against or2_1, A
+     - 27.95, 12.70
+     - 23.59, -2.89
+     -
+   * - th12s_1 against o21ba_1, A
+     - 27.95, 12.70
+     - 25.74, 4.77
+     - 26.69, 5.98
+   * - th12s_1 against o21ba_1, SLEEP
+     - 49.79, 14.65
+     - 36.17, 3.14
+     - 40.58, 3.74
+   * - th23s_1 against maj3_1, A
+     - 30.95, 42.46
+     - 22.69, 5.56
+     - 20.81, 17.16
    * - lsh_1 against lpflow_lsbuf_lh_isowell_tap_1, A
      - 52.99, 48.63
      - 60.97, 58.50
      -
 
-Our cells spend 2 to 8 fJ more than the kit's nearest cells on the rising
-edge of the data arcs, 13 to 19 fJ more on th22s_1's SLEEP rise, where
-SLEEP also drives the header, and 4 to 17 fJ more on falling edges, except
-against the hs maj3_1, whose falls cost more than ours (17.16 against
-14.05 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
+Our cells spend 1 to 10 fJ more than the kit's nearest cells on the
+rising edge of the data arcs, and 9 to 20 fJ more on the SLEEP rise of
+th22s_1 and th12s_1, where SLEEP also drives the header. On falling
+edges they spend 4 to 16 fJ more, and th23s_1 25 to 37 fJ more, except
+th22s_1 against the hs maj3_1, whose fall costs more than ours (17.16
+against 11.79 fJ on A). lsh_1 spends 8 to 10 fJ less than the hd level
 shifter on both edges.
 
 Every pair misses its delay target of no slower than the hd cell at tt
 and at ss. iso0_1 misses its leakage targets of below the hs cell and
-within 10 times the hd cell at A = 1, while th22s_1 meets both in every
-state at tt and ss with its output header. All the misses are listed in
-signoff/pending. The hs cells are faster than the hd cells and leak 86
-to 621 times more while isolating or slept, yet iso0_1 at A = 1 leaks
-more than either, through an lvt pfet that is off across the supply. lsh_1 loses
+within 10 times the hd cell at A = 1, while th22s_1, th12s_1 and th23s_1
+meet both in every state at tt and ss with their output headers. All the
+misses are listed in signoff/pending. The hs cells are faster than the
+hd cells and leak 82 to 621 times more while isolating or slept, except
+maj3_1 with all three inputs high, where the hs cell leaks 2.0 times the
+hd cell's at tt and 54 times at ss. iso0_1 at A = 1 still leaks more
+than either, through an lvt pfet that is off across the supply. lsh_1 loses
 on its fall, which waits on the weak hvt pull-up, and is the one cell that
 is smaller than its kit counterpart, at 55 % of its area. The platform has
 no level shifter, so lsh_1 is compared with the hd cell alone.
 
 Each kind of figure of the study was checked once by a separate ngspice
 run of a deck of the study's own: one delay, energy and leakage each of
-iso0_1 and hd lpflow_inputiso0p_1, all within 1 % (Section 5 of the
-study paddock-sleep against kit cells). Every area was checked against its
+iso0_1 and hd lpflow_inputiso0p_1 and one delay of th22s_1, all within
+1 % (Section 5 of the study paddock-sleep against kit cells). Every area was checked against its
 LEF macro's width times height. Every delay of the bench on a kit cell whose
 Liberty times it at our supplies lies within 25 % of the kit's own
 Liberty, from 0.81 (hd maj3_1's B-to-X fall at ss, with C driven as the

@@ -11,8 +11,8 @@ the sky130hs platform cells, so one row can hold both. Every cell is
 generated from a klayout.db PCell with device sizes read from its
 schematic, and is judged by ``signoff run signoff/paddock.toml``, which
 ends SIGNOFF PASS at commit 6fc98d8. No release is cut while
-signoff/pending lists a row, and it still lists th22s_1's width and the
-cells' misses against the kit (Section 7).
+signoff/pending lists a row, and it still lists the widths of th22s_1,
+th12s_1 and th23s_1 and the cells' misses against the kit (Section 7).
 
 1.1 Row template
 ----------------
@@ -117,10 +117,9 @@ nfet under N_TOP 1.08 um to 0.71 um and a pfet over P_BOTTOM 2.015 um to
 ========
 
 The cells built so far are listed below. Widths are read back from the
-generated GDS by the readback of ``make views`` at commit 7a88bf7, and
-th22s_1's at commit 6fc98d8, and agree with the SIZE of each committed
-LEF. The rule count is the width that the device rules allow, which is
-the width to beat.
+generated GDS by the readback of ``make views`` at commit b8852da and
+agree with the SIZE of each committed LEF. The rule count is the width
+that the device rules allow, which is the width to beat.
 
 .. list-table::
    :header-rows: 1
@@ -366,8 +365,8 @@ While slept, Z is high and X low, and the lvt output pfet XMP4 is off
 with the off header in series. Three leakage paths remain: the header
 and XMP4 in series, the sleep nfet under the set network, which holds
 the full supply alone when A = B = 1, and the SLEEP inverter's hvt pfet
-XMP0, off across the supply while SB is held low. The Liberty of ``make
-models`` at commit 6fc98d8 (views/lib) gives the slept leakage below.
+XMP0, off across the supply while SB is held low. The committed Liberty
+of commit 14a1413 (views/lib) gives the slept leakage below.
 
 .. list-table::
    :header-rows: 1
@@ -377,10 +376,10 @@ models`` at commit 6fc98d8 (views/lib) gives the slept leakage below.
      - tt_025C_1v80 (pW)
      - ss_100C_1v60 (pW)
    * - A = 0, B = 0
-     - 1.23
+     - 1.22
      - 11.3
    * - A = 0, B = 1
-     - 1.23
+     - 1.24
      - 12.4
    * - A = 1, B = 0
      - 1.23
@@ -389,32 +388,37 @@ models`` at commit 6fc98d8 (views/lib) gives the slept leakage below.
      - 1.41
      - 16.0
 
-A DC operating point of the schematic in ngspice, at the same commit,
-puts most of the tt leakage in XMP0 (0.67 of about 0.76 pA, most of it
-from the nwell into its drain). At ss the sleep nfet's path carries the
-most (0.38 to 0.42 pA, 2.26 pA with A = B = 1), ahead of the header and
-XMP4 (0.31 to 0.33 pA) and XMP0 (0.20 pA). Awake with X low, the header
+A DC operating point of the schematic in ngspice at commit 6fc98d8,
+which has the same schematic as commit 14a1413, puts most of the tt
+leakage in XMP0 (0.67 of about 0.76 pA, most of it from the nwell into
+its drain). At ss the sleep nfet's path carries the most (0.38 to
+0.42 pA, 2.26 pA with A = B = 1), ahead of the header and XMP4 (0.31 to
+0.33 pA) and XMP0 (0.20 pA). Awake with X low, the header
 is on and XMP4 alone holds off the supply, so the cell leaks 5.27 nW at
 tt and 15.4 nW at ss in those states, as it did without the header.
 
 The header width was chosen by the study Output header of th22s_1,
 Section 4. It took the narrowest header whose A to X rise at tt lies
 within 15 % of the 246 ps of the first drawing, which had no header.
-That is 2.82 um, at 282 ps (+14.4 %), while 1.88 um gave +19.1 %. The
-committed Liberty gives the same 282 ps rise and 504 ps fall
-(Section 3.4).
+That is 2.82 um, at 282 ps (+14.4 %) in the study's run, while 1.88 um
+gave +19.1 %. The committed Liberty of commit 14a1413, on the drawing
+described next, gives 272 ps rise and 481 ps fall from A to X at tt
+(Section 3.6).
 
 The cell is drawn by the threshold gate generator 14 sites (6.72 um)
 wide, against the 13 that the device rules allow with this header. The
 output inverter and the header take their own strips on the left, the
-header folded into three fingers of the output pfet's 0.94 um, and the
-gate columns follow in the order SLEEP, SB, A, B. The router finds
-wiring only with the gate columns spread by 0.40 um, which takes the
-fourteenth site. h runs on met1 over the header, and Z takes two met1
-jumpers, one over the hold-0 network's VPWR node and one on met1 track 1
-(y 0.555 um). The kit's and3b_1 does the same logic in 8 sites without
-the sleep devices and their threshold spacing. The cell's pins are
-listed below.
+header folded into three fingers of the output pfet's 0.94 um. The gate
+columns follow in the order B, A, SB, SLEEP, so the n strip reads
+``Z [B] m1 [A] m2 [SB] VGND [SLEEP] SB``. The generator routes this
+first column order with no spread between the gate columns, but only at
+the last of its six offsets of the gate block, 0.40 um. That offset
+takes the fourteenth site, because the generator's plan at commit
+b8852da gives the same order 13 sites at an offset of 0.24 um or less.
+h runs on met1 over the header, and Z, SB and SLEEP each take part of
+their path on met1. The kit's and3b_1 does the same logic in 8 sites
+without the sleep devices and their threshold spacing. The cell's pins
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -536,8 +540,8 @@ off lvt output pfet leaks 5.27 nW at tt, as in th22s_1.
 The platform's sky130_fd_sc_hs__o21ba_1 with B1_N = 1, the cell that
 th12s_1 stands in for, leaks 904 to 907 pW at tt and 5068 to 5080 pW at
 ss on its extracted netlist, on the same paddock.char bench (the kit
-study's run of th12s_1 and th23s_1 alone on the tree of f1dea3a). th12s_1
-leaks less slept in every state at both corners.
+comparison's run at commit 57b33d5, Section 7). th12s_1 leaks less slept
+in every state at both corners.
 
 The cell is drawn 14 sites wide against the 12 that the rules allow. The
 set network leaves m on both sides of a Z node, so m crosses Z on met1
@@ -854,9 +858,8 @@ charge on that edge. lsh_1's leakage includes VDDL.
 
 The supply domain and input capacitance of every signal pin are listed
 below. Each capacitance is the Liberty's, the larger of the rise and fall
-values, from ``make models`` at commit cbe8b0f, and th22s_1's at commit
-6fc98d8. The Liberty gives X no
-capacitance and limits its load to 60 fF at every corner.
+values, from the committed Liberty of commit 14a1413. The Liberty gives
+X no capacitance and limits its load to 60 fF at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -908,20 +911,20 @@ capacitance and limits its load to 60 fF at every corner.
      - A
      - input
      - VPWR
-     - 3.607
-     - 3.525
+     - 3.693
+     - 3.611
    * - th22s_1
      - B
      - input
      - VPWR
-     - 3.642
-     - 3.561
+     - 3.628
+     - 3.547
    * - th22s_1
      - SLEEP
      - input
      - VPWR
-     - 7.483
-     - 7.335
+     - 8.561
+     - 8.414
    * - th22s_1
      - X
      - output
@@ -940,6 +943,60 @@ capacitance and limits its load to 60 fF at every corner.
      - VPWR
      -
      -
+   * - th12s_1
+     - A
+     - input
+     - VPWR
+     - 3.681
+     - 3.601
+   * - th12s_1
+     - B
+     - input
+     - VPWR
+     - 4.143
+     - 4.061
+   * - th12s_1
+     - SLEEP
+     - input
+     - VPWR
+     - 6.482
+     - 6.345
+   * - th12s_1
+     - X
+     - output
+     - VPWR
+     -
+     -
+   * - th23s_1
+     - A
+     - input
+     - VPWR
+     - 7.732
+     - 7.567
+   * - th23s_1
+     - B
+     - input
+     - VPWR
+     - 6.945
+     - 6.785
+   * - th23s_1
+     - C
+     - input
+     - VPWR
+     - 3.917
+     - 3.836
+   * - th23s_1
+     - SLEEP
+     - input
+     - VPWR
+     - 6.367
+     - 6.229
+   * - th23s_1
+     - X
+     - output
+     - VPWR
+     -
+     -
 
 4. Pin access
 =============
@@ -949,9 +1006,8 @@ point is a crossing of an li1 x track and a met1 y track where an mcon lies
 inside the pin's li1, its met1 pad (the mcon grown by 0.06 um) keeps
 0.14 um from other met1 and 0.07 um inside the cell's sides, and the mcon
 keeps 0.19 um from other mcons. The counts below were printed by
-``python -m paddock.pin_access`` in ``make views`` at commit 7a88bf7, and
-th22s_1's at commit 6fc98d8, and the tracks by the same command with
-``--points``.
+``python -m paddock.pin_access`` on the GDS of ``make views`` at commit
+b8852da, and the tracks by the same command with ``--points``.
 
 .. list-table::
    :header-rows: 1
@@ -987,16 +1043,16 @@ th22s_1's at commit 6fc98d8, and the tracks by the same command with
      - 1.68; 2.405 and 2.64; 0.555 to 1.665
    * - th22s_1
      - A
-     - 2
-     - 5.04; 0.925, 1.295
+     - 3
+     - 4.08, 4.56, 5.04; 0.925
    * - th22s_1
      - B
      - 2
-     - 5.52; 1.295, 1.665
+     - 4.08; 1.295, 1.665
    * - th22s_1
      - SLEEP
-     - 3
-     - 1.20, 1.68, 2.16; 1.665
+     - 2
+     - 6.48; 2.405, 2.775
    * - th22s_1
      - X
      - 2
@@ -1009,6 +1065,42 @@ th22s_1's at commit 6fc98d8, and the tracks by the same command with
      - X
      - 7
      - 5.52; 0.555 to 2.775
+   * - th12s_1
+     - A
+     - 2
+     - 6.48; 0.925, 1.295
+   * - th12s_1
+     - B
+     - 2
+     - 6.48; 2.035, 2.405
+   * - th12s_1
+     - SLEEP
+     - 2
+     - 2.16; 0.925, 1.295
+   * - th12s_1
+     - X
+     - 2
+     - 0.24; 1.295, 1.665
+   * - th23s_1
+     - A
+     - 2
+     - 4.08; 0.925, 1.295
+   * - th23s_1
+     - B
+     - 2
+     - 7.44; 1.295, 1.665
+   * - th23s_1
+     - C
+     - 2
+     - 5.04; 2.035, 2.405
+   * - th23s_1
+     - SLEEP
+     - 2
+     - 1.68; 1.295, 1.665
+   * - th23s_1
+     - X
+     - 2
+     - 0.24; 1.295, 1.665
 
 5. Sign-off figures
 ===================
@@ -1094,7 +1186,7 @@ extracted with wire resistance and capacitance. The hd level shifter is the
 one exception and keeps capacitance only, because its netlist with
 resistance hangs one of its VGND rails from the port through about 10 kOhm
 and does not switch. The targets and their results at tt and ss are listed
-below, from its run at commit 6fc98d8. The side-by-side figures and their
+below, from its run at commit 57b33d5. The side-by-side figures and their
 summary are in the companion document paddock-sleep comparison, release 1,
 Section 2.
 
@@ -1116,17 +1208,35 @@ Section 2.
      - not met: A to X rise is 1.12 times at tt and 1.10 times at ss;
        every other arc is faster
    * - th22s_1, every arc no slower than hd and3b_1
-     - not met: A to X fall is 2.13 times at tt (504 against 237 ps) and
-       2.07 times at ss; only B to X rise at ss is faster
+     - not met: A to X fall is 2.03 times at tt (481 against 237 ps) and
+       1.97 times at ss; only B to X rise at ss is faster
    * - th22s_1, every A and B arc no slower than hd maj3_1 with C at 0
-     - not met: A to X rise is 1.17 times at tt (282 against 241 ps) and
-       1.13 times at ss; only A to X fall at ss is faster
+     - not met: A to X rise is 1.13 times at tt (272 against 241 ps) and
+       1.09 times at ss; both falls at ss are faster
    * - th22s_1, slept leakage below hs and3b_1 and maj3_1
      - met in every state of A and B: at most 0.0016 and 0.0023 times at
        tt, 0.0032 and 0.0043 times at ss
    * - th22s_1, slept leakage within 10 times hd and3b_1 and maj3_1
      - met in every state: at most 0.21 and 0.45 times at tt (1.41 and
-       1.23 pW), 1.95 and 1.62 times at ss
+       1.22 pW), 1.95 and 1.62 times at ss
+   * - th12s_1, every arc no slower than hd or2_1 and hd o21ba_1
+     - not met: A to X fall is 2.32 and 2.82 times at tt (734 against 317
+       and 260 ps), B to X fall 2.18 and 2.98 times at ss; every arc is
+       slower
+   * - th12s_1, slept leakage below hs o21ba_1
+     - met in every state of A and B: at most 0.0016 times at tt and
+       0.0039 times at ss
+   * - th12s_1, slept leakage within 10 times hd or2_1 and o21ba_1
+     - met in every state: at most 3.92 and 0.20 times at tt, 2.75 and
+       1.49 times at ss
+   * - th23s_1, every arc no slower than hd maj3_1
+     - not met: A to X fall is 3.51 times at tt (1611 against 459 ps) and
+       3.30 times at ss; every arc is slower
+   * - th23s_1, slept leakage below hs maj3_1
+     - met in every state of A, B and C: at most 0.06 times at tt and
+       0.04 times at ss, both with A = B = C = 1
+   * - th23s_1, slept leakage within 10 times hd maj3_1
+     - met in every state: at most 0.45 times at tt and 3.06 times at ss
    * - lsh_1, every arc no slower than hd lpflow_lsbuf_lh_isowell_tap_1
      - not met: A to X fall is 3.24 times at tt (1733 against 536 ps) and
        3.21 times at ss; the rise is faster
@@ -1136,14 +1246,17 @@ off with the full supply across it while A holds AN low. A series hvt
 sleep pfet would cost 0.74 um of lvt-to-hvt space and a gate, more than
 the cell has. th22s_1 meets both leakage targets with its output header
 (Section 3.2), where the drawing compared at commit 5c9dfcf leaked
-5269 pW slept at tt. Its delays against the kit grew with the header, A
-to X fall from 2.01 to 2.13 times hd and3b_1's at tt. The slow rising
-edges of iso0_1 and slpgen_1 come from the pair of series
+5269 pW slept at tt. Its A to X fall against hd and3b_1 at tt went from
+2.01 times on that drawing to 2.03 times with the header. th12s_1 and
+th23s_1 have headers too and meet their leakage targets in every state,
+and they miss their delay targets most on the falling edge of X. The
+slow rising edges of iso0_1 and slpgen_1 come from the pair of series
 pfets that drive X. The hs platform has no Liberty at ss, but its cells
 are simulated there on the same bench. One delay, one energy and one
-leakage each of iso0_1 and hd lpflow_inputiso0p_1 were checked against
-separate ngspice runs of the study's own, all within 1 % (iso0_1's A to X
-rise at tt: 333.79 ps against the Liberty's 333.80 ps).
+leakage each of iso0_1 and hd lpflow_inputiso0p_1, and one delay of
+th22s_1, were checked against separate ngspice runs of the study's own,
+all within 1 % (th22s_1's A to X rise at tt is 271.18 ps in its own run
+against the Liberty's 271.59 ps).
 
 8. SS controller
 ================
@@ -1234,7 +1347,7 @@ th22s_1 after both shifters::
 The cell terms below come from the Liberty at 0.1 ns input slew, each stage
 driving the pins it drives in the controller and slp carrying the 50 fF
 sleep fan-out load of the SDC, as printed by ``build/venv/bin/python
-doc/studies/sel_timing.py`` at commit 6fc98d8. The Ko rise is that of
+doc/studies/sel_timing.py`` at commit b8852da. The Ko rise is that of
 pipeline 1, whose shifter drives and2_1's lighter B pin and so gives the
 smaller bound. The pipeline's own t(slp to ko_l) is the user's.
 
@@ -1250,25 +1363,25 @@ smaller bound. The pipeline's own t(slp to ko_l) is the user's.
    * - tt_025C_1v80
      - 0.511
      - 0.186
-     - 1.708
-     - t(slp to ko_l) - 1.011 ns
+     - 1.710
+     - t(slp to ko_l) - 1.012 ns
    * - ss_100C_1v60
      - 0.708
-     - 0.259
-     - 2.771
-     - t(slp to ko_l) - 1.805 ns
+     - 0.258
+     - 2.773
+     - t(slp to ko_l) - 1.807 ns
    * - ff_n40C_1v95
      - 0.386
      - 0.141
-     - 1.120
-     - t(slp to ko_l) - 0.593 ns
+     - 1.121
+     - t(slp to ko_l) - 0.594 ns
 
 The bound is negative on its own because lsh_1 is slow to fall: its output
 falls only after the weak hvt pull-up raises NQ. The SEL fall term at tt
-follows from the tt Liberty: SEL drives th22s_1's A (3.61 fF) and
-slpgen_1's B_N (4.68 fF), 8.29 fF in all, which lies 0.786 of the way from
-2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.616 and 1.733 ns), so
-1.616 + 0.786 x 0.117 = 1.708 ns, as the script gives. The and2_1 pin
+follows from the tt Liberty: SEL drives th22s_1's A (3.69 fF) and
+slpgen_1's B_N (4.68 fF), 8.37 fF in all, which lies 0.797 of the way from
+2 to 10 fF in lsh_1's cell_fall row at 0.1 ns (1.6161 and 1.7334 ns), so
+1.6161 + 0.797 x 0.1173 = 1.710 ns, as the script gives. The and2_1 pin
 capacitance comes from the platform's tt Liberty at every corner, because
 the platform has no other Liberty.
 
@@ -1335,7 +1448,7 @@ falling one and the two terms overlap. The least lead is therefore taken
 at the slowest corner and the most lead at the fastest.
 
 The figures below come from the same run of ``sel_timing.py`` at commit
-6fc98d8, with each Ko shifter driving th22s_1's B and its own pin of
+b8852da, with each Ko shifter driving th22s_1's B and its own pin of
 and2_1, and the worse of the two pipelines in each column.
 
 .. list-table::
@@ -1349,21 +1462,21 @@ and2_1, and the worse of the two pipelines in each column.
      - Most lead (ns)
    * - tt_025C_1v80
      - 1.675
-     - 1.708
+     - 1.710
      - 1.489
      - 1.487
    * - ss_100C_1v60
      - 2.722
-     - 2.771
+     - 2.773
      - 2.463
      - 2.460
    * - ff_n40C_1v95
      - 1.097
-     - 1.120
+     - 1.121
      - 0.956
      - 0.954
 
-rst must therefore fall at least 2.771 ns after the last sel_l or ko_l
+rst must therefore fall at least 2.773 ns after the last sel_l or ko_l
 fall, set by the SEL shifter at ss. The falling ko_l must lead the rising
 one by at least 2.463 ns (ss) with rst high or SEL = 00, and by at most
 0.954 ns (ff) with rst low and SEL = 11.
