@@ -398,20 +398,23 @@ were run on 8 cores. Commits b934f6a, a01ec41 (2c2f50c with its tests
 regrouped and one PCell library per process) and 8544a39 (the platform
 gates on their extracted layouts, the null_path phases with one pipeline
 slept and the second controller fault, the hazard cases and the flow under
--j2) were also run held to 2 cores with `taskset -c 0,1`. While 8544a39
-ran, other builds kept the machine's six other cores busy. The plan's
-budget for release 1 is 39 minutes on 2 cores.
+-j2) and ac72fae (th22s_1 redrawn with its header on the gate
+generator, th12s_1 and th23s_1 added) were also run held to 2 cores with
+`taskset -c 0,1`. While 8544a39 and ac72fae ran, other builds kept the
+machine's six other cores busy. The plan's budget is 39 minutes on 2
+cores for release 1 and 60 minutes for release 2, whose lines are given
+in the last column after those of release 1.
 
-| step | b934f6a, 8 cores | b934f6a, 2 cores | cbe8b0f, 8 cores | 2c2f50c, 8 cores | a01ec41, 2 cores | 8544a39, 2 cores | budget line of the plan |
-|---|---|---|---|---|---|---|---|
-| packages (apt) | 5 s | 5 s | 4 s | 6 s | 6 s | 5 s | install and unit tests, 5 min |
-| unit tests, with the venv set-up | 22 s | 23 s | 44 s | 58 s | 71 s | 85 s | install and unit tests, 5 min |
-| views (GDS, LEF, readback, pin access) | 4 s | 3 s | 4 s | 3 s | 4 s | 3 s | cells, LEF, extraction, 2 min |
-| characterisation (`make -j models`, extraction included) | 71 s | 165 s | 117 s | 87 s | 294 s | 308 s | characterisation, 4 min |
-| testbed flow | | | 113 s | 93 s | 118 s | 101 s | testbed and controller place and route, 4 min |
-| controller flow, with its model and sequence tests on the routed netlist | | | 137 s | 101 s | 113 s | 95 s | testbed and controller place and route, 4 min, and model tests, 1 min |
-| `signoff run` of the library (b934f6a) and of both configurations (the others) | 24 s | 46 s | 286 s | 270 s | 455 s | 534 s | signoff run, library, 15 min, and controller, 8 min |
-| sum of the steps | 126 s | 242 s | 705 s | 618 s | 1061 s | 1131 s | total, 39 min |
+| step | b934f6a, 8 cores | b934f6a, 2 cores | cbe8b0f, 8 cores | 2c2f50c, 8 cores | a01ec41, 2 cores | 8544a39, 2 cores | ac72fae, 2 cores | budget line of the plan |
+|---|---|---|---|---|---|---|---|---|
+| packages (apt) | 5 s | 5 s | 4 s | 6 s | 6 s | 5 s | 5 s | install and unit tests, 5 min (release 2: 5 min) |
+| unit tests, with the venv set-up | 22 s | 23 s | 44 s | 58 s | 71 s | 85 s | 346 s | install and unit tests, 5 min (release 2: 5 min) |
+| views (GDS, LEF, readback, pin access) | 4 s | 3 s | 4 s | 3 s | 4 s | 3 s | 86 s | cells, LEF, extraction, 2 min (release 2: 3 min) |
+| characterisation (`make -j models`, extraction included) | 71 s | 165 s | 117 s | 87 s | 294 s | 308 s | 1052 s | characterisation, 4 min (release 2: 12 min) |
+| testbed flow | | | 113 s | 93 s | 118 s | 101 s | 111 s | testbed and controller place and route, 4 min (release 2: 6 min) |
+| controller flow, with its model and sequence tests on the routed netlist | | | 137 s | 101 s | 113 s | 95 s | 95 s | testbed and controller place and route, 4 min, and model tests, 1 min (release 2: 6 and 2 min) |
+| `signoff run` of the library (b934f6a) and of both configurations (the others) | 24 s | 46 s | 286 s | 270 s | 455 s | 534 s | 468 s | signoff run, library, 15 min, and controller, 8 min (release 2: 22 and 10 min) |
+| sum of the steps | 126 s | 242 s | 705 s | 618 s | 1061 s | 1131 s | 2163 s | total, 39 min (release 2: 60 min) |
 
 On 2 cores at a01ec41 characterisation ran over its 4-minute line by 54 s,
 which signoff/pending lists. Of its 18 runs, the three of th22s_1 took 55
@@ -429,6 +432,17 @@ Both overruns are listed in signoff/pending. The flow steps ran with -j2
 from a clean tree. An earlier 2-core run of this work at b28246a, with
 the machine more heavily loaded, took 1339 s, 368 s of it in
 characterisation and 572 s in the controller's sign-off.
+
+On 2 cores at ac72fae the whole run took 2163 s, under both totals.
+Characterisation took 1052 s for 24 runs, over the 4-minute line of
+release 1 and the 12-minute line of release 2: th23s_1 took 253 to 306 s
+a corner, th12s_1 94 to 110 s, th22s_1 with its header 81 to 96 s, and
+the other nine runs of library cells and six of platform gates 24 to
+36 s. The unit tests took 346 s, over their 5-minute line, because the
+generator's tests build the three threshold gates several times. Both
+overruns are listed in signoff/pending. The library's sign-off took
+236 s and the controller's 398 s (benches 174 s, its two faults 211 s),
+within their lines.
 
 At cbe8b0f the sign-off step holds the controller's six benches at three
 corners and the fault one_rail_unclamped, whose rebuild of the block took
