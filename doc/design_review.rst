@@ -414,9 +414,12 @@ column are those of the plan, paddock-sleep architecture.
      - Release 1 measured on 2 cores at commit a01ec41: 1061 s in all,
        with characterisation at 294 s, over its 4-minute line. At commit
        8544a39 the run took 1131 s, with characterisation at 308 s and the
-       controller's sign-off at 488 s against its 8-minute line. Both
-       overruns are listed in signoff/pending. The release-2 lines are not
-       set again yet.
+       controller's sign-off at 488 s against its 8-minute line. At commit
+       ac72fae, with th12s_1, th23s_1 and th22s_1's header, it took 2163 s,
+       characterisation 1052 s (th23s_1 253 to 306 s a corner) against the
+       12-minute release-2 line, and the unit tests 346 s. Both overruns
+       are listed in signoff/pending. The release-2 lines are not set
+       again yet.
 
 2.2 Findings of the release-1 review
 -----------------------------------
