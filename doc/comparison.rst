@@ -93,7 +93,8 @@ whole of (3) on the falling Ko edge (1.677 against 1.015 ns at tt),
 because its output falls only once the weak hvt pull-up raises its inner
 node. On the extracted controller the ko_path bench of the datasheet,
 Section 8.4, measured the full Ko path of ko_l(0) including lsh_1 at
-0.652 ns rising and 2.490 ns falling at tt, at the same commit.
+0.653 ns rising and 2.493 ns falling at tt, in the clean-clone CI run of
+commit ac72fae.
 
 1.2 Area
 --------

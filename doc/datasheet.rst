@@ -10,7 +10,8 @@ MTNCL pipelines on SKY130. The cells are drawn in 3.33 um rows that abut
 the sky130hs platform cells, so one row can hold both. Every cell is
 generated from a klayout.db PCell with device sizes read from its
 schematic, and is judged by ``signoff run signoff/paddock.toml``, which
-ends SIGNOFF PASS at commit 6fc98d8. No release is cut while
+ends SIGNOFF PASS in the clean-clone CI run of commit ac72fae. No
+release is cut while
 signoff/pending lists a row, and it still lists the widths of th22s_1,
 th12s_1 and th23s_1 and the cells' misses against the kit (Section 7).
 
@@ -802,7 +803,7 @@ lsh_floor. The floors below were printed by the spec check of ``signoff
 run signoff/paddock.toml`` on the extracted layout at commit 7a88bf7,
 when the bench still bisected, and the sweep printed the same three
 floors in the spec check of the same command in the CI run of commit
-2c2f50c. The schematic column was printed by ``signoff sim
+2c2f50c and in the clean-clone CI run of commit ac72fae. The schematic column was printed by ``signoff sim
 signoff/paddock.toml lsh_floor --schematic`` at commit 7a88bf7.
 
 .. list-table::
@@ -1105,11 +1106,10 @@ b8852da, and the tracks by the same command with ``--points``.
 5. Sign-off figures
 ===================
 
-The area and wiring figures below are those of ``signoff run
-signoff/paddock.toml`` with wire and contact resistance extracted
-(``parasitics = "rc"``), at commit 7a88bf7, and th22s_1's at commit
-6fc98d8. Each area is the product of
-the size that its lef check reads from the LEF, and equals the Liberty's
+The figures below are those of ``signoff run signoff/paddock.toml`` with
+wire and contact resistance extracted (``parasitics = "rc"``), in the
+clean-clone CI run of commit ac72fae. Each area is the product of the
+size that its lef check reads from the LEF, and equals the Liberty's
 area. The wiring is printed by its pex check.
 
 .. list-table::
@@ -1130,12 +1130,73 @@ area. The wiring is printed by its pex check.
      - 34
    * - th22s_1
      - 22.38
-     - 8.000
-     - 81
+     - 8.283
+     - 82
    * - lsh_1
      - 19.18
      - 7.686
      - 59
+   * - th12s_1
+     - 22.38
+     - 8.113
+     - 65
+   * - th23s_1
+     - 31.97
+     - 12.614
+     - 103
+
+The same run passed every check that applies, with the items listed
+below. The goals check does not apply, because no goal has a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Check
+     - Items
+     - Covers
+   * - lock
+     - 2
+     - the locked files and limits files
+   * - rebuilt
+     - 15
+     - committed LEF, Liberty and Verilog views equal the rebuilt ones
+   * - original
+     - 6
+     - each cell differs from all 1170 kit cells
+   * - liberty
+     - 108
+     - each corner's Liberty read by OpenSTA and Yosys
+   * - lef
+     - 18
+     - size, pins and cover of each cell's LEF
+   * - lvs
+     - 12
+     - devices, ports and port order of each cell
+   * - pex
+     - 6
+     - wiring of each cell (table above)
+   * - routed
+     - 9
+     - a routed block of the cells, its LVS (244 devices) and DRC in Magic and KLayout
+   * - drc
+     - 6
+     - each cell, no violation
+   * - spec
+     - 2
+     - the lsh_1 floors of Section 3.5.2
+   * - abutment
+     - 1
+     - 150 side-by-side junctions in 16 rows, no violation
+   * - logic
+     - 37
+     - each cell's Liberty and Verilog function at each corner
+   * - arcs
+     - 422
+     - the Liberty's figures simulated again
+   * - faults
+     - 4
+     - injected faults, each caught
 
 6. Characterisation checks
 ==========================
@@ -1492,8 +1553,7 @@ ground, and every VDDL input follows VDDL as it ramps to its corner value
 in 100 ns. VDDL then back-powers VPWR through the input pfets of the eight
 lsh_1, whose sources are on VDDL and whose bodies are on VPWR. The figures
 below are from the spec check of ``signoff run signoff/ss_ctrl.toml`` on
-the routed controller at commit cbe8b0f, and a run at commit 7a88bf7
-printed the same figures.
+the routed controller in the clean-clone CI run of commit ac72fae.
 
 .. list-table::
    :header-rows: 1
@@ -1512,9 +1572,9 @@ printed the same figures.
      - 1.13
      - 1.52
    * - VDDL peak current while it ramps, VPWR first (uA)
-     - 0.43
-     - 0.20
-     - 0.29
+     - 0.41
+     - 0.34
+     - 0.58
 
 VPWR rises to about 40 % of VDDL, so the forbidden order does back-power
 the 1.8 V domain, and the case stands as a listed miss of the library.
@@ -1579,8 +1639,8 @@ interpolation of the tt tables written out in the test (0.524 ns rising
 and 0.576 ns falling at 0.03 ns and 59.88 fF).
 
 The results below were printed by the spec check of ``signoff run
-signoff/ss_ctrl.toml`` in ``make signoff`` on the routed controller at
-commit 6fc98d8, the first with th22s_1's three-finger header.
+signoff/ss_ctrl.toml`` in ``make signoff`` on the routed controller, in
+the clean-clone CI run of commit ac72fae.
 
 .. list-table::
    :header-rows: 1
@@ -1592,29 +1652,29 @@ commit 6fc98d8, the first with th22s_1's three-finger header.
      - ff_n40C_1v95
      - Bound
    * - null_path, slept q / VPWR
-     - 0.0068
+     - 0.0071
      - 0.0078
-     - 0.0061
+     - 0.0062
      - at most 0.1
    * - null_path, awake error / VPWR
      - 0.00003
-     - 0.00013
+     - 0.00017
      - 0.00002
      - at most 0.1
    * - power_up, highest q / VPWR
-     - 0.061
-     - 0.069
+     - 0.062
+     - 0.070
      - 0.057
      - at most 0.1
    * - sleep_fanout, delay / sum
-     - 0.978
-     - 0.981
-     - 0.983
+     - 0.980
+     - 0.982
+     - 0.982
      - at most 1.2
    * - ko_path, delay / sum
-     - 1.071
-     - 1.039
-     - 1.074
+     - 1.070
+     - 1.046
+     - 1.095
      - at most 1.2
    * - slept_leakage (nW)
      - 47.7
@@ -1623,15 +1683,15 @@ commit 6fc98d8, the first with th22s_1's three-finger header.
      - recorded
 
 The Ko path meets its bound at every corner. The rising edge is the
-worst, and its sums fall 0.03 to 0.04 ns short of the measured delay
-(0.610 against 0.652 ns at tt and 0.450 against 0.484 ns at ff, both for
-ko_l(0)). At commit 5b45d7e, with th22s_1 of its first drawing, the same
-bench gave 1.039, 1.044 and 1.076.
+worst, and its sums fall about 0.04 ns short of the measured delay
+(0.610 against 0.653 ns at tt for ko_l(0), 0.437 against 0.478 ns at ff
+for ko_l(1)). At commit 5b45d7e, with th22s_1 of its first drawing, the
+same bench gave 1.039, 1.044 and 1.076.
 
 The sleep path meets its bound at every corner, ff included. There
-slp[0] and slp[1] carry 58.9 and 59.4 fF: the bench's 50 fF, the two
-iso0_1 SLEEP pins (2.48 fF each) and 3.96 and 4.43 fF of extracted wire,
-summed from the run's netlist with the functions of
+slp[0] and slp[1] carry 58.7 and 59.4 fF, made of the bench's 50 fF, the
+two iso0_1 SLEEP pins (2.48 fF each) and 3.72 and 4.42 fF of extracted
+wire, summed from the run's netlist with the functions of
 ``benches/path_ratio.py``. That lies within slpgen_1's max_capacitance
 and the edge of its tables at 60 fF, by 0.6 fF on slp[1]. Earlier
 routings of the controller put 60.03 fF on slp(i) at ff, past that edge,
