@@ -364,10 +364,11 @@ column are those of the plan, paddock-sleep architecture.
        in the datasheet
      - Built. The order test sums each path from the Liberty delays of
        the cells it passes, and doc/studies/sel_timing.py gives the bound
-       at tt and ss for the datasheet's timing requirement of sel_l. With
-       the lsh_1 fall of 1.708 ns at tt and 2.771 ns at ss the selecting
-       stage must be faster than t(slp to ko_l) by 1.008 ns at tt and
-       1.802 ns at ss.
+       at tt, ss and ff for the datasheet's timing requirement of sel_l.
+       With the lsh_1 fall of 1.710 ns at tt and 2.773 ns at ss the
+       selecting stage must be faster than t(slp to ko_l) by 1.012 ns at
+       tt and 1.807 ns at ss (doc/studies/sel_timing.py at commit
+       b8852da).
    * - 19
      - The characteriser's load axis stops at 60 fF for every cell, and the
        Liberty writes max_capacitance 0.06 pF from it. Release 1 measured

@@ -72,7 +72,7 @@ ARCS = [("lsh_1", "A"), ("slpgen_1", "A"), ("slpgen_1", "B_N"), ("th22s_1", "A")
 # ---------------------------------------------------------------- hazard cases
 # The ports are driven directly, without the stage and pipeline models,
 # because both hazards come from the order of input edges. Times are in ns.
-# The met cases keep 3.0 ns, more than the ss Liberty asks of rst (2.771 ns)
+# The met cases keep 3.0 ns, more than the ss Liberty asks of rst (2.773 ns)
 # and of a Ko lead (2.463 ns), and move both Ko together for SEL 11, within
 # the 0.954 ns of lead that ff allows there.
 #

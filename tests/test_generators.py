@@ -10,7 +10,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from paddock import readback, rules, schematic, template
+from paddock import readback, rules, runs, schematic, template
 from paddock.build import BuildError, build
 from paddock.build import main as build_main
 from paddock.gates import N_TOP, P_BOTTOM
@@ -269,23 +269,6 @@ def test_lsh_pull_up_under_least_length_refused(tmp_path):
 
 
 # ---------------------------------------------------------------- folding and schematic nets
-EXTRACT_CONFIG = """\
-kind = "cells"
-kit  = "sky130"
-
-[library]
-cells      = ["{cell}"]
-layout     = "{layout}"
-schematic  = "{schematic}"
-parasitics = "rc"
-
-[[corner]]
-name    = "tt_025C_1v80"
-process = "tt"
-vdd     = 1.8
-temp    = 25
-params  = {{vddl = 1.2}}
-"""
 
 
 def extract(tmp_path, cell, layout, source):
@@ -294,7 +277,7 @@ def extract(tmp_path, cell, layout, source):
         pytest.fail("signoff is not installed, so the layout can't be matched")
     folder = tmp_path / "project"
     (folder / "signoff").mkdir(parents=True)
-    (folder / "signoff" / "fold.toml").write_text(EXTRACT_CONFIG.format(cell=cell, layout=layout, schematic=source))
+    (folder / "signoff" / "fold.toml").write_text(runs.EXTRACT_CONFIG.format(cell=cell, layout=layout, schematic=source))
     return subprocess.run(["signoff", "extract", "signoff/fold.toml", cell], cwd=folder,
                           capture_output=True, text=True)
 

@@ -23,7 +23,7 @@ from dataclasses import dataclass
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from paddock import char, schematic, template      # noqa: E402
+from paddock import char, runs, schematic, template  # noqa: E402
 from paddock.lef import LefError, read_cell        # noqa: E402
 from paddock.rst import list_table                 # noqa: E402
 
@@ -50,23 +50,6 @@ DATA          = ("A", "B")
 OUT           = os.path.join(ROOT, "doc", "studies", "header_study.rst")
 FOLDER        = os.path.join(ROOT, "build", "study", "header")
 
-EXTRACT_CONFIG = """\
-kind = "cells"
-kit  = "sky130"
-
-[library]
-cells      = ["{cell}"]
-layout     = "{layout}"
-schematic  = "{schematic}"
-parasitics = "rc"
-
-[[corner]]
-name    = "tt_025C_1v80"
-process = "tt"
-vdd     = 1.8
-temp    = 25
-params  = {{vddl = 1.2}}
-"""
 
 
 class StudyError(Exception):
@@ -227,7 +210,7 @@ def extract(folder, gds, source):
     config = os.path.join(folder, "signoff", "header.toml")
     os.makedirs(os.path.dirname(config), exist_ok=True)
     with open(config, "w") as handle:
-        handle.write(EXTRACT_CONFIG.format(cell=CELL, layout=os.path.abspath(gds), schematic=os.path.abspath(source)))
+        handle.write(runs.EXTRACT_CONFIG.format(cell=CELL, layout=os.path.abspath(gds), schematic=os.path.abspath(source)))
     netlist = os.path.join(folder, "extracted", CELL + ".spice")
     if os.path.exists(netlist):
         os.remove(netlist)
@@ -425,19 +408,10 @@ def study(chosen, jobs, schematic_only):
 
 def revision(out):
     """Short hash of HEAD, with a note of the tracked files other than out that differ from it."""
-    commands = (["git", "rev-parse", "--short", "HEAD"], ["git", "status", "--porcelain", "--untracked-files=no"])
     try:
-        head, status = (subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-                        for command in commands)
-    except OSError as error:
-        raise StudyError("git can't be started: %s" % error)
-    if head.returncode != 0 or status.returncode != 0:
-        raise StudyError("git names no commit of %s (%s)" % (ROOT, (head.stderr + status.stderr).strip()))
-    written = os.path.relpath(os.path.abspath(out), ROOT)
-    changed = sorted(line[3:] for line in status.stdout.splitlines() if line[3:] != written)
-    if changed:
-        return "%s, with changes to %s not committed" % (head.stdout.strip(), ", ".join(changed))
-    return head.stdout.strip()
+        return runs.revision(ROOT, out)
+    except runs.RunError as error:
+        raise StudyError(str(error))
 
 
 # ---------------------------------------------------------------- document

@@ -19,7 +19,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from paddock import char, paths
+from paddock import char, paths, runs
 from paddock.rst import list_table
 from paddock.lef import LefError, macro_area
 from paddock.libread import check_units as libread_check_units
@@ -927,19 +927,10 @@ def read_libraries(figures, reference, failures):
 
 def revision(out):
     """Short hash of HEAD, with a note of the tracked files other than out that differ from it."""
-    commands = (["git", "rev-parse", "--short", "HEAD"], ["git", "status", "--porcelain", "--untracked-files=no"])
     try:
-        head, status = (subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-                        for command in commands)
-    except OSError as error:
-        raise StudyError("git can't be started: %s" % error)
-    if head.returncode != 0 or status.returncode != 0:
-        raise StudyError("git names no commit of %s (%s)" % (ROOT, (head.stderr + status.stderr).strip()))
-    written = os.path.relpath(os.path.abspath(out), ROOT)
-    changed = sorted(line[3:] for line in status.stdout.splitlines() if line[3:] != written)
-    if changed:
-        return "%s, with changes to %s not committed" % (head.stdout.strip(), ", ".join(changed))
-    return head.stdout.strip()
+        return runs.revision(ROOT, out)
+    except runs.RunError as error:
+        raise StudyError(str(error))
 
 
 def checked_netlist(path, name, source, wired=True):
