@@ -53,7 +53,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, threshold gate generator and its router, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison and the list tables of the generated documents |
+| paddock/ | the Python package: row template, kit layers, drawing rules, kit models, stack PCell, cell PCell base, threshold gate generator and its router, GDS reading, LEF writer and macro size reader, template and contact readback, pin-access counter, characteriser, platform gate descriptions, Liberty and Verilog writers, Liberty reader, path sums, the platform comparison, the list tables of the generated documents, and the commit naming and extraction set-up of the studies |
 | cells/CELL/ | each cell's PCell (CELL.py) and schematic (CELL.spice) |
 | views/lef/ | committed LEF views, written by paddock.lef |
 | views/lib/ | committed Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, written by paddock.liberty |
