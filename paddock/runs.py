@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 
 # One cell extracted by signoff extract, with wire resistance
@@ -44,3 +45,19 @@ def revision(root, out):
     if changed:
         return "%s, with changes to %s not committed" % (head.stdout.strip(), ", ".join(changed))
     return head.stdout.strip()
+
+
+def checked_netlist(path, name, source, wired=True):
+    """path, once it holds name's subcircuit with at least one capacitor and, where wired, one resistor."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RunError("%s wrote no netlist of %s (%s)" % (source, name, error.strerror))
+    if not re.search(r"^\.subckt %s\b" % re.escape(name), text, re.M | re.I):
+        raise RunError("%s's netlist of %s holds no subcircuit of that name" % (source, name))
+    if not re.search(r"^C\S*\s", text, re.M | re.I):
+        raise RunError("%s's netlist of %s holds no capacitance" % (source, name))
+    if wired and not re.search(r"^R\S*\s", text, re.M | re.I):
+        raise RunError("%s's netlist of %s holds no wire resistance" % (source, name))
+    return path

@@ -241,15 +241,15 @@ def test_missing_schematic_refused(tmp_path):
 def test_netlist_without_resistance_refused(tmp_path):
     path = tmp_path / "th22s_1.spice"
     path.write_text(".subckt th22s_1 A X\nC0 A 0 1f\n.ends\n")
-    with pytest.raises(StudyError, match="holds no R"):
+    with pytest.raises(StudyError, match="holds no wire resistance"):
         study.checked_netlist(str(path))
     path.write_text(".subckt th22s_1 A X\nC0 A 0 1f\nR0 A X 10\n.ends\n")
     assert study.checked_netlist(str(path)) == str(path)
 
 
 @pytest.mark.parametrize("text, words", [
-    (".subckt iso0_1 A X\nC0 A 0 1f\nR0 A X 10\n.ends\n", "no subcircuit th22s_1"),
-    (".subckt th22s_1 A X\nR0 A X 10\n.ends\n", "holds no C"),
+    (".subckt iso0_1 A X\nC0 A 0 1f\nR0 A X 10\n.ends\n", "th22s_1 holds no subcircuit of that name"),
+    (".subckt th22s_1 A X\nR0 A X 10\n.ends\n", "holds no capacitance"),
 ])
 def test_netlist_of_another_cell_or_without_capacitance_refused(tmp_path, text, words):
     path = tmp_path / "th22s_1.spice"
@@ -259,7 +259,7 @@ def test_netlist_of_another_cell_or_without_capacitance_refused(tmp_path, text, 
 
 
 def test_missing_netlist_refused(tmp_path):
-    with pytest.raises(StudyError, match="can't be read"):
+    with pytest.raises(StudyError, match="wrote no netlist of th22s_1"):
         study.checked_netlist(str(tmp_path / "none.spice"))
 
 

@@ -221,18 +221,11 @@ def extract(folder, gds, source):
 
 
 def checked_netlist(path):
+    """path, once it holds the cell's subcircuit with wire R and C."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise StudyError("%s can't be read (%s)" % (os.path.relpath(path, ROOT), error.strerror))
-    if not any(line.split()[:2] == [".subckt", CELL] for line in lines if line.strip()):
-        raise StudyError("%s holds no subcircuit %s" % (os.path.relpath(path, ROOT), CELL))
-    for kind in ("R", "C"):
-        if not any(line[:1].upper() == kind for line in lines):
-            raise StudyError("%s holds no %s, so it was not extracted with wire R and C"
-                             % (os.path.relpath(path, ROOT), kind))
-    return path
+        return runs.checked_netlist(path, CELL, "signoff extract")
+    except runs.RunError as error:
+        raise StudyError(str(error))
 
 
 def sites(gds):

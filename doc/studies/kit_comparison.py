@@ -936,17 +936,9 @@ def revision(out):
 def checked_netlist(path, name, source, wired=True):
     """path, once it holds name's subcircuit with at least one capacitor and, where wired, one resistor."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise StudyError("%s wrote no netlist of %s (%s)" % (source, name, error.strerror))
-    if not re.search(r"^\.subckt %s\b" % re.escape(name), text, re.M | re.I):
-        raise StudyError("%s's netlist of %s holds no subcircuit of that name" % (source, name))
-    if not re.search(r"^C\S*\s", text, re.M | re.I):
-        raise StudyError("%s's netlist of %s holds no capacitance" % (source, name))
-    if wired and not re.search(r"^R\S*\s", text, re.M | re.I):
-        raise StudyError("%s's netlist of %s holds no wire resistance" % (source, name))
-    return path
+        return runs.checked_netlist(path, name, source, wired)
+    except runs.RunError as error:
+        raise StudyError(str(error))
 
 
 def parasitics(family):
