@@ -1437,6 +1437,9 @@ smaller bound. The pipeline's own t(slp to ko_l) is the user's.
      - 1.121
      - t(slp to ko_l) - 0.594 ns
 
+These bounds hold at the three corners listed. At ss, -40 C the ss bound
+fails (Section 8.2.2).
+
 The bound is negative on its own because lsh_1 is slow to fall: its output
 falls only after the weak hvt pull-up raises NQ. The SEL fall term at tt
 follows from the tt Liberty: SEL drives th22s_1's A (3.69 fF) and
@@ -1505,8 +1508,12 @@ With rst high or SEL = 00 the falling ko_l must lead the rising one by at
 least t(lsh_1, Ko fall) - t(lsh_1, Ko rise), so that and2_1 never sees
 both Ko high. With rst low and SEL = 11 it must lead by no more than the
 same difference, so that the rising Ko reaches th22s_1 no later than the
-falling one and the two terms overlap. The least lead is therefore taken
-at the slowest corner and the most lead at the fastest.
+falling one and the two terms overlap. The least lead is taken at
+ss_100C_1v60 and the most lead at ff_n40C_1v95. ss_100C_1v60 is not the
+slowest condition for lsh_1's fall. At ss, -40 C the shifter falls slower,
+and there both the least lead below and the ss bound of sel_l in Section
+8.2 fail, with a false RFD on ko_comb. No rule is stated for that
+condition.
 
 The figures below come from the same run of ``sel_timing.py`` at commit
 b8852da, with each Ko shifter driving th22s_1's B and its own pin of
@@ -1539,8 +1546,8 @@ and2_1, and the worse of the two pipelines in each column.
 
 rst must therefore fall at least 2.773 ns after the last sel_l or ko_l
 fall, set by the SEL shifter at ss. The falling ko_l must lead the rising
-one by at least 2.463 ns (ss) with rst high or SEL = 00, and by at most
-0.954 ns (ff) with rst low and SEL = 11.
+one by at least 2.463 ns (ss_100C_1v60, failing at ss, -40 C) with rst
+high or SEL = 00, and by at most 0.954 ns (ff) with rst low and SEL = 11.
 
 8.3 Supply sequencing
 ---------------------

@@ -692,3 +692,7 @@ built.
      - closed: the order test gives one Ko_Comb edge where the rule holds
        and finds the pulse where it is broken
      - the sequence test of Section 3.1 passes and fails as required
+   * - Selecting-stage rules at ss, -40 C
+     - open: lsh_1 falls slower there than at ss_100C_1v60, and the least
+       lead and the sel_l bound fail (datasheet Section 8.2.2)
+     - a rule is stated and tested for that condition
